@@ -47,8 +47,8 @@ LAYERS = {
     "prbndry": (235, 4),
 }
 
-# LEF routing layer of each drawn metal
-LEF_LAYERS = {"li": "li1", "met1": "met1", "met2": "met2", "met3": "met3", "met4": "met4"}
+# LEF routing layers, with the drawn layer of each (met5 is never drawn)
+LEF_LAYERS = {"li": "li1", "met1": "met1", "met2": "met2", "met3": "met3", "met4": "met4", "met5": "met5"}
 
 # manufacturing grid (x.1b)
 grid = 0.005

@@ -39,3 +39,43 @@ def assert_same_ports(cell, folder):
     assert ports == set(cell.ports)
     assert gds_labels(gds) == (name, ports)
     assert lef_pins(lef) == (name, ports)
+
+
+def lef_shapes(path):
+    """Pin rectangles as (net, layer, box) and OBS rectangles as (layer, box), boxes in the cell's own nm."""
+    pins, obs = [], []
+    net = layer = None
+    section = None
+    for line in path.read_text().splitlines():
+        words = line.split()
+        if not words:
+            continue
+        if words[0] == "PIN":
+            section, net = "pin", words[1]
+        elif words[0] == "OBS":
+            section = "obs"
+        elif words[0] == "LAYER":
+            layer = words[1]
+        elif words[0] == "RECT":
+            box = tuple(round(float(value) * 1000) for value in words[1:5])
+            if section == "pin":
+                pins.append((net, layer, box))
+            elif section == "obs":
+                obs.append((layer, box))
+            else:
+                raise ValueError(f"{path}: RECT outside a PIN or OBS: {line}")
+        elif words[0] == "END" and len(words) == 1 and section == "obs":
+            section = None
+    return pins, obs
+
+
+def overlap(a, b):
+    return a[0] < b[2] and b[0] < a[2] and a[1] < b[3] and b[1] < a[3]
+
+
+def covered(box, rects):
+    """Whether the union of rects covers box."""
+    region = db.Region()
+    for rect in rects:
+        region.insert(db.Box(*rect))
+    return (db.Region(db.Box(*box)) - region.merged()).is_empty()
