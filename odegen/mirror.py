@@ -2,12 +2,11 @@
 
 from dataclasses import dataclass
 
-from odegen import tech
 from odegen.errors import DesignError
 from odegen.fingers import Row
 from odegen.mosfet import MAX_DUMMIES, FingerCell
 from odegen.tech import nm
-from odegen.views import check_count, check_device, check_kit, check_length, size_text
+from odegen.views import check_count, check_length, check_transistor, size_text
 
 MAX_RATIO = 4
 MAX_UNITS = 32
@@ -55,11 +54,7 @@ class CascodeMirror(FingerCell):
 
     def __post_init__(self):
         owner = type(self).__name__
-        check_kit(owner, self.kit)
-        check_device(owner, self.device)
-        limits = tech.DEVICES[self.device]
-        check_length(owner, "w", self.w, limits["w_min"], MAX_W)
-        check_length(owner, "l", self.l, limits["l_min"], MAX_L)
+        limits = check_transistor(owner, self.kit, self.device, self.w, self.l, MAX_W, MAX_L)
         check_length(owner, "l_cascode", self.l_cascode, limits["l_min"], MAX_L)
         check_count(owner, "ratio", self.ratio, 1, MAX_RATIO)
         check_count(owner, "dummies", self.dummies, 1, MAX_DUMMIES)

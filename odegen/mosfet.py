@@ -7,7 +7,7 @@ from odegen.drawing import Drawing
 from odegen.errors import DesignError
 from odegen.fingers import Row, draw_cell
 from odegen.tech import nm
-from odegen.views import body_use, check_count, check_device, check_kit, check_length, emit_views, size_text
+from odegen.views import body_use, check_count, check_transistor, emit_views, size_text
 
 MAX_FINGERS = 64
 MAX_DUMMIES = 4
@@ -65,11 +65,7 @@ class _Device(FingerCell):
 
     def __post_init__(self):
         owner = type(self).__name__
-        check_kit(owner, self.kit)
-        check_device(owner, self.device)
-        limits = tech.DEVICES[self.device]
-        check_length(owner, "w", self.w, limits["w_min"], tech.w_max)
-        check_length(owner, "l", self.l, limits["l_min"], tech.l_max)
+        check_transistor(owner, self.kit, self.device, self.w, self.l, tech.w_max, tech.l_max)
         check_count(owner, "rows", self.rows, 1, self.most_rows)
         check_count(owner, "dummies", self.dummies, 1, MAX_DUMMIES)
         self._check_fingers(owner)

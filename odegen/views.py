@@ -1,5 +1,6 @@
 """Parameter checks shared by the primitives, and the one-pass writer of their views."""
 
+import math
 import numbers
 from pathlib import Path
 
@@ -13,19 +14,31 @@ def check_kit(owner, kit):
 
 
 def check_device(owner, device):
-    if device not in tech.DEVICES:
+    if not isinstance(device, str) or device not in tech.DEVICES:
         raise DesignError(f"{owner}: unknown device {device!r} (known: {', '.join(tech.DEVICES)})")
 
 
 def check_length(owner, name, value, least, greatest):
     if isinstance(value, bool) or not isinstance(value, numbers.Real):
         raise DesignError(f"{owner}: {name} must be a number in um, not {value!r}")
+    if not math.isfinite(value):
+        raise DesignError(f"{owner}: {name} = {value} um is no finite length")
     if not tech.on_grid(value):
         raise DesignError(f"{owner}: {name} = {value} um is off the {tech.grid} um grid")
     if value < least - 1e-9:
         raise DesignError(f"{owner}: {name} = {value} um is below the least {least} um")
     if value > greatest + 1e-9:
         raise DesignError(f"{owner}: {name} = {value} um is above the library's greatest {greatest} um")
+
+
+def check_transistor(owner, kit, device, w, l, w_max, l_max):
+    """The kit, the device and one finger's w and l of a transistor primitive."""
+    check_kit(owner, kit)
+    check_device(owner, device)
+    limits = tech.DEVICES[device]
+    check_length(owner, "w", w, limits["w_min"], w_max)
+    check_length(owner, "l", l, limits["l_min"], l_max)
+    return limits
 
 
 def check_count(owner, name, value, least, greatest):

@@ -1,0 +1,46 @@
+import math
+
+import pytest
+
+from odegen import CascodeMirror, DesignError, DiffPair, MimArray, Mosfet, XhighPoString
+
+GOOD = [
+    (Mosfet, dict(device="nfet_01v8", w=1.0, l=0.15, fingers=4)),
+    (DiffPair, dict(device="nfet_01v8", w=1.0, l=0.15, fingers=8, rows=2)),
+    (CascodeMirror, dict(device="nfet_01v8", w=2.0, l=1.0, l_cascode=0.5, fingers=8)),
+    (XhighPoString, dict(width=0.69, length=10.0, segments=4)),
+    (MimArray, dict(w=8.0, l=8.0, rows=2, columns=2, groups=(("CP", 2), ("CN", 2)))),
+]
+
+NOT_NUMBERS = [math.nan, math.inf, -math.inf, [1.0], (1.0,), {"w": 1.0}, None, 1 + 0j]
+CASES = [(kind, arguments, key, value)
+         for kind, arguments in GOOD
+         for key in arguments if key not in ("device", "groups")
+         for value in NOT_NUMBERS]
+
+
+@pytest.mark.parametrize("kind,arguments,key,value", CASES)
+def test_a_value_that_is_no_number_is_a_design_error(tmp_path, kind, arguments, key, value):
+    with pytest.raises(DesignError):
+        kind(**{**arguments, key: value}).emit(tmp_path)
+    assert not any(tmp_path.iterdir())
+
+
+@pytest.mark.parametrize("kind,arguments", [g for g in GOOD if "device" in g[1]])
+@pytest.mark.parametrize("device", [["nfet_01v8"], ("nfet_01v8",), {"nfet_01v8": 1}, None, 3])
+def test_a_device_that_is_no_name_is_a_design_error(kind, arguments, device):
+    with pytest.raises(DesignError):
+        kind(**{**arguments, "device": device})
+
+
+@pytest.mark.parametrize("kind,arguments", GOOD)
+@pytest.mark.parametrize("kit", [["sky130A"], None, 130, "nokit"])
+def test_a_kit_that_is_no_name_is_a_design_error(kind, arguments, kit):
+    with pytest.raises(DesignError):
+        kind(**{**arguments, "kit": kit})
+
+
+def test_group_counts_that_are_no_numbers_are_design_errors():
+    for count in (math.nan, math.inf, [2]):
+        with pytest.raises(DesignError):
+            MimArray(8.0, 8.0, 2, 2, (("CP", count), ("CN", 2)))
