@@ -4,7 +4,9 @@ A row is drawn from a list of source/drain strip nets and a list of gates
 between them. Each strip carries a contact column up to met1, and its met1
 strap runs up or down to a met2 bus of its net; each gate reaches a poly bar
 on its side. Dummy fingers share their strips with the row's edge net and
-their gates go to the body ring. Coordinates are integer nm.
+their gates go to the body ring. The met3 pins stand beside the rows, off
+every gate, and rows are stacked with a contacted tap strip between them so
+that no diffusion is far from a tap. Coordinates are integer nm.
 """
 
 from dataclasses import dataclass, field
@@ -22,8 +24,10 @@ VIA2 = nm(tech.via2_1a)
 
 END_STRIP = nm(tech.licon_5c + tech.licon_1 + tech.licon_11)       # 285
 INNER_STRIP = nm(2 * tech.licon_11 + tech.licon_1)                 # 280
+VIA_SPACE = nm(tech.via_2)
+VIA2_SPACE = nm(tech.via2_2)
 STRAP = 260                                                        # met1 over a strip
-BUS = 300                                                          # met2 bus height
+BUS = 600                                                          # met2 bus height, room for two vias
 BUS_SPACE = 200
 CHANNEL_MARGIN = 400                                               # diffusion or bar to the first bus
 BAR = nm(tech.licon_1 + 2 * tech.licon_8a)                         # 330, poly bar height
@@ -33,10 +37,11 @@ DUMMY_GAP = 250                                                    # diffusion t
 DUMMY_REACH = 500                                                  # dummy bar beyond the diffusion
 RING = 410
 RING_GAP = 400
-PIN_WIDTH = 400
+PIN_WIDTH = 2 * VIA2 + VIA2_SPACE + 2 * nm(tech.m3_4)            # 730, two via2 side by side
 PIN_SPACE = 300
-ROW_GAP = 400
-BUS_OVERHANG = 200                                                 # buses and bars beyond the diffusion
+CORE_MARGIN = 200                                                  # dummy bar end to the device area's edge
+TAP_GAP = 400                                                      # row to the tap strip between rows
+BUS_OVERHANG = 200                                                 # buses and bars beyond the diffusion or pins
 PIN_OVERHANG = 100                                                 # met3 pins beyond the content
 
 
@@ -77,6 +82,15 @@ def spread(start, stop, size, pitch):
     return [first + i * pitch for i in range(count)]
 
 
+def cut_pair(drawing, layer, size, space, cx, cy, vertical):
+    """Two cuts centred on (cx, cy), one above the other or side by side."""
+    span = (2 * size + space) // 2
+    for k in range(2):
+        step = k * (size + space)
+        x, y = (cx - size // 2, cy - span + step) if vertical else (cx - span + step, cy - size // 2)
+        drawing.rect(layer, x, y, x + size, y + size)
+
+
 def strip_x(row):
     """x edges of every strip and every gate, starting at 0."""
     strips, gates = [], []
@@ -106,11 +120,13 @@ def row_extent(row):
     return below, above
 
 
-def draw_row(drawing, row, y0, span, pins):
+def draw_row(drawing, row, y0, inner, outer, pins):
     """Draw `row` with its diffusion's lower edge at y0.
 
-    span is the x range that buses and bars cover; pins maps each net to the
-    x range of its met3 pin strip, where the bus or bar gets its vias.
+    Buses and the metal of the gate bars cover the x range outer, which
+    reaches the pins; the poly and li of the bars cover inner, which is the
+    diffusion and a little more. pins maps each net to the x ranges of its
+    met3 pin strips, where the bars get their vias.
     """
     w = row.w
     row.y0 = y0
@@ -128,9 +144,9 @@ def draw_row(drawing, row, y0, span, pins):
             else:
                 bottom = y0 - CHANNEL_MARGIN - BUS - k * (BUS + BUS_SPACE)
             row.bus_y.setdefault(net, []).append((bottom, bottom + BUS))
-            drawing.rect("met2", span[0], bottom, span[1], bottom + BUS)
+            drawing.rect("met2", outer[0], bottom, outer[1], bottom + BUS)
 
-    # strip contacts and straps
+    # strip contacts, and straps with two vias onto each bus of their net
     licons = spread(y0 + nm(tech.licon_5c), y0 + w - nm(tech.licon_5c), LICON, LICON_PITCH)
     li_bottom = min(y0, licons[0] - nm(tech.li_5))
     li_top = max(y0 + w, licons[-1] + LICON + nm(tech.li_5))
@@ -149,12 +165,12 @@ def draw_row(drawing, row, y0, span, pins):
         s0, s1 = middle - STRAP // 2, middle + STRAP // 2
         m1_bottom = mcons[0] - nm(tech.m1_5)
         m1_top = mcons[-1] + MCON + nm(tech.m1_5)
-        vx = middle - VIA // 2
-        for bus in row.bus_y[net]:
-            via_y = (bus[0] + bus[1] - VIA) // 2
-            m1_top = max(m1_top, via_y + VIA + nm(tech.via_5a))
-            m1_bottom = min(m1_bottom, via_y - nm(tech.via_5a))
-            drawing.rect("via", vx, via_y, vx + VIA, via_y + VIA)
+        reach = VIA + VIA_SPACE // 2 + nm(tech.via_5a)
+        for b0, b1 in row.bus_y[net]:
+            centre = (b0 + b1) // 2
+            m1_top = max(m1_top, centre + reach)
+            m1_bottom = min(m1_bottom, centre - reach)
+            cut_pair(drawing, "via", VIA, VIA_SPACE, middle, centre, vertical=True)
         drawing.rect("met1", s0, m1_bottom, s1, m1_top)
 
     # gates
@@ -172,29 +188,27 @@ def draw_row(drawing, row, y0, span, pins):
             high = dummy_bar[1]
         drawing.rect("poly", x0, low, x1, high)
 
-    # gate bars
+    # gate bars, with two vias to met2 under each pin of their net
     for bar, net in ((top_bar, row.top_bar), (bottom_bar, row.bottom_bar)):
         if bar is None:
             continue
         b0, b1 = sorted(bar)
-        drawing.rect("poly", span[0], b0, span[1], b1)
+        drawing.rect("poly", inner[0], b0, inner[1], b1)
         ly = b0 + nm(tech.licon_8a)
-        cuts = spread(span[0] + nm(tech.li_5), span[1] - nm(tech.li_5), LICON, LICON_PITCH)
+        cuts = spread(inner[0] + nm(tech.li_5), inner[1] - nm(tech.li_5), LICON, LICON_PITCH)
         for x in cuts:
             drawing.rect("licon", x, ly, x + LICON, ly + LICON)
-        drawing.rect("npc", span[0] - 100, ly - nm(tech.npc_4), span[1] + 100, ly + LICON + nm(tech.npc_4))
+        drawing.rect("npc", inner[0] - 100, ly - nm(tech.npc_4), inner[1] + 100, ly + LICON + nm(tech.npc_4))
         middle = (b0 + b1) // 2
-        drawing.rect("li", span[0], middle - LI_BAR // 2, span[1], middle + LI_BAR // 2)
+        drawing.rect("li", inner[0], middle - LI_BAR // 2, inner[1], middle + LI_BAR // 2)
         my = middle - MCON // 2
-        for x in spread(span[0] + nm(tech.m1_5), span[1] - nm(tech.m1_5), MCON, MCON_PITCH):
+        for x in spread(inner[0] + nm(tech.m1_5), inner[1] - nm(tech.m1_5), MCON, MCON_PITCH):
             drawing.rect("mcon", x, my, x + MCON, my + MCON)
-        drawing.rect("met1", span[0], middle - M1_BAR // 2, span[1], middle + M1_BAR // 2)
-        drawing.rect("met2", span[0], middle - BUS // 2, span[1], middle + BUS // 2)
-        row.bus_y.setdefault(net, []).append((middle - BUS // 2, middle + BUS // 2))
-        px0, px1 = pins[net]
-        vx = (px0 + px1 - VIA) // 2
-        vy = middle - VIA // 2
-        drawing.rect("via", vx, vy, vx + VIA, vy + VIA)
+        drawing.rect("met1", outer[0], middle - M1_BAR // 2, outer[1], middle + M1_BAR // 2)
+        drawing.rect("met2", outer[0], middle - BUS // 4, outer[1], middle + BUS // 4)
+        row.bus_y.setdefault(net, []).append((middle - BUS // 4, middle + BUS // 4))
+        for px0, px1 in pins[net]:
+            cut_pair(drawing, "via", VIA, VIA_SPACE, (px0 + px1) // 2, middle, vertical=False)
 
     # dummy gates to the body ring
     dummies = [g for g, (net, side) in zip(gates, row.gates) if side == "dummy"]
@@ -250,45 +264,70 @@ def draw_ring(drawing, box, tap_type, body_net):
     return (x0, y0, x1, y1)
 
 
-def pin_strips(nets, span):
-    """x ranges of the met3 pin strips, one per net, centred in span."""
-    total = len(nets) * PIN_WIDTH + (len(nets) - 1) * PIN_SPACE
-    start = ((span[0] + span[1] - total) // 2) // 5 * 5
-    return {net: (start + k * (PIN_WIDTH + PIN_SPACE), start + k * (PIN_WIDTH + PIN_SPACE) + PIN_WIDTH)
-            for k, net in enumerate(nets)}
+def tap_strip(drawing, x0, y0, x1, tap_type):
+    """A contacted tap strip of the ring's height from x0 to x1, for between rows."""
+    y1 = y0 + RING
+    drawing.rect("tap", x0, y0, x1, y1)
+    drawing.rect("li", x0, y0, x1, y1)
+    drawing.rect("met1", x0, y0, x1, y1)
+    enclosure = nm(tech.nsdm_enc)
+    drawing.rect("nsdm" if tap_type == "n" else "psdm", x0 - enclosure, y0 - enclosure, x1 + enclosure, y1 + enclosure)
+    edge = (RING - LICON) // 2 // 5 * 5
+    for x in spread(x0 + nm(tech.licon_7), x1 - nm(tech.licon_7), LICON, LICON_PITCH):
+        drawing.rect("licon", x, y0 + edge, x + LICON, y0 + edge + LICON)
+    for x in spread(x0 + nm(tech.m1_5), x1 - nm(tech.m1_5), MCON, MCON_PITCH):
+        drawing.rect("mcon", x, y0 + edge, x + MCON, y0 + edge + MCON)
 
 
-def draw_cell(drawing, rows, nets, polarity, lvt):
-    """Stack rows, draw pins, the body ring, implants and wells."""
-    probe = rows[0]
-    strips, _ = strip_x(probe)
+def pin_columns(left_nets, right_nets, core):
+    """x ranges of the met3 pins beside the device area core: left_nets from the outside in, right_nets from the inside out."""
+    pitch = PIN_WIDTH + PIN_SPACE
+    pins = {}
+    for k, net in enumerate(reversed(left_nets)):
+        x1 = core[0] - PIN_SPACE - k * pitch
+        pins.setdefault(net, []).append((x1 - PIN_WIDTH, x1))
+    for k, net in enumerate(right_nets):
+        x0 = core[1] + PIN_SPACE + k * pitch
+        pins.setdefault(net, []).append((x0, x0 + PIN_WIDTH))
+    return pins
+
+
+def draw_cell(drawing, rows, left_nets, right_nets, polarity, lvt):
+    """Stack rows with tap strips between them, draw the pins beside them, the body ring, implants and wells."""
+    strips, _ = strip_x(rows[0])
     left, right = strips[0][0], strips[-1][1]
-    need = len(nets) * PIN_WIDTH + (len(nets) - 1) * PIN_SPACE + 200
-    middle = (left + right) // 2
-    half = max((right - left) // 2 + BUS_OVERHANG, need // 2)
-    span = ((middle - half) // 5 * 5, (middle + half + 4) // 5 * 5)
-    pins = pin_strips(nets, span)
+    core = (left - DUMMY_REACH - CORE_MARGIN, right + DUMMY_REACH + CORE_MARGIN)
+    pins = pin_columns(left_nets, right_nets, core)
+    edges = [x for ranges in pins.values() for pair in ranges for x in pair]
+    outer = (min(edges) - BUS_OVERHANG, max(edges) + BUS_OVERHANG)
+    inner = (left - BUS_OVERHANG, right + BUS_OVERHANG)
 
-    # rows, bottom up
+    # rows, bottom up, with room for a tap strip between two rows
     y = 0
-    for row in rows:
+    taps = []
+    for k, row in enumerate(rows):
         below, above = row_extent(row)
         y += below
-        draw_row(drawing, row, y, span, pins)
-        y += row.w + above + ROW_GAP
-    content = drawing.bbox(["diff", "poly", "li", "met1", "met2", "npc"])
-    bottom, top = content[1], content[3]
+        draw_row(drawing, row, y, inner, outer, pins)
+        y += row.w + above
+        if k < len(rows) - 1:
+            taps.append(y + TAP_GAP)
+            y += 2 * TAP_GAP + RING
+    bottom, top = rows[0].bottom, rows[-1].top
+    drawing.block(core[0], bottom, core[1], top)
 
-    # pins, with a via2 onto each bus of their net
-    for net, (px0, px1) in pins.items():
-        drawing.pin(net, "met3", px0, bottom - PIN_OVERHANG, px1, top + PIN_OVERHANG)
-        for row in rows:
-            for b0, b1 in row.bus_y.get(net, []):
-                vx = (px0 + px1 - VIA2) // 2
-                vy = (b0 + b1 - VIA2) // 2
-                drawing.rect("via2", vx, vy, vx + VIA2, vy + VIA2)
+    # pins, with two via2 onto each bus or bar of their net
+    for net, ranges in pins.items():
+        for px0, px1 in ranges:
+            drawing.pin(net, "met3", px0, bottom - PIN_OVERHANG, px1, top + PIN_OVERHANG)
+            for row in rows:
+                for b0, b1 in row.bus_y.get(net, []):
+                    cut_pair(drawing, "via2", VIA2, VIA2_SPACE, (px0 + px1) // 2, (b0 + b1) // 2, vertical=False)
 
-    ring = draw_ring(drawing, drawing.bbox(["diff", "poly", "li", "met1", "met2", "met3", "npc"]), "p" if polarity == "n" else "n", "B")
+    tap_type = "p" if polarity == "n" else "n"
+    ring = draw_ring(drawing, drawing.bbox(["diff", "poly", "li", "met1", "met2", "met3", "npc"]), tap_type, "B")
+    for tap_y in taps:
+        tap_strip(drawing, ring[0] + RING, tap_y, ring[2] - RING, tap_type)
 
     # dummy gates reach the ring's li
     for row in rows:
@@ -298,14 +337,15 @@ def draw_cell(drawing, rows, nets, polarity, lvt):
             else:
                 drawing.rect("li", lx - nm(tech.li_5), ly, ring[2] - RING // 2, ly + LICON)
 
-    # implants and wells over the diffusion
-    diffs = drawing.bbox(["diff"])
+    # implants over each row's diffusion, and the well
     enclosure = nm(tech.nsdm_enc)
-    drawing.rect("nsdm" if polarity == "n" else "psdm",
-                 diffs[0] - enclosure, diffs[1] - enclosure, diffs[2] + enclosure, diffs[3] + enclosure)
-    if lvt:
-        grow = nm(tech.lvtn_4b)
-        drawing.rect("lvtn", diffs[0] - grow, diffs[1] - grow, diffs[2] + grow, diffs[3] + grow)
+    grow = nm(tech.lvtn_4b)
+    for row in rows:
+        strips, _ = strip_x(row)
+        x0, x1, y0, y1 = strips[0][0], strips[-1][1], row.y0, row.y0 + row.w
+        drawing.rect("nsdm" if polarity == "n" else "psdm", x0 - enclosure, y0 - enclosure, x1 + enclosure, y1 + enclosure)
+        if lvt:
+            drawing.rect("lvtn", x0 - grow, y0 - grow, x1 + grow, y1 + grow)
     if polarity == "p":
         grow = nm(tech.nwell_5)
         drawing.rect("nwell", ring[0] - grow, ring[1] - grow, ring[2] + grow, ring[3] + grow)

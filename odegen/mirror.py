@@ -49,7 +49,8 @@ class CascodeMirror(FingerCell):
     kit: str = "sky130A"
 
     ports = ("IN", "OUT", "VB", "S", "B")
-    pin_order = ("IN", "VB", "S", "OUT")
+    left_pins = ("IN", "VB", "S")
+    right_pins = ("S", "VB", "OUT")
     rank = {"S": 0, "N1": 1, "N2": 1, "IN": 2, "OUT": 2}
 
     def __post_init__(self):

@@ -30,7 +30,7 @@ def subckt(name, ports, rows, rank, model, w):
 
 
 class FingerCell:
-    """Views of a primitive drawn as finger rows: rows_drawn(), ports, pin_order and rank come from the class."""
+    """Views of a primitive drawn as finger rows: rows_drawn(), ports, the pin columns and rank come from the class."""
 
     @property
     def model(self):
@@ -42,7 +42,7 @@ class FingerCell:
     def drawing(self):
         drawing = Drawing(self.name)
         limits = tech.DEVICES[self.device]
-        draw_cell(drawing, self.rows_drawn(), self.pin_order, limits["type"], limits["lvt"])
+        draw_cell(drawing, self.rows_drawn(), self.left_pins, self.right_pins, limits["type"], limits["lvt"])
         return drawing
 
     def emit(self, out="build"):
@@ -86,12 +86,17 @@ class Mosfet(_Device):
     """A row of fingers with dummies at both ends and its own body ring.
 
     fingers counts every active finger over all rows; each row holds
-    fingers / rows of them, with source strips at the row's ends.
+    fingers / rows of them. Source and drain strips alternate from a source
+    at the left end, so a row with an even count ends on a source and one
+    with an odd count ends on a drain. The dummies at that end then share
+    the drain strip and add their gate overlap and junction to D, so an
+    even count per row is the better choice where D is a sensitive node.
     """
 
     prefix = "mos"
     ports = ("D", "G", "S", "B")
-    pin_order = ("D", "G", "S")
+    left_pins = ("D", "G")
+    right_pins = ("S",)
     rank = {"S": 0, "D": 1}
 
     def _check_fingers(self, owner):
@@ -122,7 +127,8 @@ class DiffPair(_Device):
 
     prefix = "pair"
     ports = ("DA", "GA", "S", "GB", "DB", "B")
-    pin_order = ("DA", "GA", "S", "GB", "DB")
+    left_pins = ("DA", "GA", "S")
+    right_pins = ("S", "GB", "DB")
     rank = {"S": 0, "DA": 1, "DB": 1}
     most_rows = 2
 

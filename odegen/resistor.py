@@ -136,6 +136,9 @@ class XhighPoString:
                             drawing.rect("via", vx, vy, vx + VIA, vy + VIA)
                     drawing.pin(net, "met2", x0, h0, x1, h1)
 
+        # bodies closed to routing, heads open
+        drawing.block(xs[0][0], LI_REACH, xs[-1][1], length - LI_REACH)
+
         # Implants over the row. The urpm is always wider than urpm.1a, since
         # the row has at least three stripes.
         poly = drawing.bbox(["poly"])

@@ -19,6 +19,9 @@ CELLS = [
     Mosfet("pfet_01v8", 4.0, 1.0, 16, dummies=2, rows=2),
     Mosfet("nfet_01v8_lvt", 1.0, 0.15, 3),
     Mosfet("pfet_01v8_lvt", 1.0, 0.35, 4, rows=2),
+    Mosfet("nfet_01v8_lvt", 17.73, 13.72, 22, dummies=3, rows=2),
+    Mosfet("pfet_01v8_lvt", 19.53, 2.76, 21, dummies=4, rows=3),
+    Mosfet("nfet_01v8", 20.0, 2.0, 64, rows=4),
     # pairs
     DiffPair("nfet_01v8", 1.0, 0.15, 4),
     REFERENCE_PAIR,
@@ -26,6 +29,9 @@ CELLS = [
     DiffPair("pfet_01v8", 2.0, 0.15, 16, dummies=2, rows=2),
     DiffPair("nfet_01v8_lvt", 4.0, 0.5, 8, rows=2),
     DiffPair("pfet_01v8_lvt", 0.42, 0.35, 4),
+    DiffPair("nfet_01v8", 13.0, 1.0, 32, rows=2),
+    DiffPair("pfet_01v8", 20.0, 1.0, 32, rows=2),
+    DiffPair("nfet_01v8_lvt", 20.0, 1.0, 16),
     # cascoded mirrors
     CascodeMirror("nfet_01v8", 0.42, 0.15, 0.15, 4),
     REFERENCE_MIRROR,

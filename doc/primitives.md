@@ -14,26 +14,32 @@ Every primitive is a frozen dataclass in `odegen`. It checks its parameters when
 | `rows` | 1 to 4 |
 | `kit` | sky130A |
 
-A row is one diffusion strip with vertical poly fingers. Source and drain strips alternate, starting and ending with a source when the count of fingers in a row is even. Each strip has a column of contacts up to a met1 strap. Drain straps run up to a met2 bus above the diffusion and source straps down to a bus below it. The gates meet a poly bar above the drain bus, contacted to met1 and met2 along its whole length. The dummy strips carry the edge strip's net, so each dummy has its drain and source on one net, and the dummy gates join a short poly bar that is wired in li to the body ring. A tap ring with li and met1 surrounds the cell, and a pfet cell sits in an n-well that encloses the ring.
+A row is one diffusion strip with vertical poly fingers. Source and drain strips alternate from a source at the left end. With an even count of fingers in a row the row also ends on a source. With an odd count it ends on a drain, and the dummies at that end share the drain strip (`mos_nfet_01v8_lvt_w1_l0p15_f3_d1_r1` in the sweep is such a row), so D then carries their gate overlap and junction. An even count is the better choice where D is a sensitive node. Each strip has a column of contacts up to a met1 strap. Drain straps run up to a met2 bus above the diffusion and source straps down to a bus below it, each through two vias stacked in the 0.6 um bus. The gates meet a poly bar above the drain bus, contacted to met1 along its length. The dummy strips carry the edge strip's net, so each dummy has its drain and source on one net, and the dummy gates join a short poly bar that is wired in li to the body ring. A tap ring with li and met1 surrounds the cell, and a pfet cell sits in an n-well that encloses the ring.
 
-Pins are vertical met3 strips, one for each of D, G and S, with a via2 onto every bus or bar of their net in every row. The body is the met1 ring, pin B.
+Rows are stacked with a contacted tap strip between every two of them, joined to the ring at both ends. The ring alone left the middle of a tall cell too far from a tap. `Mosfet("nfet_01v8_lvt", 17.73, 13.72, 22, dummies=3, rows=2)` failed Magic's LU.2 (32 markers, n-diffusion more than 15 um from a p-tap) and `Mosfet("pfet_01v8_lvt", 19.53, 2.76, 21, dummies=4, rows=3)` failed LU.3 (18 markers). With the strips, no diffusion point is more than about 13 um from a tap contact at any accepted size, because a single row is at most 20 um wide. Each row has its own implant and, for the lvt devices, its own lvtn, so that the strips between rows keep the tap implant. Both cells, `mos_nfet_01v8_w20_l2_f64_d1_r4` (the widest finger in the most rows, 37 um long) and two 2-row pairs of 13 um and 20 um fingers are in the sweep.
+
+Pins are vertical met3 strips beside the rows, outside the device area, so no pin runs over a gate. D and G stand on the left and S on the right. The buses and the metal of the gate bars run out to the pins, and each bus or bar meets each pin of its net through two via2 side by side. The body is the met1 ring, pin B.
+
+The LEF closes li1 to met5 over the device area (diffusion, gates and dummy bars, between the two pin columns), so a block router can't run a wire over a gate. The pins stay open, and a unit test holds both on every swept cell.
 
 ## Common-centroid pair (`DiffPair`)
 
 `DiffPair` takes the same parameters, with `fingers` counted for each device. A unit is two fingers of one device around its drain (S g D g S), and neighbouring units share their sources. One row reads ABBA, repeated as often as the fingers require, and a second row reads BAAB, so `fingers` must be a multiple of 4 x `rows` and `rows` is 1 or 2.
 
-The wiring is mirror-symmetric between A and B. A's drain bus and gate bar lie above the diffusion and B's lie below, and the source has a bus on each side between the drain bus and the gate bar, so it also screens each drain bus from its gate bar. Pins are DA, GA, S, GB and DB on met3, and B on the met1 ring.
+The wiring is mirror-symmetric between A and B. A's drain bus and gate bar lie above the diffusion and B's lie below, and the source has a bus on each side between the drain bus and the gate bar, so it also screens each drain bus from its gate bar. The pins stand in mirrored columns, DA, GA and S on the left (from the outside in) and S, GB and DB on the right, with B on the met1 ring.
 
-The extracted reference pair shows the symmetry (run `signoff extract signoff/primitives.toml pair_nfet_01v8_w4_l1_f8_d1_r2`, Magic's coupling capacitances):
+No metal of the cell lies over a gate of either device on li, met1, met2, met3 or met4, and a unit test compares the share of each device's gate area under each layer for every pair and mirror in the sweep. Before the pins moved beside the rows, the met3 pin strips ran over the centre fingers of one-row pairs. They covered 21 % of A's gate area and none of B's in `pair_pfet_01v8_w1_l0p5_f8_d1_r1`, and 50 % against 70 % in `pair_nfet_01v8_w1_l0p15_f4_d1_r1`. Metal over a gate is a systematic mismatch term.
+
+The extracted reference pair shows the symmetry (run `signoff extract signoff/primitives.toml pair_nfet_01v8_w4_l1_f8_d1_r2`, Magic's coupling capacitances, on the layout with the pins beside the rows):
 
 | Coupling | A side | B side |
 |---|---|---|
-| drain to own gate | 4.543 fF (DA-GA) | 4.547 fF (DB-GB) |
-| drain to the other gate | 0.704 fF (DA-GB) | 0.704 fF (DB-GA) |
-| drain to source | 5.881 fF | 5.881 fF |
-| drain to body | 0.787 fF | 0.769 fF |
+| drain to own gate | 4.981 fF (DA-GA) | 4.986 fF (DB-GB) |
+| drain to the other gate | 0.615 fF (DA-GB) | 0.615 fF (DB-GA) |
+| drain to source | 8.491 fF | 8.491 fF |
+| drain to body | 2.548 fF | 2.416 fF |
 
-An earlier arrangement with both drain buses above the diffusion gave 3.34 fF from drain to drain and 2.88 fF against 0.73 fF across the two cross couplings, which is why the buses were split (the same extract command, run on that layout before the change).
+Drain to drain is 0.886 fF. The drain-to-body figures differ by 5 %, because the dummy bars, which are wired to the body, sit just above the diffusion in both rows, next to A's drain bus. An earlier arrangement with both drain buses above the diffusion gave 3.34 fF from drain to drain and 2.88 fF against 0.73 fF across the two cross couplings, which is why the buses were split (the same extract command, run on that layout before the change).
 
 ## Cascoded mirror (`CascodeMirror`)
 
