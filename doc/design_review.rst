@@ -104,3 +104,43 @@ A second review of the plan was filed as an issue. Nothing was simulated for it,
      - The ``mirror`` bench reports the magnitude ``100 x |Iout/Iin - 1|``.
      - The faults ``mirror_output_low`` and ``mirror_output_high`` of ``signoff/primitives.toml``. Each replaces the measured output by an ideal mirror 1.1 % low or 1.1 % high, and ``signoff run`` must see the ``mirror_ratio`` row fail.
      - Fixed. The ``mirror`` bench prints ``100 x |Iout/Iin - 1|``, both faults are caught, and the reference mirror meets the row at all three corners (0.53 % at worst, ff_cold).
+
+Review of the primitives
+------------------------
+
+A review of the primitives, filed as an issue before the OTA and the sampler are drawn from them, showed eight layout and bench faults, each with a failing case. Each is fixed at its cause and kept as a test or as a cell of the primitive sweep.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 30 25 18 18
+
+   * - No.
+     - Failing case
+     - Fix
+     - Test or run
+     - Status
+   * - 1
+     - Latch-up in tall multi-row cells. The only tap was the outer ring. ``Mosfet("nfet_01v8_lvt", 17.73, 13.72, 22, dummies=3, rows=2)`` failed Magic's LU.2 (32 markers) and ``Mosfet("pfet_01v8_lvt", 19.53, 2.76, 21, dummies=4, rows=3)`` failed LU.3 (18 markers), with LVS, pex and lef passing.
+     - A contacted tap strip between every two rows, joined to the ring, and each row's own implant and lvtn. A single row is at most 20 um wide, which keeps its middle within about 13 um of a tap, so no tap is needed inside a row.
+     - Both cells, ``mos_nfet_01v8_w20_l2_f64_d1_r4``, ``pair_nfet_01v8_w13_l1_f32_d1_r2``, ``pair_pfet_01v8_w20_l1_f32_d1_r2`` and ``pair_nfet_01v8_lvt_w20_l1_f16_d1_r1`` in the sweep's DRC. The first five failed LU.2 or LU.3 on the layout before the fix (``signoff run signoff/primitives.toml --only drc`` on a copy of the earlier commit with the new sweep). ``test_a_contacted_tap_strip_lies_between_every_two_rows``.
+     - Fixed.
+   * - 3
+     - LEFs left matched devices open to routing. In ``pair_nfet_01v8_w4_l1_f8_d1_r2`` li1 to met5 were open over the whole gate area. A LEF writer that also wrote every pin as an obstruction passed every test.
+     - ``Drawing.block`` marks a device area, and the LEF writer closes li1 to met5 over it. A pin in a blocked area is refused when the LEF is written.
+     - ``test_lef_blocks_every_routing_layer_over_the_device_area`` and ``test_lef_leaves_every_pin_open`` on a cell drawn far from the origin, and ``test_lef_closes_the_device_area_and_leaves_the_pins_open`` on every swept row, pair, mirror and resistor string. The second fails on a writer that writes pins as obstructions.
+     - Fixed for the transistor cells and the resistor strings.
+   * - 4
+     - Pins over one device's gates. In one-row pairs the met3 pin strips ran over the centre fingers only (21 % of A's gate area under met3 and none of B's in ``pair_pfet_01v8_w1_l0p5_f8_d1_r1``, 50 % against 70 % in ``pair_nfet_01v8_w1_l0p15_f4_d1_r1``).
+     - The pins stand in mirrored columns beside the rows, off the device area, and the buses and bars run out to them. No metal lies over any gate.
+     - ``test_matched_devices_see_the_same_metal_over_their_gates`` on every pair and mirror in the sweep and two more, comparing the share of each device's gate area under li and met1 to met4.
+     - Fixed.
+   * - 7
+     - Bad numbers. ``Mosfet(w=nan)`` raised ValueError and ``w=inf`` OverflowError from the grid check, and a list as device raised TypeError, in every primitive. The six-line check of kit, device, w and l stood in both ``mosfet.py`` and ``mirror.py``.
+     - Lengths must be finite and devices must be names, both as ``DesignError``. One routine, ``check_transistor``, checks kit, device, w and l for rows, pairs and mirrors.
+     - ``tests/test_bad_numbers.py``: NaN, both infinities, lists, tuples, dicts, None and a complex number for every numeric parameter of every primitive, and non-name devices and kits.
+     - Fixed.
+   * - 8
+     - Odd finger counts. With an odd count the Mosfet row ends on a drain strip, contrary to its docstring, and ``mos_nfet_01v8_lvt_w1_l0p15_f3_d1_r1`` extracts a dummy between two drain strips.
+     - A row of alternating strips can't start and end on a source with an odd count. The docstring and the primitives document now say what is drawn (the dummies at that end share the drain strip) and that an even count suits a sensitive drain.
+     - ``test_dummies_are_shorted_to_the_edge_net`` holds the drawn strips of a 3-finger row. The cell stays in the sweep.
+     - Fixed in the documentation.

@@ -53,15 +53,15 @@ Drain to drain is 0.886 fF. The drain-to-body figures differ by 5 %, because the
 | `ratio` | output over reference, 1 to 4, with at most 32 units in all |
 | `dummies` | 1 to 4 at each row end |
 
-The mirror is a low-voltage cascode. The mirror gates connect to IN, the cascode gates to a bias VB, and IN is the reference cascode's drain, so both mirror devices see the same drain voltage VB - Vgs(cascode) and the output can swing down to about two overdrives. A unit is four fingers stacked around one drain, S, mirror, inner node, cascode, drain, cascode, inner node, mirror, S. The mirror and cascode of one side share the inner strip (N1 for the reference, N2 for the output), and neighbouring units share their sources. The units form a palindrome with each kind spread evenly (BAAB at 1:1, BABBAB at 1:2), so both sides have the row's centre as their centroid. The mirror gates meet the IN bar above the row and the cascode gates the VB bar below it.
+The mirror is a low-voltage cascode. The mirror gates connect to IN, the cascode gates to a bias VB, and IN is the reference cascode's drain, so both mirror devices see the same drain voltage VB - Vgs(cascode) and the output can swing down to about two overdrives. A unit is four fingers stacked around one drain, S, mirror, inner node, cascode, drain, cascode, inner node, mirror, S. The mirror and cascode of one side share the inner strip (N1 for the reference, N2 for the output), and neighbouring units share their sources. The units form a palindrome with each kind spread evenly (BAAB at 1:1, BABBAB at 1:2), so both sides have the row's centre as their centroid. The mirror gates meet the IN bar above the row and the cascode gates the VB bar below it. The pins stand in mirrored columns beside the row, as in the pair, so the reference and the output see the same metal (none) over their gates. The whole source current leaves each S bus through two via2 at each of the two S pins.
 
-| Pin | Metal | Net |
-|---|---|---|
-| IN | met3 | reference input, mirror gates and reference cascode drain |
-| OUT | met3 | output cascode drain |
-| VB | met3 | cascode gates |
-| S | met3 | mirror sources |
-| B | met1 ring | body |
+| Pin | Metal | Place | Net |
+|---|---|---|---|
+| IN | met3 | left, outermost | reference input, mirror gates and reference cascode drain |
+| OUT | met3 | right, outermost | output cascode drain |
+| VB | met3 | both sides | cascode gates |
+| S | met3 | both sides, next to the row | mirror sources |
+| B | met1 ring | around the cell | body |
 
 The `mirror` bench (`benches/mirror.sp`) drives 20 uA into IN of the reference cell `mirror_nfet_01v8_w2_l1_lc0p5_f8_x1_d1` and holds OUT at half the supply. VB comes from a diode-connected nfet_01v8 (3.2 um by 1 um) fed with another 20 uA. The bench prints `ratio_error_pct` = 100 x abs(Iout/Iin - 1), a magnitude, so an output that is low fails the specification's 1% row as surely as one that is high. Two faults hold this. Each replaces the measured output by an ideal mirror, once 1.1% low and once 1.1% high, and `signoff run` must see the row fail under both (`tests/faults/mirror_output_low.patch` and `mirror_output_high.patch`).
 
