@@ -1,10 +1,12 @@
 """MIM capacitor arrays: equal cap_mim_m3_1 units in common centroid, in a ring of dummies.
 
-Every column of units carries a vertical met4 strip for each group's top plate
-and a met2 strip for each group's bottom plate. A unit has via3 only under its
-own group's met4 strip and via2 only under its own met2 strip, so no wire
-crosses another on its layer. The met4 strips end on met3 pin buses above the
-array and the met2 strips on met3 pin buses below it.
+Every column of units carries a vertical met4 strip for each group's top plate,
+with a DUM strip between any two of them, and a met2 strip under each group's
+met4 strip for its bottom plate. A unit has via3 only under its own group's
+met4 strip and via2 only under its own met2 strip, so no wire crosses another
+on its layer. The strips end on met3 pin buses above and below the array, laid
+out so that a 180 degree turn about the centre takes every group's wiring onto
+its partner's.
 """
 
 import re
@@ -24,6 +26,7 @@ GROUP_NAME = re.compile(r"[A-Z][A-Z0-9]{0,7}")
 
 # cuts
 VIA2 = nm(tech.via2_1a)
+VIA2_SPACE = nm(tech.via2_2)
 VIA3 = nm(tech.via3_1)
 VIA3_PITCH = nm(tech.via3_1 + tech.via3_2)
 CAPM_VIA3 = nm(tech.capm_4)
@@ -44,6 +47,11 @@ STRIP_MARGIN = 2 * (CAPM_VIA3 - (STRIP - VIA3) // 2)               # capm width 
 BUS = 800
 BUS_SPACE = nm(tech.m3_2)
 BUS_CUTS = 2
+
+# met2 pad under a group's strip in each unit's tab, for two via2 side by side
+PAD_X = nm(tech.via2_4)
+PAD_Y = nm(tech.via2_5)
+PAD_CUTS = 2
 
 
 def top_pin(group):
@@ -80,7 +88,14 @@ class MimArray:
     Each group's units sit in pairs that are point-symmetric about the array
     centre, so every group's centroid is exactly the centre; when rows x
     columns is odd, the one group with an odd count also takes the middle unit.
-    dummies is the width of the dummy ring in units (0 or 1).
+    dummies is the width of the dummy ring in units (0 or 1); an array of more
+    than one group needs the ring, because its DUM net shields the groups'
+    strips from each other.
+
+    Group i's partner is group n-1-i in the order of groups (CSP with CSN and
+    CEP with CEN in CSP, CEP, CEN, CSN); the middle group of an odd count has
+    none. A 180 degree turn about the centre takes the strips and buses of
+    each group onto those of its partner.
     """
 
     w: float
@@ -102,11 +117,14 @@ class MimArray:
         check_count(owner, "columns", self.columns, 1, MAX_SIDE)
         check_count(owner, "dummies", self.dummies, 0, 1)
         object.__setattr__(self, "groups", self._checked_groups(owner))
+        if len(self.groups) > 1 and not self.dummies:
+            raise DesignError(f"{owner}: {len(self.groups)} groups need dummies=1, because the DUM strips "
+                              f"shield the groups' top-plate strips from each other")
 
         strips = len(self.column_nets(False))
         least = (strip_span(strips) + STRIP_MARGIN) / 1000
         if nm(self.w) < strip_span(strips) + STRIP_MARGIN:
-            raise DesignError(f"{owner}: w = {self.w} um leaves no room for {strips} top-plate strips "
+            raise DesignError(f"{owner}: w = {self.w} um leaves no room for {strips} strips "
                               f"over a unit; the least w for them is {least:g} um")
 
     def _checked_groups(self, owner):
@@ -155,14 +173,51 @@ class MimArray:
             ports.append(DUMMY)
         return tuple(ports)
 
+    def partner(self, group):
+        """The group that a 180 degree turn maps group onto, or None for the middle one of an odd count."""
+        names = [name for name, _ in self.groups]
+        other = names[len(names) - 1 - names.index(group)]
+        return None if other == group else other
+
     def column_nets(self, dummy_column):
-        """Nets whose strips run up a column, from left to right, with DUM between the two halves of the groups."""
+        """Nets whose strips run up a column, from left to right in a column that is not reversed."""
         if dummy_column:
             return [DUMMY]
         names = [name for name, _ in self.groups]
+        if not self.dummies:
+            return names
+        if len(names) == 1:
+            return names + [DUMMY]
+        nets = names[:1]
+        for name in names[1:]:
+            nets += [DUMMY, name]
+        return nets
+
+    def drawn_columns(self):
+        return self.columns + 2 * self.dummies
+
+    def reversed_column(self, column):
+        """Whether a column takes its strips right to left: the same for columns j and C-1-j, alternating otherwise."""
+        return min(column, self.drawn_columns() - 1 - column) % 2 == 1
+
+    def buses(self):
+        """Nets of the pin buses above and below the array, each from the array outward.
+
+        The top plates of the first half of the groups and the bottom plates of
+        the second half lie above, and the rest below, so that each group's
+        buses mirror its partner's.
+        """
+        names = [name for name, _ in self.groups]
+        half = len(names) // 2
+        first = names[:half]
+        second = names[len(names) - half:][::-1]
+        middle = names[half:len(names) - half]
+        above = [top_pin(g) for g in first + middle] + [bottom_pin(g) for g in second]
+        below = [top_pin(g) for g in second] + [bottom_pin(g) for g in middle + first]
         if self.dummies:
-            names.insert((len(names) + 1) // 2, DUMMY)
-        return names
+            above.insert(0, DUMMY)
+            below.insert(0, DUMMY)
+        return above, below
 
     # placement
     def placement(self):
@@ -240,25 +295,31 @@ class MimArray:
         return "\n".join(lines)
 
     def strips(self, column):
-        """x edges of each net's strip over a column of units, spread evenly over the capm.
+        """(net, x0, x1) of each strip over a column of units, left to right, spread evenly over the capm.
 
-        Every other column takes the strips in reverse order, so strips of one
-        net face each other across the gap between columns.
+        The strips of a pair of partners lie at mirrored places in the column,
+        so that a column and its counterpart on the other side of the centre
+        hold each other's strips turned by 180 degrees. When the room left over
+        is odd on the 5 nm grid, the gap or gaps in the middle of the column
+        take the extra 5 nm.
         """
         px, _ = self.pitch()
         dummy_column = self.dummies and column in (0, self.columns + 1)
         nets = self.column_nets(dummy_column)
-        if column % 2:
+        if self.reversed_column(column):
             nets.reverse()
+        count = len(nets)
+        far = nm(self.w) - STRIP
+        room = far - STRIP_MARGIN
+        step = room // max(count - 1, 1) // 5 * 5
+        lead = (room - step * (count - 1)) // 2 // 5 * 5
+        offsets = [STRIP_MARGIN // 2 + lead + k * step for k in range((count + 1) // 2)]
+        offsets += [far - offset for offset in reversed(offsets[:count // 2])]
         x0 = column * px
-        room = nm(self.w) - STRIP_MARGIN - STRIP
-        step = room // max(len(nets) - 1, 1) // 5 * 5
-        first = x0 + STRIP_MARGIN // 2 + (room - step * (len(nets) - 1)) // 2 // 5 * 5
-        return {net: (first + k * step, first + k * step + STRIP) for k, net in enumerate(nets)}
+        return [(net, x0 + offset, x0 + offset + STRIP) for net, offset in zip(nets, offsets)]
 
     def drawing(self):
         drawing = Drawing(self.name)
-        d = self.dummies
         units = self.units()
         left = min(u[1] for u in units) - PLATE
         right = max(u[3] for u in units) + PLATE
@@ -267,46 +328,61 @@ class MimArray:
         px, _ = self.pitch()
         via3_in = (STRIP - VIA3) // 2
 
-        # units: capm, plate, top-plate cuts, and the bottom-plate cut in the tab
+        # units: capm, plate, top-plate cuts, and the bottom-plate cuts in the tab
         for net, x0, y0, x1, y1 in units:
-            strip = self.strips(x0 // px)[net]
-            sx = strip[0] + via3_in
+            strips = [(a, b) for name, a, b in self.strips(x0 // px) if name == net]
             drawing.rect("capm", x0, y0, x1, y1)
             drawing.rect("met3", x0 - PLATE, y0 - TAB, x1 + PLATE, y1 + PLATE)
-            for y in spread(y0 + CAPM_VIA3, y1 - CAPM_VIA3, VIA3, VIA3_PITCH):
-                drawing.rect("via3", sx, y, sx + VIA3, y + VIA3)
-            cut_y = y0 - nm(tech.capm_5) - VIA3
+            for a, _ in strips:
+                for y in spread(y0 + CAPM_VIA3, y1 - CAPM_VIA3, VIA3, VIA3_PITCH):
+                    drawing.rect("via3", a + via3_in, y, a + via3_in + VIA3, y + VIA3)
             if net == DUMMY:
-                drawing.rect("via3", sx, cut_y, sx + VIA3, cut_y + VIA3)
-            else:
-                cx = (strip[0] + strip[1] - VIA2) // 2
-                drawing.rect("via2", cx, cut_y, cx + VIA2, cut_y + VIA2)
+                cut_y = y0 - nm(tech.capm_5) - VIA3
+                for a, _ in strips:
+                    drawing.rect("via3", a + via3_in, cut_y, a + via3_in + VIA3, cut_y + VIA3)
+                continue
+            (a, b), = strips
+            cut_y = y0 - nm(tech.capm_8) - VIA2
+            span = PAD_CUTS * VIA2 + (PAD_CUTS - 1) * VIA2_SPACE
+            cut_x = (a + b - span) // 2
+            drawing.rect("met2", cut_x - PAD_X, cut_y - PAD_Y, cut_x + span + PAD_X, cut_y + VIA2 + PAD_Y)
+            for k in range(PAD_CUTS):
+                x = cut_x + k * (VIA2 + VIA2_SPACE)
+                drawing.rect("via2", x, cut_y, x + VIA2, cut_y + VIA2)
 
-        # pin buses, top plates above and bottom plates below
-        top_nets = [DUMMY if net == DUMMY else top_pin(net) for net in self.column_nets(False)]
-        bottom_nets = [bottom_pin(name) for name, _ in self.groups]
-        top_bus, bottom_bus = {}, {}
-        for k, net in enumerate(top_nets):
+        # pin buses, mirrored about the array
+        above, below = self.buses()
+        buses = {}
+        for k, net in enumerate(above):
             y = capm_top + FOREIGN + k * (BUS + BUS_SPACE)
-            top_bus[net] = (y, y + BUS)
-            drawing.pin(net, "met3", left, y, right, y + BUS)
-        for k, net in enumerate(bottom_nets):
+            buses.setdefault(net, []).append((y, y + BUS))
+        for k, net in enumerate(below):
             y = capm_bottom - FOREIGN - k * (BUS + BUS_SPACE)
-            bottom_bus[net] = (y - BUS, y)
-            drawing.pin(net, "met3", left, y - BUS, right, y)
+            buses.setdefault(net, []).append((y - BUS, y))
+        for net, spans in buses.items():
+            for b0, b1 in spans:
+                drawing.pin(net, "met3", left, b0, right, b1)
 
-        # strips, each ending on its own bus
-        for column in range(self.columns + 2 * d):
-            for net, (a, b) in self.strips(column).items():
-                top = DUMMY if net == DUMMY else top_pin(net)
-                b0, b1 = top_bus[top]
-                drawing.rect("met4", a, capm_bottom - TAB, b, b1)
-                self._bus_cuts(drawing, "via3", VIA3, a, b, b0, b1)
-                if net == DUMMY:
-                    continue
-                b0, b1 = bottom_bus[bottom_pin(net)]
-                drawing.rect("met2", a, b0, b, capm_top + PLATE)
-                self._bus_cuts(drawing, "via2", VIA2, a, b, b0, b1)
+        # Strips run from the far side of the array to their bus, and DUM strips from bus to bus.
+        for column in range(self.drawn_columns()):
+            for name, a, b in self.strips(column):
+                wires = [("met4", "via3", VIA3, DUMMY if name == DUMMY else top_pin(name))]
+                if name != DUMMY:
+                    wires.append(("met2", "via2", VIA2, bottom_pin(name)))
+                for layer, cut, size, net in wires:
+                    spans = buses[net]
+                    y0 = min(b0 for b0, _ in spans)
+                    y1 = max(b1 for _, b1 in spans)
+                    if y0 > capm_top:
+                        y0 = capm_bottom - TAB
+                    if y1 < capm_bottom:
+                        y1 = capm_top + TAB
+                    drawing.rect(layer, a, y0, b, y1)
+                    for b0, b1 in spans:
+                        self._bus_cuts(drawing, cut, size, a, b, b0, b1)
+
+        # the array closed to routing on every layer
+        drawing.block(left, capm_bottom - TAB, right, capm_top + PLATE)
         return drawing
 
     @staticmethod
