@@ -205,7 +205,8 @@ class MimArray:
 
         The top plates of the first half of the groups and the bottom plates of
         the second half lie above, and the rest below, so that each group's
-        buses mirror its partner's.
+        buses mirror its partner's. A DUM bus follows every top-plate bus above
+        and the bus at the same place below, unless it is the outermost.
         """
         names = [name for name, _ in self.groups]
         half = len(names) // 2
@@ -214,10 +215,19 @@ class MimArray:
         middle = names[half:len(names) - half]
         above = [top_pin(g) for g in first + middle] + [bottom_pin(g) for g in second]
         below = [top_pin(g) for g in second] + [bottom_pin(g) for g in middle + first]
-        if self.dummies:
-            above.insert(0, DUMMY)
-            below.insert(0, DUMMY)
-        return above, below
+        if not self.dummies:
+            return above, below
+
+        shielded = len(first + middle)
+        sides = []
+        for side in (above, below):
+            buses = [DUMMY]
+            for k, net in enumerate(side):
+                buses.append(net)
+                if k < shielded and k < len(side) - 1:
+                    buses.append(DUMMY)
+            sides.append(buses)
+        return tuple(sides)
 
     # placement
     def placement(self):

@@ -286,11 +286,14 @@ def test_a_half_turn_maps_each_group_onto_its_partner(array):
     assert checked
 
 
+D = DUMMY
+
+
 @pytest.mark.parametrize("groups,above,below", [
-    (FOUR, [DUMMY, "CSP_TOP", "CEP_TOP", "CSN_BOT", "CEN_BOT"], [DUMMY, "CSN_TOP", "CEN_TOP", "CSP_BOT", "CEP_BOT"]),
-    ((("A", 4), ("B", 1), ("C", 4)), [DUMMY, "A_TOP", "B_TOP", "C_BOT"], [DUMMY, "C_TOP", "B_BOT", "A_BOT"]),
-    ((("CP", 8), ("CN", 8)), [DUMMY, "CP_TOP", "CN_BOT"], [DUMMY, "CN_TOP", "CP_BOT"]),
-    ((("C", 16),), [DUMMY, "C_TOP"], [DUMMY, "C_BOT"]),
+    (FOUR, [D, "CSP_TOP", D, "CEP_TOP", D, "CSN_BOT", "CEN_BOT"], [D, "CSN_TOP", D, "CEN_TOP", D, "CSP_BOT", "CEP_BOT"]),
+    ((("A", 4), ("B", 1), ("C", 4)), [D, "A_TOP", D, "B_TOP", D, "C_BOT"], [D, "C_TOP", D, "B_BOT", D, "A_BOT"]),
+    ((("CP", 8), ("CN", 8)), [D, "CP_TOP", D, "CN_BOT"], [D, "CN_TOP", D, "CP_BOT"]),
+    ((("C", 16),), [D, "C_TOP"], [D, "C_BOT"]),
 ])
 def test_buses_are_mirrored(groups, above, below):
     count = sum(units for _, units in groups)
@@ -304,6 +307,12 @@ def test_buses_are_mirrored(groups, above, below):
     assert [net for y, net in sorted(pins) if y > capm_top] == above
     assert [net for y, net in sorted(pins, reverse=True) if y < capm_bottom] == below
     assert array.buses() == (above, below)
+
+    # a top-plate bus has DUM on both sides, or is the outermost
+    for side in (above, below):
+        for inner, outer in zip(side, side[1:]):
+            if inner.endswith("_TOP") or outer.endswith("_TOP"):
+                assert D in (inner, outer)
 
 
 @pytest.mark.parametrize("array", [cell for cell in CELLS if isinstance(cell, MimArray)], ids=lambda a: a.name)
