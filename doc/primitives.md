@@ -81,11 +81,13 @@ which gives 14 units of 8 um by 8 um for each Cs (1.86 pF) and 10 for each Ce (1
 |---|---|
 | `w`, `l` | x and y sides of one unit's capm, 2 um to 20 um on the 5 nm grid |
 | `rows`, `columns` | active units, 1 to 8 each |
-| `groups` | 1 to 4 pairs of (name, units), in the order the strips and pins take |
-| `dummies` | width of the dummy ring in units, 0 or 1 (default 1) |
+| `groups` | 1 to 4 pairs of (name, units), P groups first and their N partners in reverse order |
+| `dummies` | width of the dummy ring in units, 0 or 1 (default 1), and 1 for more than one group |
 | `kit` | sky130A |
 
-The least side of 2 um is the least that the kit's device generator for cap_mim_m3_1 draws, although capm.1 alone would allow 1 um. A group name is 1 to 8 capitals and digits, starting with a capital, and may not be DUM. The units of all groups must add up to rows x columns. Every count must be even, except that in an array with an odd number of units exactly one group is odd and takes the middle unit. A unit must also be wide enough for the strips over it (see below), which needs w of at least 0.65 um x (strips - 1) + 0.48 um. That is 1.78 um for two groups with dummies and 3.08 um for four groups with dummies, so `MimArray(3.075, 2.0, 4, 4, ...)` with four groups is refused.
+The order of `groups` sets the partners. Group i of n is the partner of group n-1-i, so in (CSP, CEP, CEN, CSN) CSP pairs with CSN and CEP with CEN, and the middle group of an odd count has no partner. The layout is drawn so that a half turn about the array centre takes every group's wiring onto its partner's. In the sampler the top plates are the OTA's summing nodes, and this keeps the parasitics of the P side equal to those of the N side.
+
+The least side of 2 um is the least that the kit's device generator for cap_mim_m3_1 draws, although capm.1 alone would allow 1 um. A group name is 1 to 8 capitals and digits, starting with a capital, and may not be DUM. The units of all groups must add up to rows x columns. Every count must be even, except that in an array with an odd number of units exactly one group is odd and takes the middle unit. An array of two or more groups needs the dummy ring, because its net DUM shields the groups from each other (see below), so `dummies=0` is accepted for a single group only. A unit must also be wide enough for the strips over it, which needs w of at least 0.65 um x (strips - 1) + 0.48 um. A column carries 2n - 1 strips for n groups, so the least w is 1.78 um for two groups, 3.08 um for three and 4.38 um for four, and `MimArray(4.375, 2.0, 4, 4, ...)` with four groups is refused.
 
 The cell name carries every parameter, for example `mim_w8_l8_r6_c8_cspx14_cepx10_cenx10_csnx14_d1`. Group names are written in lower case with the count after an x.
 
@@ -102,37 +104,77 @@ Each unit is paired with the unit that is point-symmetric to it about the array 
 
 ### Layout
 
-A unit is a capm rectangle of w by l over a met3 bottom plate of its own. The plate encloses the capm by 0.14 um on three sides and reaches 0.43 um below it, where the bottom-plate cut sits. Units repeat at w + 1.48 um across and l + 1.77 um up. The first is set by capm.2b (bottom plates 1.2 um apart) and the second by Magic's 1.34 um from a capm to any other plate's met3 (capm.11), measured from the lower unit's capm to the upper unit's plate.
+A unit is a capm rectangle of w by l over a met3 bottom plate of its own. The plate encloses the capm by 0.14 um on three sides and reaches 0.43 um below it, where the bottom-plate cuts sit. Units repeat at w + 1.48 um across and l + 1.77 um up. The first is set by capm.2b (bottom plates 1.2 um apart) and the second by Magic's 1.34 um from a capm to any other plate's met3 (capm.11), measured from the lower unit's capm to the upper unit's plate.
 
-The top plates are wired on met4 and the bottom plates on met2, and neither layer carries a crossing. Each column of units has a vertical met4 strip, 0.35 um wide, for each group and for DUM, spread evenly across the capm. A unit has a column of via3 inside its capm under its own group's strip only, and the other strips pass over it without contact. Under each met4 strip of a group runs a met2 strip of the same group, which takes the bottom plate through a via2 in the plate's tab. The met4 strips end on met3 buses above the array, one for each group's top plate and one for DUM, and the met2 strips end on met3 buses below it, one for each group's bottom plate. A bus spans the whole cell width, lies 1.34 um or more from the nearest capm, and is itself the pin.
+The top plates are wired on met4 and the bottom plates on met2, and neither layer carries a crossing. Each column of units has vertical met4 strips, 0.35 um wide at a pitch of at least 0.65 um, spread evenly across the capm. In a column the strips read g0, DUM, g1, DUM, ..., g(n-1) for the groups in the order of `groups`, so a DUM strip stands between every two groups and no two groups' strips are neighbours. A single group has its strip and one DUM strip, and the columns of the dummy ring carry one DUM strip each. A unit has a column of via3 inside its capm under its own group's strip only, and the other strips pass over it without contact. Under each group's met4 strip runs a met2 strip of the same group. Each active unit takes its bottom plate onto that strip through two via2 side by side in its tab, on a met2 pad of 0.68 um by 0.37 um under the strip, 0.14 um below the capm (Magic's capm to via2 spacing).
 
-The strips in a column follow the order of `groups`, with DUM in the middle, and every other column mirrors the order. Strips of one net therefore face each other across the gap between columns, and the top plates of different groups couple mainly through neighbouring strips within a column. Pick the group order with this in mind. In the example above, CSP sits next to CEP and CEN next to CSN, and the extraction below shows 39 fF between those top plates against 1.0 fF between CSP and CSN. The met2 strips pass under the plates of other groups, so the bottom plates of different groups couple more, by 24 fF to 54 fF in the same extraction.
+Columns j and C-1-j of the C drawn columns (dummy ring included) take their strips in the same orientation, and the orientation alternates from one column to the next towards the centre. A column j is reversed when the smaller of j and C-1-j is odd. A half turn about the centre then takes column j onto column C-1-j with its strip order reversed, which puts every group's strips onto its partner's. Across the gap between two alternating columns, strips of one group face each other. When C is even, the two middle columns have the same orientation, and across the gap between them the last group's strip faces the first group's (CSN faces CSP in the example), 1.61 um apart or more. These two are partners, so this coupling is the same seen from either side.
 
-The dummy ring holds whole units of the same size. Each dummy has its top plate on the DUM strip through via3 in its capm and its bottom plate on the same strip through a via3 in its tab, so both plates of a dummy are on DUM. DUM is a pin and should be tied at the level above to a quiet net, normally ground. The schematic lists each dummy as a unit with both terminals on DUM, and LVS drops them as shorted devices.
+The strips end on met3 buses, 0.8 um wide at a pitch of 1.1 um, that span the whole cell width and begin 1.34 um from the nearest capm. Each bus is itself a pin. The top-plate buses of the first half of the groups lie above the array and those of the second half below it, while the bottom-plate buses go the other way. A DUM bus lies next to the array on each side and beside every top-plate bus that is not the outermost. For the example the buses read, from the array outward,
+
+| Side | Buses |
+|---|---|
+| above | DUM, CSP_TOP, DUM, CEP_TOP, DUM, CSN_BOT, CEN_BOT |
+| below | DUM, CSN_TOP, DUM, CEN_TOP, DUM, CSP_BOT, CEP_BOT |
+
+With an odd count the middle group's top-plate bus comes after the first half above, and its bottom-plate bus after the second half's top-plate buses below. A single group has its top-plate bus above and its bottom-plate bus below. A group's met4 strips run from 0.43 um beyond the far edge of the array (counted from the outermost capm) to its top-plate bus, and its met2 strips run the other way, from 0.43 um beyond the opposite edge to its bottom-plate bus. So CSP's met4 strips rise from below the array to CSP_TOP above it, and CSN's come down from above the array to CSN_TOP below it. The DUM strips run from the outermost DUM bus below to the outermost DUM bus above, and each strip has two cuts on each of its buses.
+
+A half turn about the array centre maps every group's met4 and met2 strips and its buses exactly onto its partner's. Only the tabs break the symmetry, with their met2 pads and via2, because every tab lies below its capm. When w leaves an odd number of 5 nm steps, the middle strip of a column (DUM, or the middle group's) also sits 5 nm off the column's centre.
+
+The dummy ring holds whole units of the same size. Each dummy has via3 columns in its capm under every DUM strip of its column and a via3 in its tab under each of them, so both plates of a dummy are on DUM. DUM is a pin and should be tied at the level above to a quiet net, normally ground. The schematic lists each dummy as a unit with both terminals on DUM, and LVS drops them as shorted devices.
+
+The LEF closes the array to routing. The area of all capm and plates, dummy ring included, is a blockage on every routing layer from li1 to met5, and the buses outside it are the pins.
 
 | Pin | Layer | Place | Net |
 |---|---|---|---|
-| `G_TOP` | met3 | bus above the array, in the order of `groups` | top plates (capm) of group G |
-| `G_BOT` | met3 | bus below the array, in the order of `groups` | bottom plates (met3) of group G |
-| `DUM` | met3 | bus above the array, between the two halves of the groups | both plates of the dummies (only with `dummies=1`) |
+| `G_TOP` | met3 | bus above the array for the first half of `groups` and the middle group, below it for the second half | top plates (capm) of group G |
+| `G_BOT` | met3 | bus on the other side from `G_TOP` | bottom plates (met3) of group G |
+| `DUM` | met3 | buses next to the array and beside each top-plate bus | both plates of the dummies and the shields (only with `dummies=1`) |
 
 The SPICE view has one line for each unit, top plate first, for example `X12 CSP_TOP CSP_BOT sky130_fd_pr__cap_mim_m3_1 w=8 l=8`, and no `m=`.
 
-The sweep's MIM cells run from the smallest array the class accepts (`mim_w2_l2_r1_c1_cx1_d0`, one 2 um unit with no dummies) to the largest (`mim_w20_l20_r8_c8_cspx16_cepx16_cenx16_csnx16_d1`, 8 x 8 units of 20 um in four groups with the dummy ring). LVS checks plate order unit by unit. A schematic of the 6 x 8 array with the plates of one CSP unit exchanged fails it ("port CSP_TOP lacks 1 cap_mim_m3_1 bottom plate"), in a scratch configuration that pointed the schematic at such a copy.
+The sweep's MIM cells run from the smallest array the class accepts (`mim_w2_l2_r1_c1_cx1_d0`, one 2 um unit with no dummies) to the largest (`mim_w20_l20_r8_c8_cspx16_cepx16_cenx16_csnx16_d1`, 8 x 8 units of 20 um in four groups with the dummy ring), and hold the narrowest four-group array (`mim_w4p38_l2_r4_c4_cspx4_cepx4_cenx4_csnx4_d1`). LVS checks plate order unit by unit. A schematic of the 6 x 8 array with the plates of one CSP unit exchanged fails it ("port CSP_TOP lacks 1 cap_mim_m3_1 bottom plate"), in a scratch configuration that pointed the schematic at such a copy.
+
+### Coupling between the groups
+
+Before the shields, each column carried the groups' met4 strips side by side at the least spacing, and all top-plate buses lay above the array in the order CSP, CEP, DUM, CEN, CSN. The figures below compare that arrangement (commit 27c79ae) with the present one. Each was made with `signoff extract signoff/primitives.toml CELL` followed by `python -m analysis.coupling build/extracted/CELL.spice`, which sums Magic's coupling capacitors between every two nets and to the substrate. The narrowest four-group cell moved from w = 3.08 um to 4.38 um with the change, so its two columns compare `mim_w3p08_l2_r4_c4_cspx4_cepx4_cenx4_csnx4_d1` with `mim_w4p38_l2_r4_c4_cspx4_cepx4_cenx4_csnx4_d1`.
+
+Top plate to top plate, in fF:
+
+| Pair | 4 x 4, before | 4 x 4, after | 6 x 8, before | 6 x 8, after | 8 x 8, before | 8 x 8, after |
+|---|---|---|---|---|---|---|
+| CSP_TOP and CEP_TOP | 13.21 | 0.27 | 39.24 | 0.84 | 56.01 | 1.06 |
+| CEN_TOP and CSN_TOP | 14.74 | 0.27 | 40.40 | 0.84 | 56.40 | 1.06 |
+| CSP_TOP and CSN_TOP | 0.41 | 0.95 | 1.02 | 3.32 | 1.10 | 9.28 |
+| CSP_TOP and CEN_TOP | 0.29 | 0.006 | 1.01 | 0.013 | 1.14 | 0.013 |
+| CEP_TOP and CSN_TOP | 0.39 | 0.006 | 0.98 | 0.013 | 1.05 | 0.013 |
+| CEP_TOP and CEN_TOP | 0.27 | 0.003 | 0.97 | 0.006 | 1.10 | 0.006 |
+
+Each plate to the substrate, P and N side by side, in fF:
+
+| Plate | 4 x 4, before | 4 x 4, after | 6 x 8, before | 6 x 8, after | 8 x 8, before | 8 x 8, after |
+|---|---|---|---|---|---|---|
+| CSP_TOP / CSN_TOP | 1.35 / 2.28 | 1.12 / 1.12 | 5.87 / 9.28 | 4.83 / 4.83 | 14.38 / 28.63 | 15.80 / 15.80 |
+| CEP_TOP / CEN_TOP | 0.60 / 0.62 | 0.65 / 0.65 | 2.49 / 2.72 | 2.03 / 2.03 | 6.32 / 6.50 | 5.28 / 5.28 |
+| CSP_BOT / CSN_BOT | 3.21 / 5.73 | 5.30 / 5.30 | 34.64 / 42.91 | 40.55 / 40.55 | 165.12 / 184.93 | 177.96 / 177.96 |
+| CEP_BOT / CEN_BOT | 2.66 / 2.76 | 6.20 / 6.20 | 36.05 / 36.45 | 41.98 / 41.98 | 209.11 / 209.63 | 208.41 / 208.41 |
+
+The coupling between a group and its neighbour on the same side falls by a factor of about 50, to 0.35% of a group's capacitance in the 4 x 4 cell and under 0.07% in the other two. Each plate's capacitance to the substrate now equals its partner's to the printed digit, and the couplings of partners to DUM agree within 0.03 fF. CSP_TOP and CSN_TOP couple more than before, across the gap between the two middle columns, but they are partners. The DUM buses beside the top-plate buses were added because, with the strip shields alone, the CSP_TOP and CEP_TOP buses ran side by side 0.3 um apart over the whole cell width. That layout read 4.41 fF, 11.35 fF and 23.89 fF between CSP_TOP and CEP_TOP in the 4 x 4, 6 x 8 and 8 x 8 cells (the same two commands).
+
+The shields have a cost. Each top plate now sees more capacitance to DUM, 79.9 fF for CSP_TOP in the 6 x 8 array against 19.1 fF before, which adds to the load of the summing node but is the same on both sides. The 6 x 8 array grew from 8271 um2 to 8786 um2 (area figures of `signoff run signoff/primitives.toml` before and after, as listed in the sweep table). The met4 and met2 strips of a group still pass over the units of the other groups in their column, so each top plate keeps some coupling to the other groups' bottom plates (CEP_TOP to CSN_BOT and CEN_TOP to CSP_BOT are 15.25 fF each in the 6 x 8 array).
 
 ### Hand check of the capacitance
 
 The example array was extracted with `signoff extract signoff/primitives.toml mim_w8_l8_r6_c8_cspx14_cepx10_cenx10_csnx14_d1`, and the deck `analysis/mim_ac.sp` was run from the repository root with `ngspice -b analysis/mim_ac.sp` (4 s). It drives one group's top plate with 1 V AC at 1 MHz and holds the other ports at 0 V, so the current in the group's bottom-plate source gives the capacitance between its two pins.
 
-
 By hand, the kit's model in sky130.lib.spice (tt) gives 2.0 fF/um2 x 8.15 um x 8.15 um = 132.85 fF for one unit. The kit's older area and perimeter values (camimc = 2.00 fF/um2 and cpmimc = 0.19 fF/um) give 128 fF + 0.19 fF/um x 32 um = 134.08 fF. Magic adds the wiring between the two pins of the group.
 
 | Group | Units | Model, by hand (fF) | Wiring, extracted (fF) | Sum (fF) | Simulated (fF) | Area and perimeter, by hand (fF) |
 |---|---|---|---|---|---|---|
-| CSP | 14 | 1859.83 | 12.89 | 1872.72 | 1872.73 | 1877.12 |
-| CEP | 10 | 1328.45 | 12.51 | 1340.96 | 1340.96 | 1340.80 |
+| CSP | 14 | 1859.83 | 11.79 | 1871.62 | 1871.62 | 1877.12 |
+| CEP | 10 | 1328.45 | 10.89 | 1339.34 | 1339.34 | 1340.80 |
 
-The simulation agrees with the sum to 0.01 fF and with the area and perimeter figure to 0.3%. The simulated ratio CEP / CSP is 0.716 against 10 / 14 = 0.714 by unit count. With the other ports at 0 V, the top plate of CSP sees 1969 fF in all, so 96 fF (5%) goes to other nets, mostly the neighbouring CEP strip (39 fF) and DUM (19 fF).
+The simulation agrees with the sum to 0.01 fF and with the area and perimeter figure to 0.3%. The simulated ratio CEP / CSP is 0.716 against 10 / 14 = 0.714 by unit count. With the other ports at 0 V, the top plate of CSP sees 1989 fF in all, so 118 fF (6%) goes to other nets. Most of it is DUM (80 fF), and the largest share of another group's plates is CSN_BOT with 12.0 fF.
 
 ## res_xhigh_po string (`XhighPoString`)
 
