@@ -124,15 +124,25 @@ A review of the primitives, filed as an issue before the OTA and the sampler are
      - A contacted tap strip between every two rows, joined to the ring, and each row's own implant and lvtn. A single row is at most 20 um wide, which keeps its middle within about 13 um of a tap, so no tap is needed inside a row.
      - Both cells, ``mos_nfet_01v8_w20_l2_f64_d1_r4``, ``pair_nfet_01v8_w13_l1_f32_d1_r2``, ``pair_pfet_01v8_w20_l1_f32_d1_r2`` and ``pair_nfet_01v8_lvt_w20_l1_f16_d1_r1`` in the sweep's DRC. The first five failed LU.2 or LU.3 on the layout before the fix (``signoff run signoff/primitives.toml --only drc`` on a copy of the earlier commit with the new sweep). ``test_a_contacted_tap_strip_lies_between_every_two_rows``.
      - Fixed.
+   * - 2
+     - MIM group coupling and P/N asymmetry. Every group's met4 top-plate strip ran beside the others at the least spacing and the top-plate buses ran CSP, CEP, DUM, CEN, CSN outward. CEP_TOP to CSP_TOP was 13.2 fF in ``mim_w3p08_l2_r4_c4_cspx4_cepx4_cenx4_csnx4_d1`` and 39.2 fF in the 6 x 8 array, and CSP_TOP to substrate 14.4 fF against 28.6 fF for CSN_TOP in the 8 x 8 array of 20 um units.
+     - A DUM strip between every two groups' strips in a column, a DUM bus beside every top-plate bus but the outermost, and a layout that a half turn about the array centre maps onto itself with each group exchanged for its partner (group i and group n-1-i of ``groups``). A multi-group array needs the dummy ring, and four groups need w of at least 4.38 um.
+     - The coupling tables of the primitives document, before and after, from ``signoff extract`` and ``python -m analysis.coupling`` on the 4 x 4, 6 x 8 and 8 x 8 cells. Unit tests in ``tests/test_mim.py`` hold the shield between any two group strips, the half-turn symmetry of strips and buses, and the bus order.
+     - Fixed. Neighbouring groups on one side couple by 0.27 fF to 1.06 fF, and every plate's capacitance to the substrate equals its partner's. CSP_TOP and CSN_TOP couple by 3.3 fF (6 x 8) and 9.3 fF (8 x 8) across the two middle columns, which face each other under the half-turn rule.
    * - 3
      - LEFs left matched devices open to routing. In ``pair_nfet_01v8_w4_l1_f8_d1_r2`` li1 to met5 were open over the whole gate area. A LEF writer that also wrote every pin as an obstruction passed every test.
      - ``Drawing.block`` marks a device area, and the LEF writer closes li1 to met5 over it. A pin in a blocked area is refused when the LEF is written.
      - ``test_lef_blocks_every_routing_layer_over_the_device_area`` and ``test_lef_leaves_every_pin_open`` on a cell drawn far from the origin, and ``test_lef_closes_the_device_area_and_leaves_the_pins_open`` on every swept row, pair, mirror and resistor string. The second fails on a writer that writes pins as obstructions.
-     - Fixed for the transistor cells and the resistor strings.
+     - Fixed. The MIM array closes the area of all its capm and plates, and a test over every swept ``MimArray`` holds it (``tests/test_mim.py``). In ``mim_w8_l8_r4_c4_cpx8_cnx8_d1`` met4 was open over 2069 of 2304 um2 of capm, and met5 over all of it.
    * - 4
      - Pins over one device's gates. In one-row pairs the met3 pin strips ran over the centre fingers only (21 % of A's gate area under met3 and none of B's in ``pair_pfet_01v8_w1_l0p5_f8_d1_r1``, 50 % against 70 % in ``pair_nfet_01v8_w1_l0p15_f4_d1_r1``).
      - The pins stand in mirrored columns beside the rows, off the device area, and the buses and bars run out to them. No metal lies over any gate.
      - ``test_matched_devices_see_the_same_metal_over_their_gates`` on every pair and mirror in the sweep and two more, comparing the share of each device's gate area under li and met1 to met4.
+     - Fixed.
+   * - 5
+     - Single cuts on matched connections. Each active MIM unit reached its bottom plate through one via2, the gate bars GA, GB and VB reached met2 through one via and the pin through one via2, and the mirror's whole source current passed one via2.
+     - Two cuts on every via and via2 of the transistor cells (two vias stacked in each strap's crossing of a 0.6 um bus, two side by side under each pin on the bars, two via2 side by side wherever a pin meets a bus or bar), and two via2 side by side on a met2 pad in each MIM unit's tab.
+     - ``test_every_via_and_via2_comes_with_a_second_cut`` on every swept row, pair and mirror, and the cut counts of ``test_each_unit_reaches_its_own_pins`` on MIM arrays.
      - Fixed.
    * - 7
      - Bad numbers. ``Mosfet(w=nan)`` raised ValueError and ``w=inf`` OverflowError from the grid check, and a list as device raised TypeError, in every primitive. The six-line check of kit, device, w and l stood in both ``mosfet.py`` and ``mirror.py``.
