@@ -12,7 +12,7 @@ from odegen.views import check_count, check_device, check_kit, check_length, siz
 MAX_RATIO = 4
 MAX_UNITS = 32
 MAX_W = 10.0
-MAX_L = 4.0
+MAX_L = 10.0
 
 
 def centred_sequence(reference, output):

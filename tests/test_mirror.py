@@ -12,9 +12,9 @@ BAD = [
     ("w", 10.005),
     ("w", 2.0025),
     ("l", 0.145),
-    ("l", 4.005),
+    ("l", 10.005),
     ("l_cascode", 0.145),
-    ("l_cascode", 4.005),
+    ("l_cascode", 10.005),
     ("l_cascode", "0.5"),
     ("fingers", 0),
     ("fingers", 6),                # no multiple of 4
@@ -44,7 +44,7 @@ def test_unit_count_limit_with_ratio():
 
 
 def test_values_at_limits_are_accepted():
-    CascodeMirror("pfet_01v8", 10.0, 4.0, 4.0, 4, dummies=4)
+    CascodeMirror("pfet_01v8", 10.0, 10.0, 10.0, 4, dummies=4)
     CascodeMirror("nfet_01v8", 0.42, 0.15, 0.15, 32)
 
 
