@@ -7,7 +7,8 @@ from odegen.resistor import XhighPoString
 
 # the reference cells of the pair and mirror benches
 REFERENCE_PAIR = DiffPair("nfet_01v8", 4.0, 1.0, 8, rows=2)
-REFERENCE_MIRROR = CascodeMirror("nfet_01v8", 2.0, 1.0, 0.5, 8)
+REFERENCE_MIRROR = CascodeMirror("nfet_01v8", 10.0, 10.0, 1.0, 8)
+MIRROR_BIAS = Mosfet("nfet_01v8", 2.8, 1.0, 1)
 
 CELLS = [
     # rows
@@ -19,6 +20,7 @@ CELLS = [
     Mosfet("pfet_01v8", 4.0, 1.0, 16, dummies=2, rows=2),
     Mosfet("nfet_01v8_lvt", 1.0, 0.15, 3),
     Mosfet("pfet_01v8_lvt", 1.0, 0.35, 4, rows=2),
+    MIRROR_BIAS,
     # pairs
     DiffPair("nfet_01v8", 1.0, 0.15, 4),
     REFERENCE_PAIR,
