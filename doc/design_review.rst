@@ -103,4 +103,4 @@ A second review of the plan was filed as an issue. Nothing was simulated for it,
      - The ``mirror_ratio`` row (figure ``mirror.ratio_error_pct``) has a maximum of 1.0 % and no minimum. If the bench reported the signed error ``100 x (Iout/Iin - 1)``, a low output current would pass. For example, at ss_hot with the output held at 0.81 V, a cascode out of saturation that gives 19 uA for 20 uA in reads -5 %, which is under the limit.
      - The ``mirror`` bench reports the magnitude ``100 x |Iout/Iin - 1|``.
      - The faults ``mirror_output_low`` and ``mirror_output_high`` of ``signoff/primitives.toml``. Each replaces the measured output by an ideal mirror 1.1 % low or 1.1 % high, and ``signoff run`` must see the ``mirror_ratio`` row fail.
-     - Fixed. The ``mirror`` bench prints ``100 x |Iout/Iin - 1|``, both faults are caught, and the reference mirror meets the row at all three corners (0.53 % at worst, ff_cold).
+     - Fixed. The ``mirror`` bench prints ``100 x |Iout/Iin - 1|``, both faults are caught, and the reference mirror meets the row at all three corners (0.058 % at worst, ff_cold, in ``signoff run signoff/primitives.toml``).

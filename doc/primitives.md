@@ -41,11 +41,13 @@ An earlier arrangement with both drain buses above the diffusion gave 3.34 fF fr
 |---|---|
 | `device` | nfet_01v8, pfet_01v8, nfet_01v8_lvt, pfet_01v8_lvt |
 | `w` | width of every finger, 0.42 um to 10 um |
-| `l` | mirror length, the device's least length to 4 um |
-| `l_cascode` | cascode length, the device's least length to 4 um |
+| `l` | mirror length, the device's least length to 10 um |
+| `l_cascode` | cascode length, the device's least length to 10 um |
 | `fingers` | fingers of the reference mirror device, a multiple of 4 |
 | `ratio` | output over reference, 1 to 4, with at most 32 units in all |
 | `dummies` | 1 to 4 at each row end |
+
+The 10 um limit on both lengths is the library's own. The kit's model bins go on to 20 um, but the reference mirror below is the longest we need, because it must hold its mismatch under 1% at 3 sigma (see Mismatch below).
 
 The mirror is a low-voltage cascode. The mirror gates connect to IN, the cascode gates to a bias VB, and IN is the reference cascode's drain, so both mirror devices see the same drain voltage VB - Vgs(cascode) and the output can swing down to about two overdrives. A unit is four fingers stacked around one drain, S, mirror, inner node, cascode, drain, cascode, inner node, mirror, S. The mirror and cascode of one side share the inner strip (N1 for the reference, N2 for the output), and neighbouring units share their sources. The units form a palindrome with each kind spread evenly (BAAB at 1:1, BABBAB at 1:2), so both sides have the row's centre as their centroid. The mirror gates meet the IN bar above the row and the cascode gates the VB bar below it.
 
@@ -57,17 +59,77 @@ The mirror is a low-voltage cascode. The mirror gates connect to IN, the cascode
 | S | met3 | mirror sources |
 | B | met1 ring | body |
 
-The `mirror` bench (`benches/mirror.sp`) drives 20 uA into IN of the reference cell `mirror_nfet_01v8_w2_l1_lc0p5_f8_x1_d1` and holds OUT at half the supply. VB comes from a diode-connected nfet_01v8 (3.2 um by 1 um) fed with another 20 uA. The bench prints `ratio_error_pct` = 100 x abs(Iout/Iin - 1), a magnitude, so an output that is low fails the specification's 1% row as surely as one that is high. Two faults hold this. Each replaces the measured output by an ideal mirror, once 1.1% low and once 1.1% high, and `signoff run` must see the row fail under both (`tests/faults/mirror_output_low.patch` and `mirror_output_high.patch`).
+### Reference mirror and its bench
 
-| Corner | Iout (uA) | ratio_error_pct |
+The reference cell is `mirror_nfet_01v8_w10_l10_lc1_f8_x1_d1`. Each side has eight mirror fingers of 10 um by 10 um and eight cascode fingers of 10 um by 1 um, and the cell measures 208.8 um by 16.5 um. The `mirror` bench (`benches/mirror.sp`) drives 20 uA into IN and holds OUT at half the supply. It then sweeps OUT in 5 mV steps from 0.5 V to vdd - 0.4 V, which is the range the OTA will ask of a mirror of this style.
+
+VB comes from our own cell `mos_nfet_01v8_w2p8_l1_f1_d1_r1`, one 2.8 um by 1 um finger of the transistor row, diode-connected and fed with another 20 uA. Because it is a swept cell, it has its own DRC, LVS and LEF, and the deck holds no kit device. Its length equals the cascodes' 1 um, so the two thresholds move together over the corners. The voltage across the mirror devices is then the difference of the two overdrives less the cascodes' body effect. Both overdrives grow as the mobility falls with temperature, so this voltage runs from 164 mV at ff_cold to 240 mV at ss_hot, and it is highest where the mirror needs the most. The width of 2.8 um puts it at 195 mV at tt. At the bottom of the range the cascodes keep 0.26 V (ss_hot) to 0.34 V (ff_cold) across them, against a saturation voltage of 63 mV at tt (`analysis/mirror_rout.sp`, below).
+
+| Figure | Meaning |
+|---|---|
+| `ratio_error_pct` | 100 x abs(Iout/Iin - 1) with OUT at half supply |
+| `ratio_offset_pct` | 100 x (Iout/Iin - 1) with OUT at half supply, the signed error |
+| `iout_ua` | Iout at half supply |
+| `vds_mirror_in_mv`, `vds_mirror_out_mv` | voltage on N1 and N2, the drains of the reference and output mirror devices |
+| `vin_v` | voltage on IN |
+| `range_error_pct` | the largest 100 x abs(Iout/Iin - 1) over the sweep of OUT |
+| `range_worst_v` | the output voltage where that largest error lies |
+
+| Row | Figure | Limit | Kind |
+|---|---|---|---|
+| `mirror_ratio` | `ratio_error_pct` | at most 1% | locked, binding |
+| `mirror_range` | `range_error_pct` | at most 1% | own, binding |
+| `mirror_mismatch` | `ratio_offset_pct` | mean - 3 sigma and mean + 3 sigma within -1% and 1% over 30 samples | own, stretch |
+
+`ratio_error_pct` is a magnitude, so an output that is low fails the locked row as surely as one that is high. Two faults hold this. Each replaces the measured output by an ideal mirror, once 1.1% low and once 1.1% high, and `signoff run` must see the row fail under both (`tests/faults/mirror_output_low.patch` and `mirror_output_high.patch`). The mismatch row reads the signed figure instead, because a magnitude folds the distribution at zero and its sigma reads low. Over the same 300 samples (the 300-sample run under Mismatch) the magnitude has a sigma of 0.124% and the signed figure 0.208%. The unit tests run the bench on an ideal mirror with a known output resistance and check every figure above.
+
+The cascode's error vanishes where the output voltage meets the input voltage (0.64 V to 0.68 V), which is not far from half supply. A single point at half supply therefore says little about the cascode, and the range row sweeps the output.
+
+### Results at the corners
+
+The table is from `signoff sim signoff/primitives.toml mirror --corner tt,ss_hot,ff_cold --samples 0` on the extracted netlists. Iin is the bench's 20 uA source. With `--schematic` the figures agree within 0.0001% (0.036983% against 0.036997% at tt), because no parasitic matters at DC.
+
+| Corner | Iout (uA) | ratio_error_pct | range_error_pct | Worst at (V) | Vds reference, output (mV) | V(IN) (V) |
+|---|---|---|---|---|---|---|
+| tt, 1.8 V, 27 C | 20.007 | 0.037 | 0.105 | 1.40 | 195.3, 196.5 | 0.667 |
+| ss_hot, 1.62 V, 125 C | 20.005 | 0.024 | 0.073 | 1.22 | 239.8, 240.8 | 0.643 |
+| ff_cold, 1.98 V, -40 C | 20.012 | 0.058 | 0.156 | 1.58 | 164.2, 165.7 | 0.684 |
+
+The largest error over the range lies at its top at every corner, where the output is furthest from IN.
+
+### Mismatch
+
+The kit's nfet_01v8 model (the combined models) varies vth0 for each instance with a sigma of 3.356 mV / sqrt(w l), w and l in um, times a geometry factor of the model, (0.008 x 8 / l + 0.992)(0.035 x 7 / w + 0.965)(0.001 x 56 / (w l) + 0.999). The factor is 0.988 for a 10 um by 10 um finger. The model has no other active mismatch term for this device, so there is no separate beta term. The oxide-thickness term is commented out, and the kit's separate mismatch parameters (voff and toxe among them) are not part of the models that signoff loads.
+
+By hand, one mirror finger gets 0.331 mV, eight in parallel give 0.117 mV per side, and the difference of the two sides is 0.166 mV. The mirror runs at gm/Id = 12.7 /V at tt (`analysis/mirror_rout.sp`, below), so the sigma of Iout/Iin is 12.7 /V x 0.166 mV = 0.211%, or 0.633% at 3 sigma. The cascodes add a threshold difference of 0.557 mV (eight 10 um by 1 um fingers per side). It shifts the mirrors' drain voltages against each other and, through the mirror's output resistance of 160.6 kOhm at 20 uA, moves the ratio by 0.557 mV / 3.21 V = 0.017%, which is lost in quadrature.
+
+| Run | Netlist | Samples | Mean (%) | Sigma (%) | Mean - 3 sigma (%) | Mean + 3 sigma (%) |
+|---|---|---|---|---|---|---|
+| `signoff run signoff/primitives.toml` | extracted | 30 | 0.019 | 0.195 | -0.567 | 0.604 |
+| `signoff sim signoff/primitives.toml mirror --corner tt --samples 300` | extracted | 300 | 0.043 | 0.208 | -0.579 | 0.666 |
+| hand estimate | | | | 0.211 | -0.633 | 0.633 |
+
+The stretch row is met with about 0.4% to spare. The 300-sample sigma lies 1.7% under the hand figure.
+
+At a fixed current the spread goes as (gm/Id) / sqrt(W L). In strong inversion gm/Id grows as sqrt(W/L), so the spread falls as 1/L, and length is what buys matching. Widening at a fixed length drives the mirror toward weak inversion instead, where gm/Id stops near 1/(n Ut), about 28 /V with n = 1.4. At the earlier limit of 4 um even the largest 1:1 mirror the class allows (32 fingers of 10 um on each side, 1280 um2) has a threshold difference of 0.132 mV. With gm/Id between 20 /V and 28 /V its 3 sigma comes to 0.8% to 1.1% by hand, too close to the row for a 30-sample figure. Eight fingers of 10 um by 10 um give each side 800 um2 at W/L = 8. The mirror's saturation voltage is then 137 mV at tt against the 195 mV across it. A longer mirror would match better still, but its saturation voltage grows with the square root of its length and would close on the voltage across it at ss_hot. For comparison, the earlier reference cell (2 um by 1 um mirror fingers, 0.5 um cascodes) gave a sigma of 0.41 uA (2.0%) in Iout (`signoff sim signoff/primitives.toml mirror --corner tt --schematic --samples 30` at commit 27c79ae).
+
+### Hand check of the output resistance
+
+Over the range the error is close to a straight line in the output voltage, with a slope of 1 / (Iin Rout). For a cascode over a mirror, Rout = (gm + gmb) ro_c ro_m + ro_c + ro_m. `analysis/mirror_rout.sp` holds OUT at 0.9 V at tt, reads gm, gmb and gds of one output cascode finger and one output mirror finger, and multiplies them by the eight fingers of each. It compares that Rout with the slope of a sweep 10 mV either side of 0.9 V, and the line through the half-supply error with the sweep's error at both ends of the range (run `make build`, then `ngspice -b analysis/mirror_rout.sp` from the repository root, 4 s).
+
+| Quantity | Operating point, by hand | Sweep |
 |---|---|---|
-| tt | 20.066 | 0.330 |
-| ss_hot | 20.042 | 0.212 |
-| ff_cold | 20.107 | 0.533 |
+| (gm + gmb) ro of the cascodes | 206.6 | |
+| ro of the mirror devices | 160.6 kOhm | |
+| Rout | 33.72 MOhm | 33.72 MOhm |
+| error at 0.5 V | -0.022% | -0.032% |
+| error at 1.4 V | +0.111% | +0.105% |
 
-The table is from `signoff sim signoff/primitives.toml mirror --corner CORNER` on the extracted netlist. The schematic gives the same figures, because no parasitic matters at DC.
+With 20 uA x 33.72 MOhm = 674 V, the line rises by 0.148% per volt from the 0.037% at half supply. It meets the swept range figure at the top within 6%, so a factor of 2 in Rout would show at once. At the bottom the swept error is steeper than the line, because the cascodes have less voltage across them there and their gain falls.
 
-As a hand check of the ratio, `analysis/mirror_ratio.sp` feeds 10 uA into the extracted 1:3 nfet_01v8_lvt mirror and the extracted 1:2 pfet_01v8 mirror, each with its output at 0.9 V and a diode bias for VB (run `signoff extract signoff/primitives.toml mirror_nfet_01v8_lvt_w1_l0p5_lc0p5_f8_x3_d1 mirror_pfet_01v8_w2_l1_lc0p5_f8_x2_d2`, then `ngspice -b analysis/mirror_ratio.sp` from the repository root). The output over input reads 3.0044 and 1.9998, against 3 and 2 from the finger counts.
+### Hand check of the ratio
+
+`analysis/mirror_ratio.sp` feeds 10 uA into the extracted 1:3 nfet_01v8_lvt mirror and the extracted 1:2 pfet_01v8 mirror, each with its output at 0.9 V and a diode bias for VB (run `signoff extract signoff/primitives.toml mirror_nfet_01v8_lvt_w1_l0p5_lc0p5_f8_x3_d1 mirror_pfet_01v8_w2_l1_lc0p5_f8_x2_d2`, then `ngspice -b analysis/mirror_ratio.sp` from the repository root). The output over input reads 3.0044 and 1.9998, against 3 and 2 from the finger counts.
 
 ## MIM capacitor array (`MimArray`)
 
@@ -193,7 +255,7 @@ Note that the body's temperature coefficient (tc1 = -2.47e-3 per K in the model)
 
 ## Sweep and sign-off
 
-`odegen/sweep.py` lists the 36 cells that `make` builds, and `signoff/primitives.toml` lists the same cells (a unit test holds the two lists equal). They hold eight transistor rows, six pairs, seven mirrors, seven resistor strings and eight MIM arrays, each primitive with its smallest and largest accepted sizes among them. `signoff run signoff/primitives.toml` of 2026-12-22 passed drc, lvs, pex and lef on every cell, held the committed LEFs to the rebuilt ones, met both specification rows and caught both mirror faults (SIGNOFF PASS). doc/sweep_table.md lists every cell's area and wiring capacitance from that run.
+`odegen/sweep.py` lists the 37 cells that `make` builds, and `signoff/primitives.toml` lists the same cells (a unit test holds the two lists equal). They hold nine transistor rows (one of them the mirror bench's bias), six pairs, seven mirrors, seven resistor strings and eight MIM arrays, each primitive with its smallest and largest accepted sizes among them. The one exception is the mirrors' cascode length, which may go to 10 um while the longest swept cascode is 4 um. `signoff run signoff/primitives.toml` of 2026-12-22 passed drc, lvs, pex and lef on every cell, held the committed LEFs to the rebuilt ones, met every specification row (the two stretch rows included) and caught both mirror faults (SIGNOFF PASS). doc/sweep_table.md lists every cell's area and wiring capacitance from that run.
 
 ## Pair offset
 
@@ -206,4 +268,4 @@ The `pair` bench (`benches/pair.sp`) puts the reference pair `pair_nfet_01v8_w4_
 | `signoff sim signoff/primitives.toml pair --corner tt --schematic`, schematic | 30 | 0.916 | 3 sigma 2.98 mV |
 | `signoff sim signoff/primitives.toml pair --corner tt --samples 0`, no mismatch | 1 | | -2.2e-9 mV |
 
-As a hand check, the kit's nfet_01v8 model varies vth0 with a sigma of 3.356 mV / sqrt(w l) per instance (w and l in um). A 4 um by 1 um finger gets 1.68 mV, eight fingers in parallel give 0.59 mV per device, and the difference of two devices gives 0.84 mV. The 300-sample run reads 0.93 mV. The remaining 10% comes from the model's other mismatch terms (voff and toxe), which the hand figure leaves out.
+As a hand check, the kit's nfet_01v8 model varies vth0 with a sigma of 3.356 mV / sqrt(w l) per instance (w and l in um). A 4 um by 1 um finger gets 1.68 mV, eight fingers in parallel give 0.59 mV per device, and the difference of two devices gives 0.84 mV. The 300-sample run reads 0.93 mV. The remaining 10% is the model's geometry factor on the threshold shift (see the mirror's Mismatch section), which is 1.098 for a 4 um by 1 um finger and gives 0.92 mV.

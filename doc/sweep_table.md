@@ -12,6 +12,7 @@ Figures of `signoff run signoff/primitives.toml` (signoff 1.6c, verdict PASS).
 | `mos_pfet_01v8_w4_l1_f16_d2_r2` | Mosfet | 286.0 | 83.2 |
 | `mos_nfet_01v8_lvt_w1_l0p15_f3_d1_r1` | Mosfet | 28.3 | 5.0 |
 | `mos_pfet_01v8_lvt_w1_l0p35_f4_d1_r2` | Mosfet | 54.6 | 18.2 |
+| `mos_nfet_01v8_w2p8_l1_f1_d1_r1` | Mosfet | 49.9 | 7.2 |
 | `pair_nfet_01v8_w1_l0p15_f4_d1_r1` | DiffPair | 52.7 | 15.5 |
 | `pair_nfet_01v8_w4_l1_f8_d1_r2` | DiffPair | 292.8 | 65.8 |
 | `pair_pfet_01v8_w1_l0p5_f8_d1_r1` | DiffPair | 123.3 | 50.2 |
@@ -19,7 +20,7 @@ Figures of `signoff run signoff/primitives.toml` (signoff 1.6c, verdict PASS).
 | `pair_nfet_01v8_lvt_w4_l0p5_f8_d1_r2` | DiffPair | 201.6 | 52.3 |
 | `pair_pfet_01v8_lvt_w0p42_l0p35_f4_d1_r1` | DiffPair | 62.9 | 26.6 |
 | `mirror_nfet_01v8_w0p42_l0p15_lc0p15_f4_x1_d1` | CascodeMirror | 75.8 | 21.7 |
-| `mirror_nfet_01v8_w2_l1_lc0p5_f8_x1_d1` | CascodeMirror | 328.5 | 76.8 |
+| `mirror_nfet_01v8_w10_l10_lc1_f8_x1_d1` | CascodeMirror | 3438.6 | 377.5 |
 | `mirror_pfet_01v8_w2_l1_lc0p5_f8_x2_d2` | CascodeMirror | 497.0 | 186.6 |
 | `mirror_nfet_01v8_lvt_w1_l0p5_lc0p5_f8_x3_d1` | CascodeMirror | 408.9 | 108.4 |
 | `mirror_nfet_01v8_w0p42_l0p15_lc0p15_f12_x4_d4` | CascodeMirror | 401.7 | 125.7 |
