@@ -103,7 +103,7 @@ A second review of the plan was filed as an issue. Nothing was simulated for it,
      - The ``mirror_ratio`` row (figure ``mirror.ratio_error_pct``) has a maximum of 1.0 % and no minimum. If the bench reported the signed error ``100 x (Iout/Iin - 1)``, a low output current would pass. For example, at ss_hot with the output held at 0.81 V, a cascode out of saturation that gives 19 uA for 20 uA in reads -5 %, which is under the limit.
      - The ``mirror`` bench reports the magnitude ``100 x |Iout/Iin - 1|``.
      - The faults ``mirror_output_low`` and ``mirror_output_high`` of ``signoff/primitives.toml``. Each replaces the measured output by an ideal mirror 1.1 % low or 1.1 % high, and ``signoff run`` must see the ``mirror_ratio`` row fail.
-     - Fixed. The ``mirror`` bench prints ``100 x |Iout/Iin - 1|``, both faults are caught, and the reference mirror meets the row at all three corners (0.53 % at worst, ff_cold).
+     - Fixed. The ``mirror`` bench prints ``100 x |Iout/Iin - 1|``, both faults are caught, and the reference mirror meets the row at all three corners (0.058 % at worst, ff_cold, in ``signoff run signoff/primitives.toml``).
 
 Review of the primitives
 ------------------------
@@ -144,6 +144,11 @@ A review of the primitives, filed as an issue before the OTA and the sampler are
      - Two cuts on every via and via2 of the transistor cells (two vias stacked in each strap's crossing of a 0.6 um bus, two side by side under each pin on the bars, two via2 side by side wherever a pin meets a bus or bar), and two via2 side by side on a met2 pad in each MIM unit's tab.
      - ``test_every_via_and_via2_comes_with_a_second_cut`` on every swept row, pair and mirror, and the cut counts of ``test_each_unit_reaches_its_own_pins`` on MIM arrays.
      - Fixed.
+   * - 6
+     - Mirror bench. The bench's bias diode left the mirror devices at a Vds of 0.11 V (tt) and 0.14 V (ss_hot), and at half supply the output sat only 0.13 V to 0.15 V above the input, where a low-voltage cascode's error cancels. Over an output of 0.35 V to 1.55 V at tt the error ran from -0.76 % to +1.13 %, and over 20 seeds at tt the ratio error had a sigma of 2.1 %.
+     - VB comes from our own diode cell ``mos_nfet_01v8_w2p8_l1_f1_d1_r1`` and leaves 164 mV (ff_cold) to 240 mV (ss_hot) across the mirror devices. The bench sweeps the output from 0.5 V to vdd - 0.4 V beside the locked half-supply figure. The reference mirror grew to 10 um by 10 um mirror fingers (``mirror_nfet_01v8_w10_l10_lc1_f8_x1_d1``), with the class's length limit raised from 4 um to 10 um.
+     - The own rows ``mirror_range`` (at most 1 % over the range, binding) and ``mirror_mismatch`` (signed error at half supply within +-1 % at 3 sigma of 30 samples, stretch) in ``signoff/primitives.toml``, the bench test on an ideal mirror, and the output-resistance hand check ``analysis/mirror_rout.sp``.
+     - Fixed. ``range_error_pct`` reads 0.105 %, 0.073 % and 0.156 % at tt, ss_hot and ff_cold, and the 30-sample band is -0.567 % to +0.610 % (``signoff run signoff/primitives.toml``).
    * - 7
      - Bad numbers. ``Mosfet(w=nan)`` raised ValueError and ``w=inf`` OverflowError from the grid check, and a list as device raised TypeError, in every primitive. The six-line check of kit, device, w and l stood in both ``mosfet.py`` and ``mirror.py``.
      - Lengths must be finite and devices must be names, both as ``DesignError``. One routine, ``check_transistor``, checks kit, device, w and l for rows, pairs and mirrors.

@@ -11,7 +11,7 @@ from odegen.views import check_count, check_length, check_transistor, size_text
 MAX_RATIO = 4
 MAX_UNITS = 32
 MAX_W = 10.0
-MAX_L = 4.0
+MAX_L = 10.0
 
 
 def centred_sequence(reference, output):
