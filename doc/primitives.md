@@ -111,8 +111,8 @@ By hand, one mirror finger gets 0.331 mV, eight in parallel give 0.117 mV per si
 
 | Run | Netlist | Samples | Mean (%) | Sigma (%) | Mean - 3 sigma (%) | Mean + 3 sigma (%) |
 |---|---|---|---|---|---|---|
-| `signoff run signoff/primitives.toml` | extracted | 30 | 0.019 | 0.195 | -0.567 | 0.604 |
-| `signoff sim signoff/primitives.toml mirror --corner tt --samples 300` | extracted | 300 | 0.043 | 0.208 | -0.579 | 0.666 |
+| `signoff run signoff/primitives.toml` | extracted | 30 | 0.020 | 0.197 | -0.570 | 0.610 |
+| `signoff sim signoff/primitives.toml mirror --corner tt --samples 300` | extracted | 300 | 0.043 | 0.208 | -0.581 | 0.667 |
 | hand estimate | | | | 0.211 | -0.633 | 0.633 |
 
 The stretch row is met with about 0.4% to spare. The 300-sample sigma lies 1.7% under the hand figure.
