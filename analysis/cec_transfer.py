@@ -7,6 +7,7 @@ section 3, equations (1) to (3). The check runs the same network on ideal elemen
 """
 
 import argparse
+import cmath
 import itertools
 import math
 import re
@@ -46,6 +47,15 @@ POINTS_PER_DECADE = 20
 LIMIT = 0.01
 CHECK_K = (0.0, 0.5, 0.75, 1.0, 1.25)
 FLATTENING_K = (0.5, 0.75, 1.0)
+
+# -3 dB bandwidths (Hz) of the exact transfer at the nominal network, written out so that
+# a change of Ce or Qe made alike in the deck and in the derivation can't move them
+BANDWIDTH = {0.5: 233.30e6, 0.75: 2355.5e6, 1.0: 3099.5e6}
+BANDWIDTH_LIMIT = 0.02
+
+# equation (3) is an approximation for Rs >> Ri, so it is held to ngspice at Rs/Ri = 100
+APPROXIMATION_RATIO = 100
+APPROXIMATION_K = (0.5, 1.0)
 NO_PEAKING_K = (0.0, 0.5, 0.75, 1.0)
 PEAKING_K = (1.25,)
 TABLE_K = (0.0, 0.25, 0.5, 0.75, 1.0, 1.25)
@@ -314,13 +324,16 @@ def fill_deck(text, k, network=NOMINAL):
     return "\n".join(lines) + "\n"
 
 
-def run_folder(k, root=BUILD_ROOT):
-    return Path(root) / f"k{k:.2f}".replace(".", "p")
+def run_folder(k, root=BUILD_ROOT, network=NOMINAL):
+    name = f"k{k:.2f}".replace(".", "p")
+    if network != NOMINAL:
+        name = f"ratio{network.rs / network.ri:g}_{name}"
+    return Path(root) / name
 
 
 def run_ngspice(k, network=NOMINAL, root=BUILD_ROOT, ngspice="ngspice", timeout=NGSPICE_TIMEOUT):
     """Run the deck for one k in its own folder; returns the sweep file and the log text."""
-    folder = run_folder(k, root)
+    folder = run_folder(k, root, network)
     try:
         log = run_deck(folder, "cec_ac.sp", fill_deck(DECK.read_text(), k, network), ["cec_ac.dat"], ngspice, timeout)
     except SimulationError as error:
@@ -438,10 +451,13 @@ def compare_phase(measured, expected, limit=LIMIT):
 def match_roots(found, expected, limit=LIMIT):
     """Worst relative distance over the best one-to-one pairing, and whether it is within the limit.
 
-    The counts must agree. The pairing tried is every permutation, so the order of either list
-    doesn't matter.
+    The counts must agree and every root must be finite. The pairing tried is every permutation,
+    so the order of either list doesn't matter. The distance is complex, so a root of the right
+    magnitude and the wrong sign fails.
     """
     found, expected = list(found), list(expected)
+    if not all(cmath.isfinite(root) for root in found + expected):
+        return math.nan, False
     if len(found) != len(expected):
         return math.inf, False
     if not expected:
@@ -450,8 +466,6 @@ def match_roots(found, expected, limit=LIMIT):
         max(abs(f - e) / abs(e) for f, e in zip(order, expected))
         for order in itertools.permutations(found)
     ))
-    if not math.isfinite(worst):
-        return math.nan, False
     return worst, bool(worst <= limit)
 
 
@@ -478,6 +492,49 @@ def check_flattening(bandwidths, ks=FLATTENING_K):
     ordered = [bandwidths[k] for k in sorted(ks)]
     passed = all(low < high for low, high in zip(ordered, ordered[1:]))
     return passed, " < ".join(f"{value / 1e6:.4g}" for value in ordered) + " MHz"
+
+
+def check_bandwidth(k, measured, expected=BANDWIDTH, limit=BANDWIDTH_LIMIT):
+    """One sweep's -3 dB bandwidth against the written exact value; returns (passed, summary)."""
+    if measured is None or not math.isfinite(measured):
+        return False, "no bandwidth"
+    error = measured / expected[k] - 1
+    return abs(error) <= limit, f"{measured / 1e6:.4g} MHz against {expected[k] / 1e6:.5g} MHz ({100 * error:+.2f} %)"
+
+
+def approximate_roots(k, network):
+    """Poles and zero of equation (3) as roots in rad/s (negative real)."""
+    values = network.values(k)
+    paper = {name: float(expr.subs(values)) for name, expr in paper_poles_zero().items()}
+    return np.array([-paper["p1"], -paper["p2"]], dtype=complex), np.array([-paper["z"]], dtype=complex)
+
+
+def approximation_network(network=NOMINAL, ratio=APPROXIMATION_RATIO):
+    return Network(network.ri, ratio * network.ri, network.cs)
+
+
+def check_approximation(k, log, network, limit=LIMIT):
+    """Equation (3) against ngspice's pole-zero listing for one k; returns (passed, summary)."""
+    try:
+        poles, zeros = parse_pz(log)
+    except CheckError as error:
+        return False, str(error)
+    paper_poles, paper_zeros = approximate_roots(k, network)
+    worst_pole, poles_ok = match_roots(poles, paper_poles, limit)
+    worst_zero, zeros_ok = match_roots(zeros, paper_zeros, limit)
+    return poles_ok and zeros_ok, f"poles {_percent(worst_pole)}, zero {_percent(worst_zero)}"
+
+
+def approximation_errors(k, log, network):
+    """Relative error of each equation (3) root against ngspice, for the note at the nominal ratio."""
+    poles, zeros = parse_pz(log)
+    paper_poles, paper_zeros = approximate_roots(k, network)
+    errors = {}
+    for name, found, paper in (("p1", max(poles, key=lambda r: r.real), paper_poles[0]),
+                               ("p2", min(poles, key=lambda r: r.real), paper_poles[1]),
+                               ("z", zeros[0] if zeros.size else math.nan, paper_zeros[0])):
+        errors[name] = abs(paper) / abs(found) - 1
+    return errors
 
 
 def check_peaking(peaks, unpeaked=NO_PEAKING_K, peaking=PEAKING_K, floor=PEAK_FLOOR):
@@ -535,7 +592,7 @@ def assess(k, data_path, log, network=NOMINAL):
 
 def check(root=BUILD_ROOT, network=NOMINAL, ngspice="ngspice", timeout=NGSPICE_TIMEOUT):
     """Run ngspice for every k of the check and compare it with the exact transfer."""
-    items = []
+    items, notes = [], []
     bandwidths, peaks = {}, {}
     for k in CHECK_K:
         try:
@@ -546,14 +603,36 @@ def check(root=BUILD_ROOT, network=NOMINAL, ngspice="ngspice", timeout=NGSPICE_T
             continue
         items += run_items
         bandwidths[k], peaks[k] = measured["bandwidth"], measured["peak"]
+        if k in APPROXIMATION_K:
+            try:
+                errors = approximation_errors(k, log, network)
+            except CheckError as error:
+                notes.append(f"equation (3) at Rs/Ri = {network.rs / network.ri:g}, k={k:g}: {error}")
+            else:
+                notes.append(f"equation (3) at Rs/Ri = {network.rs / network.ri:g}, k={k:g}, against ngspice: "
+                             + ", ".join(f"{name} {100 * error:+.2f} %" for name, error in errors.items()))
 
+    for k in FLATTENING_K:
+        passed, summary = check_bandwidth(k, bandwidths.get(k))
+        items.append(Item("-3 dB bandwidth", f"k={k:g}", summary, _percent(BANDWIDTH_LIMIT), passed))
     passed, summary = check_flattening(bandwidths)
     case = ", ".join(f"k={k:g}" for k in FLATTENING_K)
     items.append(Item("-3 dB bandwidth rises", case, summary, "strictly", passed))
+
+    wide = approximation_network(network)
+    for k in APPROXIMATION_K:
+        case = f"k={k:g}, Rs/Ri={wide.rs / wide.ri:g}"
+        try:
+            _, log = run_ngspice(k, wide, root, ngspice, timeout)
+        except CheckError as error:
+            items.append(Item("equation (3)", case, str(error), _percent(LIMIT), False))
+            continue
+        passed, summary = check_approximation(k, log, wide)
+        items.append(Item("equation (3)", case, summary, _percent(LIMIT), passed))
     passed, summary = check_peaking(peaks)
     limit = f"peak > 1 + {PEAK_FLOOR:g} only at k={', '.join(f'{k:g}' for k in PEAKING_K)}"
     items.append(Item("peaking", "all k", summary, limit, passed))
-    return items
+    return items, notes
 
 
 def item_table(items):
@@ -676,11 +755,14 @@ def main(argv=None):
 
     if args.command == "check":
         try:
-            items = check(Path(args.out), ngspice=args.ngspice)
+            items, notes = check(Path(args.out), ngspice=args.ngspice)
         except Exception as error:
             print(f"check crashed: {error!r}")
             return 2
         print("\n".join(item_table(items)))
+        if notes:
+            print("\nNot judged, the approximation's own error:")
+            print("\n".join(notes))
         failed = sum(not item.passed for item in items)
         print(f"\n{len(items) - failed} of {len(items)} items pass")
         return 0 if items and failed == 0 else 1

@@ -10,7 +10,12 @@ class SimulationError(RuntimeError):
     pass
 
 
-FAILURE = re.compile(r"\s*(error|fatal)|.*timestep too small", re.IGNORECASE)
+# Lines that void a run. ngspice exits 0 after a singular matrix or a failed
+# gmin or source stepping, and prints a solution that is no solution.
+FAILURE = re.compile(
+    r"\s*(error|fatal)|.*(timestep too small|singular matrix|gmin stepping failed|source stepping failed"
+    r"|iteration limit reached|too many iterations|simulation\(s\) aborted|no convergence|op failed)",
+    re.IGNORECASE)
 
 
 def run_deck(folder, name, text, outputs, ngspice="ngspice", timeout=600):

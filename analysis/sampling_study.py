@@ -132,21 +132,34 @@ def ideal_samples():
     return AMPLITUDE * np.sin(2 * math.pi * FIN * times)
 
 
-def spectrum(samples, signal_bin=BIN):
-    """SFDR and the largest spur of a coherent record, in dB."""
+def amplitudes(samples):
+    """Single-sided amplitude of every bin of a coherent record, DC to Nyquist.
+
+    Bins 1 to N/2 - 1 take twice |X|/N, because each stands for a positive and a
+    negative frequency. DC and the Nyquist bin stand alone and take |X|/N.
+    """
     samples = np.asarray(samples, dtype=float)
     if samples.ndim != 1 or len(samples) != SAMPLES:
         raise StudyError(f"expected {SAMPLES} samples, got {samples.shape}")
     if not np.all(np.isfinite(samples)):
         raise StudyError("a sample is not a finite number")
-    power = np.abs(np.fft.rfft(samples)) ** 2
-    if power[signal_bin] <= 0:
+    amplitude = 2 * np.abs(np.fft.rfft(samples)) / len(samples)
+    amplitude[0] /= 2
+    if len(samples) % 2 == 0:
+        amplitude[-1] /= 2
+    return amplitude
+
+
+def spectrum(samples, signal_bin=BIN):
+    """SFDR and the largest spur of a coherent record, in dB."""
+    amplitude = amplitudes(samples)
+    if amplitude[signal_bin] <= 0:
         raise StudyError("no signal in the signal bin")
-    spurs = [b for b in range(1, len(power)) if b != signal_bin]
-    worst = max(spurs, key=lambda b: power[b])
-    if power[worst] <= 0:
+    spurs = [b for b in range(1, len(amplitude)) if b != signal_bin]
+    worst = max(spurs, key=lambda b: amplitude[b])
+    if amplitude[worst] <= 0:
         return {"sfdr_db": math.inf, "spur_bin": worst}
-    return {"sfdr_db": 10 * math.log10(power[signal_bin] / power[worst]), "spur_bin": worst}
+    return {"sfdr_db": 20 * math.log10(amplitude[signal_bin] / amplitude[worst]), "spur_bin": worst}
 
 
 def harmonic_bin(order, signal_bin=BIN, samples=SAMPLES):
@@ -157,8 +170,9 @@ def harmonic_bin(order, signal_bin=BIN, samples=SAMPLES):
 def measure(held, ideal=None):
     ideal = ideal_samples() if ideal is None else ideal
     figures = spectrum(held)
-    power = np.abs(np.fft.rfft(held)) ** 2
-    figures["hd3_db"] = 10 * math.log10(power[harmonic_bin(3)] / power[BIN]) if power[harmonic_bin(3)] > 0 else -math.inf
+    amplitude = amplitudes(held)
+    third = amplitude[harmonic_bin(3)]
+    figures["hd3_db"] = 20 * math.log10(third / amplitude[BIN]) if third > 0 else -math.inf
     error = held - ideal
     figures["error_rms_mv"] = 1e3 * math.sqrt(float(np.mean(error ** 2)))
     ratio = np.fft.rfft(held)[BIN] / np.fft.rfft(ideal)[BIN]
@@ -212,16 +226,37 @@ def table(results):
 
 
 def read_table(path):
-    """Points and figures back from a table that `table` wrote."""
-    results = []
-    for line in Path(path).read_text().splitlines():
-        fields = [field.strip() for field in line.strip().strip("|").split("|")]
-        if len(fields) != 11 or fields[0] in ("Corner", "---"):
+    """Points and figures back from a table that `table` wrote; any damaged row fails."""
+    path = Path(path)
+    if not path.is_file():
+        raise StudyError(f"no study table {path}")
+    names = ("sfdr_db", "hd3_db", "error_rms_mv", "gain_error_pct", "phase_error_deg")
+    results, header = [], False
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        if not line.strip().startswith("|"):
             continue
+        fields = [field.strip() for field in line.strip().strip("|").split("|")]
+        if fields[0] == "Corner":
+            header = True
+            continue
+        if fields[0].startswith("---"):
+            continue
+        if not header:
+            raise StudyError(f"{path}:{number}: a row before the table's header")
+        if len(fields) != 11:
+            raise StudyError(f"{path}:{number}: expected 11 cells, found {len(fields)}")
         corner, wss, cs, k, wse, mode = fields[:6]
-        point = Point(float(wss), float(cs), float(k), mode, wse=float(wse), corner=corner)
-        names = ("sfdr_db", "hd3_db", "error_rms_mv", "gain_error_pct", "phase_error_deg")
-        results.append((point, dict(zip(names, map(float, fields[6:])))))
+        try:
+            point = Point(float(wss), float(cs), float(k), mode, wse=float(wse), corner=corner)
+            figures = dict(zip(names, (float(field) for field in fields[6:])))
+        except ValueError:
+            raise StudyError(f"{path}:{number}: not a number in {line.strip()!r}") from None
+        # an ideal record can read an infinite SFDR or HD3, never a NaN
+        unbounded = ("sfdr_db", "hd3_db")
+        if (mode not in MODES or corner not in CORNERS or any(math.isnan(v) for v in figures.values())
+                or not all(math.isfinite(figures[name]) for name in names if name not in unbounded)):
+            raise StudyError(f"{path}:{number}: bad row {line.strip()!r}")
+        results.append((point, figures))
     if not results:
         raise StudyError(f"{path} holds no study rows")
     return results

@@ -77,7 +77,7 @@ Findings
      - open
      - None in the design, because the design is not weakened to catch a fault. The fault is measured at schematic level in the sampling-network study and listed as a miss if it still passes.
      - The ``cec_polarity`` fault entry and the measurement in the sampling-network study.
-     - Still open, and listed. The sampling-network study (the CEC analysis document, section on the kept polarity) measured the kept polarity at schematic level. At the chosen sizes it leaves the SFDR at 82.1 dB (tt) and 74.9 dB (ss), above 60 dB, while it doubles the sampled error. The fault itself is not written, and the row ``sampler:faults:cec_polarity`` stays on the pending list with that measurement.
+     - Still open, and listed. The sampling-network study (the CEC analysis document, section on the kept polarity) measured the kept polarity at schematic level. At the chosen sizes it leaves the SFDR at 82.1 dB (tt) and 74.9 dB (ss), above 60 dB, while it doubles the sampled error. It takes the CEC gain to -5.4 dB at tt (82.1 against 87.5 dB with Ce = 0) and -5.1 dB at ss (74.9 against 80.0 dB), so the stretch row on the CEC gain (at least +6 dB) would see it where the SFDR row can't. The fault itself is not written, and the row ``sampler:faults:cec_polarity`` stays on the pending list with that measurement.
    * - 11
      - Smaller errors. The SFDR budget took 0.6 V peak on each output (it is 0.3 V). The Ce noise term was written as kT/Ce (it is k kT/Cs). The phases added up to 39 ns of the 40 ns period, and the capacitor area was 2 to 3 times too low.
      - low
@@ -159,3 +159,68 @@ A review of the primitives, filed as an issue before the OTA and the sampler are
      - A row of alternating strips can't start and end on a source with an odd count. The docstring and the primitives document now say what is drawn (the dummies at that end share the drain strip) and that an even count suits a sensitive drain.
      - ``test_dummies_are_shorted_to_the_edge_net`` holds the drawn strips of a 3-finger row. The cell stays in the sweep.
      - Fixed in the documentation.
+
+Review of the measurements
+--------------------------
+
+A second review, filed as an issue, probed the ngspice runner, the CEC check and the study's spectrum code by mutation before the sampler's SFDR, noise and settling scripts build on them. Each case below has a test that failed on the code before its fix, or that fails on the mutation where the code was right.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 30 25 18 18
+
+   * - No.
+     - Failing case
+     - Fix
+     - Test or run
+     - Status
+   * - 1
+     - The runner passed a failed operating point. A current into a floating capacitor gave "singular matrix", "Dynamic gmin stepping failed" and "source stepping failed", ngspice exited 0 with v(a) = 9.99995e3, and ``run_deck`` returned.
+     - ``run_deck`` fails on a singular matrix, a failed gmin or source stepping, an iteration limit, too many iterations, an aborted analysis, a failed operating point and no convergence, besides the earlier error, fatal and timestep lines.
+     - ``tests/test_ngspice.py``: one fake run for each line, and the floating capacitor on the real ngspice.
+     - Fixed.
+   * - 2
+     - The "bandwidth rises" item didn't see the scale of k. The deck forms the returned charge with the derivation's formula, so a Ce of 2 k Cs on both sides passed it, and so did a halved Qe.
+     - Each sweep bandwidth is held to the exact value written into the check (233.30, 2355.5 and 3099.5 MHz at k = 0.5, 0.75 and 1) within 2 %.
+     - ``test_bandwidth_item_holds_the_written_value``, ``test_written_bandwidths_are_the_exact_ones`` and ``test_a_network_changed_alike_on_both_sides_fails_the_bandwidth_items`` (Ce doubled, Qe halved, Qe of the wrong sign). The CEC analysis document says which check holds the sign of the exchange.
+     - Fixed.
+   * - 3
+     - ``match_roots([p0, nan], exact)`` returned (0.0, True) and the other order (nan, False), and a comparison by magnitude alone passed every test.
+     - Any root that is not finite, in either list, fails.
+     - ``test_a_root_that_is_no_number_fails_in_either_place`` and ``test_a_root_with_the_wrong_sign_fails``, which fails on a comparison by magnitude.
+     - Fixed.
+   * - 4
+     - Dropping the square root from ``error_rms_mv``, or reading HD3 from the second harmonic's bin, passed every test.
+     - None in the code, which was right. Hand cases were added.
+     - ``test_a_phase_lag_gives_the_hand_rms_error`` (0.6 V with a lag of 0.0342 rad reads 14.5 mV, as the study's table for Ss = 2 um and Ce = 0) and ``test_hd3_reads_the_third_harmonic``. Each fails on its mutation.
+     - Fixed.
+   * - 5
+     - ``spectrum()`` counted the Nyquist bin without the single-sided factor, so a spur there read 6 dB too high (SFDR 63.98 dB against 70.00 dB for the same spur at bin 14).
+     - The spectrum is a single-sided amplitude, with DC and the Nyquist bin taken once.
+     - ``test_a_spur_in_the_nyquist_bin_reads_its_own_level`` and ``test_the_worst_of_a_nyquist_spur_and_its_neighbour``. The study was run again with the corrected spectrum.
+     - Fixed.
+   * - 6
+     - ``read_table`` (the ``--replot`` path) dropped a row with a missing cell and plotted the rest.
+     - Every row after the header must have 11 cells that parse, with a known corner and exchange mode and no NaN. A missing file or a table without its header fails.
+     - ``test_a_damaged_row_fails`` (seven damages), ``test_a_missing_or_headless_table_fails`` and ``test_the_committed_table_reads_back``.
+     - Fixed.
+   * - 7
+     - The CEC analysis document gave 4000 um2 for the 8 pF of Cs and Ce, the area of bare MIM.
+     - The document gives the area of the array that the sampler will use, ``mim_w7p75_l7p75_r8_c8_cspx16_cepx16_cenx16_csnx16_d1``, now in the primitive sweep, the room it leaves in the capacitor budget, and the k = 0.75 array.
+     - ``signoff run signoff/primitives.toml`` (the cell's area figure).
+     - Fixed.
+   * - 8
+     - The kept polarity's effect on the CEC gain was not in the pending reason or in finding 10.
+     - Both now give -5.4 dB at tt and -5.1 dB at ss against the stretch row's +6 dB.
+     - The reason of ``sampler:faults:cec_polarity`` and finding 10 above.
+     - Fixed.
+   * - 9
+     - ``tests/fixtures`` held ngspice outputs of the project's own decks.
+     - They moved to ``tests/cases``, and ``tests/fixtures`` is kept for files taken from elsewhere.
+     - ``test_real_ngspice_listings_parse`` reads them there.
+     - Fixed.
+   * - 10
+     - Equation (3) was never held against a simulation (finding 16 of the second round of the plan's design review). At the nominal Rs/Ri = 10 its poles are 2.5 % to 4.5 % off the exact ones.
+     - An item of ``cec_transfer check`` compares equation (3)'s poles and zero with ngspice's pole-zero listing at Rs/Ri = 100 (0.25 % to 0.45 % off) within 1 %, and the check prints equation (3)'s error at the nominal ratio, not judged.
+     - The ``equation (3)`` items of ``python -m analysis.cec_transfer check`` and ``test_equation_3_item_limits``.
+     - Fixed.

@@ -10,6 +10,9 @@ REFERENCE_PAIR = DiffPair("nfet_01v8", 4.0, 1.0, 8, rows=2)
 REFERENCE_MIRROR = CascodeMirror("nfet_01v8", 10.0, 10.0, 1.0, 8)
 MIRROR_BIAS = Mosfet("nfet_01v8", 2.8, 1.0, 1)
 
+# Cs and Ce of both sides of the sampler, 2.0 pF each at k = 1
+SAMPLER_CAPACITORS = MimArray(7.75, 7.75, 8, 8, (("CSP", 16), ("CEP", 16), ("CEN", 16), ("CSN", 16)))
+
 CELLS = [
     # rows
     Mosfet("nfet_01v8", 0.42, 0.15, 2),
@@ -59,4 +62,5 @@ CELLS = [
     MimArray(8.0, 8.0, 4, 4, (("CP", 8), ("CN", 8))),
     MimArray(8.0, 8.0, 6, 8, (("CSP", 14), ("CEP", 10), ("CEN", 10), ("CSN", 14))),
     MimArray(20.0, 20.0, 8, 8, (("CSP", 16), ("CEP", 16), ("CEN", 16), ("CSN", 16))),
+    SAMPLER_CAPACITORS,
 ]

@@ -9,7 +9,7 @@ import sympy as sp
 from analysis import cec_transfer as cec
 from analysis.cec_transfer import CheckError
 
-FIXTURES = Path(__file__).resolve().parent / "fixtures"
+CASES = Path(__file__).resolve().parent / "cases"
 
 
 def write_sweep(path, freqs, values):
@@ -167,11 +167,30 @@ def test_root_counts_must_agree():
     assert cec.match_roots([], [])[1]
 
 
+@pytest.mark.parametrize("position", [0, 1])
+def test_a_root_that_is_no_number_fails_in_either_place(position):
+    poles, _ = cec.exact_roots(1.0)
+    for bad in (complex(math.nan, 0), complex(math.inf, 0), complex(0, math.nan)):
+        found = list(poles)
+        found[position] = bad
+        worst, passed = cec.match_roots(found, poles)
+        assert not passed and math.isnan(worst)
+        worst, passed = cec.match_roots(poles, found)
+        assert not passed
+
+
+def test_a_root_with_the_wrong_sign_fails():
+    poles, zeros = cec.exact_roots(1.0)
+    assert not cec.match_roots([-poles[0], poles[1]], poles)[1]
+    assert not cec.match_roots(-zeros, zeros)[1]
+    assert not cec.match_roots(poles + 0.02j * abs(poles), poles)[1]
+
+
 def test_real_ngspice_listings_parse():
-    poles, zeros = cec.parse_pz((FIXTURES / "cec_ngspice_k1.txt").read_text())
+    poles, zeros = cec.parse_pz((CASES / "cec_ngspice_k1.txt").read_text())
     assert list(poles) == [-2.05125e10, -4.87508e08]
     assert list(zeros) == [-5.0e08]
-    poles, zeros = cec.parse_pz((FIXTURES / "cec_ngspice_k0.txt").read_text())
+    poles, zeros = cec.parse_pz((CASES / "cec_ngspice_k0.txt").read_text())
     assert list(poles) == [-9.09091e08]
     assert zeros.size == 0
 
@@ -275,6 +294,62 @@ def test_flattening_without_a_bandwidth_fails():
     assert not cec.check_flattening({0.5: 2e8, 0.75: math.nan, 1.0: 3e9})[0]
 
 
+@pytest.mark.parametrize("k", cec.FLATTENING_K)
+def test_written_bandwidths_are_the_exact_ones(k):
+    assert cec.BANDWIDTH[k] == pytest.approx(cec.exact_bandwidth(k), rel=1e-4)
+
+
+@pytest.mark.parametrize("k", cec.FLATTENING_K)
+def test_bandwidth_item_holds_the_written_value(k):
+    expected = cec.BANDWIDTH[k]
+    assert cec.check_bandwidth(k, expected)[0]
+    assert cec.check_bandwidth(k, 1.019 * expected)[0]
+    assert cec.check_bandwidth(k, 0.981 * expected)[0]
+    assert not cec.check_bandwidth(k, 1.021 * expected)[0]
+    assert not cec.check_bandwidth(k, 0.979 * expected)[0]
+    assert not cec.check_bandwidth(k, None)[0]
+    assert not cec.check_bandwidth(k, math.nan)[0]
+
+
+def scaled_network(ce_scale, qe_scale):
+    """The exact -3 dB bandwidths of a network whose Ce and returned Qe are both scaled."""
+    result = cec.derive()
+    vs = sp.cancel((result["qs"] + qe_scale * result["qe"]) / cec.CS)
+    values = {}
+    for k in cec.FLATTENING_K:
+        network = cec.NOMINAL
+        subs = {cec.RI: network.ri, cec.RS: network.rs, cec.CS: network.cs, cec.CE: ce_scale * k * network.cs}
+        numerator, denominator = (sp.Poly(part.subs(subs), cec.S).all_coeffs() for part in sp.fraction(vs))
+        freqs = cec.expected_freqs()
+        s = 2j * np.pi * freqs
+        response = np.polyval(np.array(numerator, dtype=float), s) / np.polyval(np.array(denominator, dtype=float), s)
+        values[k] = cec.sweep_bandwidth(freqs, response)
+    return values
+
+
+@pytest.mark.parametrize("ce_scale,qe_scale", [(2, 1), (1, 0.5), (1, -1)], ids=["ce_doubled", "qe_halved", "qe_sign"])
+def test_a_network_changed_alike_on_both_sides_fails_the_bandwidth_items(ce_scale, qe_scale):
+    bandwidths = scaled_network(ce_scale, qe_scale)
+    assert not all(cec.check_bandwidth(k, bandwidths[k])[0] for k in cec.FLATTENING_K)
+    assert all(cec.check_bandwidth(k, value)[0] for k, value in scaled_network(1, 1).items())
+
+
+def test_equation_3_item_limits():
+    network = cec.approximation_network()
+    for k in cec.APPROXIMATION_K:
+        poles, zeros = cec.approximate_roots(k, network)
+        assert cec.check_approximation(k, pz_log(poles, zeros), network)[0]
+        assert cec.check_approximation(k, pz_log(poles * 1.009, zeros), network)[0]
+        assert not cec.check_approximation(k, pz_log(poles * 1.011, zeros), network)[0]
+        assert not cec.check_approximation(k, pz_log(poles, zeros * 0.989), network)[0]
+        assert not cec.check_approximation(k, pz_log(poles[:1], zeros), network)[0]
+        assert not cec.check_approximation(k, "no listing", network)[0]
+        exact_poles, exact_zeros = cec.exact_roots(k, network)
+        assert cec.check_approximation(k, pz_log(exact_poles, exact_zeros), network)[0]
+        nominal_poles, nominal_zeros = cec.exact_roots(k)
+        assert not cec.check_approximation(k, pz_log(nominal_poles, nominal_zeros), cec.NOMINAL)[0]
+
+
 def peaks(flat=1.0 - 1e-4, peaking=1.08):
     table = {k: flat for k in cec.NO_PEAKING_K}
     table[1.25] = peaking
@@ -331,22 +406,25 @@ def fake_ngspice(tmp_path, body):
     ": > cec_ac.dat; echo cec_pz_begin; echo cec_pz_end",
 ], ids=["silent", "status", "timeout", "empty"])
 def test_check_fails_when_a_run_fails(tmp_path, body):
-    items = cec.check(tmp_path / "cec", ngspice=fake_ngspice(tmp_path, body), timeout=0.5)
+    items, _ = cec.check(tmp_path / "cec", ngspice=fake_ngspice(tmp_path, body), timeout=0.5)
     assert items
     assert not any(item.passed for item in items)
 
 
 def test_check_fails_without_ngspice(tmp_path):
-    items = cec.check(tmp_path / "cec", ngspice="ngspice-not-installed")
+    items, _ = cec.check(tmp_path / "cec", ngspice="ngspice-not-installed")
     assert items and not any(item.passed for item in items)
     assert cec.main(["check", "--out", str(tmp_path / "cli"), "--ngspice", "ngspice-not-installed"]) != 0
 
 
 def test_check_on_ngspice(tmp_path, capsys):
     assert cec.main(["check", "--out", str(tmp_path / "cli")]) == 0
-    assert "17 of 17 items pass" in capsys.readouterr().out
-    items = cec.check(tmp_path / "cec")
-    assert len(items) == 3 * len(cec.CHECK_K) + 2
+    out = capsys.readouterr().out
+    assert "22 of 22 items pass" in out
+    assert "equation (3) at Rs/Ri = 10, k=1, against ngspice: p1 +2.56 %, p2 -2.50 %" in out
+    items, notes = cec.check(tmp_path / "cec")
+    assert len(items) == 3 * len(cec.CHECK_K) + len(cec.FLATTENING_K) + len(cec.APPROXIMATION_K) + 2
+    assert len(notes) == len(cec.APPROXIMATION_K)
     assert all(item.passed for item in items), cec.item_table(items)
     for k in cec.CHECK_K:
         assert (cec.run_folder(k, tmp_path / "cec") / "cec_ac.dat").stat().st_size > 0

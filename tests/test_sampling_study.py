@@ -1,4 +1,5 @@
 import math
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -106,3 +107,95 @@ def test_wrong_sample_count_fails():
 def test_unknown_mode_is_refused():
     with pytest.raises(study.StudyError):
         study.deck(study.Point(2, 2, 1, "swapped"), "held.txt")
+
+
+def test_a_phase_lag_gives_the_hand_rms_error():
+    # A phi / sqrt(2) for a small lag, exactly sqrt(2) A sin(phi / 2)
+    phi = 0.0342
+    times = np.arange(1, study.SAMPLES + 1) * study.PERIOD + study.EDGE
+    ideal = study.ideal_samples()
+    lagging = study.AMPLITUDE * np.sin(2 * math.pi * study.FIN * times - phi)
+    figures = study.measure(lagging, ideal)
+    assert figures["error_rms_mv"] == pytest.approx(1e3 * math.sqrt(2) * study.AMPLITUDE * math.sin(phi / 2), rel=1e-9)
+    assert figures["error_rms_mv"] == pytest.approx(14.5, abs=0.05)
+    assert figures["phase_error_deg"] == pytest.approx(-math.degrees(phi), rel=1e-9)
+    assert figures["gain_error_pct"] == pytest.approx(0, abs=1e-9)
+
+
+def test_error_rms_of_an_offset():
+    ideal = study.ideal_samples()
+    assert study.measure(ideal + 0.004, ideal)["error_rms_mv"] == pytest.approx(4.0)
+    assert study.measure(ideal - 0.004, ideal)["error_rms_mv"] == pytest.approx(4.0)
+
+
+@pytest.mark.parametrize("dbc", [-70, -55.5])
+def test_hd3_reads_the_third_harmonic(dbc):
+    times = np.arange(1, study.SAMPLES + 1) * study.PERIOD + study.EDGE
+    held = study.ideal_samples() + study.AMPLITUDE * 10 ** (dbc / 20) * np.sin(3 * 2 * math.pi * study.FIN * times + 0.7)
+    held = held + study.AMPLITUDE * 10 ** ((dbc + 6) / 20) * np.sin(2 * 2 * math.pi * study.FIN * times)
+    figures = study.measure(held)
+    assert figures["hd3_db"] == pytest.approx(dbc, abs=1e-6)
+    assert figures["sfdr_db"] == pytest.approx(-dbc - 6, abs=1e-6)
+
+
+def nyquist(level_dbc):
+    return tone() + 0.6 * 10 ** (level_dbc / 20) * np.cos(math.pi * np.arange(study.SAMPLES))
+
+
+def test_a_spur_in_the_nyquist_bin_reads_its_own_level():
+    assert study.spectrum(nyquist(-70))["spur_bin"] == study.SAMPLES // 2
+    assert study.spectrum(nyquist(-70))["sfdr_db"] == pytest.approx(70.0, abs=1e-6)
+    assert study.spectrum(tone([(14, -70)]))["sfdr_db"] == pytest.approx(70.0, abs=1e-6)
+
+
+def test_the_worst_of_a_nyquist_spur_and_its_neighbour():
+    both = nyquist(-70) + tone([(14, -69)]) - tone()
+    assert study.spectrum(both)["spur_bin"] == 14
+    both = nyquist(-69) + tone([(14, -70)]) - tone()
+    assert study.spectrum(both)["spur_bin"] == study.SAMPLES // 2
+    assert study.spectrum(both)["sfdr_db"] == pytest.approx(69.0, abs=1e-6)
+
+
+TABLE_HEAD = ("| Corner | Ss w (um) | Cs (pF) | k | Se w (um) | Exchange | SFDR (dB) | HD3 (dB) | Error rms (mV) "
+              "| Gain error (%) | Phase error (deg) |\n|---|---|---|---|---|---|---|---|---|---|---|\n")
+GOOD_ROW = "| tt | 2 | 2 | 1 | 5 | cec | 104.3 | -104.9 | 1.91 | 0.005 | -0.218 |\n"
+
+
+def test_table_reads_back(tmp_path):
+    path = tmp_path / "table.md"
+    path.write_text("<!-- generated -->\n\n" + TABLE_HEAD + GOOD_ROW)
+    (point, figures), = study.read_table(path)
+    assert point == study.Point(2, 2, 1, "cec", wse=5)
+    assert figures["error_rms_mv"] == 1.91
+
+
+@pytest.mark.parametrize("row", [
+    "| tt | 2 | 2 | 1 | 5 | cec | 104.3 | -104.9 | 1.91 | 0.005 |\n",
+    "| tt | 2 | 2 | 1 | 5 | cec | 104.3 | -104.9 | 1.91 | 0.005 | |\n",
+    "| tt | 2 | 2 | 1 | 5 | cec | 104.3 | -104.9 | 1.9l | 0.005 | -0.218 |\n",
+    "| tt | 2 | 2 | 1 | 5 | cec | nan | -104.9 | 1.91 | 0.005 | -0.218 |\n",
+    "| tt | 2 | 2 | 1 | 5 | cec | 104.3 | -104.9 | inf | 0.005 | -0.218 |\n",
+    "| tt | 2 | 2 | 1 | 5 | swapped | 104.3 | -104.9 | 1.91 | 0.005 | -0.218 |\n",
+    "| hot | 2 | 2 | 1 | 5 | cec | 104.3 | -104.9 | 1.91 | 0.005 | -0.218 |\n",
+], ids=["short", "empty_cell", "text", "nan", "inf", "mode", "corner"])
+def test_a_damaged_row_fails(tmp_path, row):
+    path = tmp_path / "table.md"
+    path.write_text(TABLE_HEAD + GOOD_ROW + row + GOOD_ROW)
+    with pytest.raises(study.StudyError):
+        study.read_table(path)
+
+
+def test_a_missing_or_headless_table_fails(tmp_path):
+    with pytest.raises(study.StudyError):
+        study.read_table(tmp_path / "table.md")
+    (tmp_path / "table.md").write_text(GOOD_ROW)
+    with pytest.raises(study.StudyError):
+        study.read_table(tmp_path / "table.md")
+    (tmp_path / "table.md").write_text(TABLE_HEAD)
+    with pytest.raises(study.StudyError):
+        study.read_table(tmp_path / "table.md")
+
+
+def test_the_committed_table_reads_back():
+    results = study.read_table(Path(__file__).resolve().parents[1] / "doc/cec/study_table.md")
+    assert len(results) == len(study.study_points() + study.chosen_points())

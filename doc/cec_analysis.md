@@ -49,7 +49,7 @@ Equation (3) approximates them for Rs >> Ri by p1 = 1/(Rs (Cs + Ce)) and p2 = (C
 | 100 | 0.5 | 0.06637 | 0.06667 | +0.445 % | 30.13 | 30 | -0.443 % |
 | 100 | 1 | 0.04988 | 0.05 | +0.251 % | 20.05 | 20 | -0.25 % |
 
-At the nominal ratio Rs/Ri = 10, equation (3) is within 5 % for k = 0.5 and within 3 % for k = 1. Note that at k = 1 the zero lies at 1/(2 Rs Cs), exactly on the approximate p1, but 2.6 % above the exact p1, so the cancellation that section 3 describes is not complete.
+At the nominal ratio Rs/Ri = 10, equation (3) is within 5 % for k = 0.5 and within 3 % for k = 1. The check below holds equation (3) itself against ngspice at Rs/Ri = 100, where it should lie within 0.45 %, and prints its error at the nominal ratio as the approximation's own. Note that at k = 1 the zero lies at 1/(2 Rs Cs), exactly on the approximate p1, but 2.6 % above the exact p1, so the cancellation that section 3 describes is not complete.
 
 ![Error of equation (3) against Rs/Ri](cec/pole_zero_error.png)
 
@@ -91,12 +91,16 @@ Run `python -m analysis.cec_transfer check`. It compares ngspice with the exact 
 | magnitude | abs V(vs) against the exact value at each of the 81 points | 1 % relative |
 | phase | angle of V(vs) over the exact value at each point | 0.01 x max(abs(exact phase), 1 rad) |
 | poles and zeros | the `.pz` listing against the exact roots, same count, best pairing | 1 % of abs(exact root) |
-| bandwidth rises | -3 dB bandwidth of the sweep at k = 0.5, 0.75 and 1 | rises strictly at each step |
+| -3 dB bandwidth | -3 dB bandwidth of the sweep at k = 0.5, 0.75 and 1 against 233.30, 2355.5 and 3099.5 MHz | 2 % relative |
+| bandwidth rises | the same three bandwidths | rises strictly at each step |
+| equation (3) | the `.pz` listing at Rs/Ri = 100 (Ri = 50 ohm, Rs = 5 kOhm) against the poles and zero of equation (3), k = 0.5 and 1 | 1 % of abs(root) |
 | peaking | greatest abs V(vs) over the sweep | above 1 + 1e-6 at k = 1.25, not above at k = 0 to 1 |
+
+The three bandwidths are written into the check as numbers, from the exact transfer at the nominal network (a unit test holds them to it within 0.01 %). The deck forms the returned charge with the same formula as the derivation, so a change made alike on both sides, such as a Ce of 2 k Cs, a halved Qe or a Qe of the wrong sign, passes the magnitude, phase and root items. It moves at least one of the written bandwidths by far more than 2 %, and a unit test builds each of those three networks and sees the items fail. So the bandwidth items hold the scale and the sign of the exchange in the AC check. On real switches the sign is held by the sampling-network study below, where the kept polarity doubles the error instead of cancelling it.
 
 The phase limit is relative above 1 rad and 0.01 rad absolute below it. The bandwidth of a sweep is interpolated in dB over log frequency between the two points around the first fall below -3 dB. The peaking floor of 1e-6 is far above the rounding of the nine-digit sweep file and far below the peaking of k = 1.25. It needs no more margin because the exact transfer at k = 1 never reaches 0 dB.
 
-Any run that can't be judged fails. This covers a missing ngspice, a non-zero exit status, a run longer than 120 s, an `Error` line in the log, a missing or empty sweep file, a wrong header, a line that does not parse, a value that is not finite, frequencies that are not the sweep, and a missing pole listing. The pole-zero block lies between two echo lines, and every line in it must parse. ngspice's `print` calls a lone vector `all`, so the deck adds a marker vector `pzmark` to keep the pole and zero names. `check` exits with status 0 only when every item passes.
+Any run that can't be judged fails. This covers a missing ngspice, a non-zero exit status, a run longer than 120 s, an `Error` line in the log, a singular matrix, a failed gmin or source stepping, an iteration limit and an aborted analysis (ngspice exits 0 after each of these and prints a solution that is none), a missing or empty sweep file, a wrong header, a line that does not parse, a value that is not finite, frequencies that are not the sweep, and a missing pole listing. The pole-zero block lies between two echo lines, and every line in it must parse. ngspice's `print` calls a lone vector `all`, so the deck adds a marker vector `pzmark` to keep the pole and zero names. `check` exits with status 0 only when every item passes.
 
 One run of `python -m analysis.cec_transfer check` (about 2 s) gave:
 
@@ -117,10 +121,22 @@ One run of `python -m analysis.cec_transfer check` (about 2 s) gave:
 | magnitude | k=1.25 | 4.93e-07 % | 1 % | pass |
 | phase | k=1.25 | 1.46e-07 % | 1 % of max(abs(phase), 1 rad) | pass |
 | poles and zeros | k=1.25 | 0.000142 % (2/2 poles, 1/1 zeros) | 1 % | pass |
+| -3 dB bandwidth | k=0.5 | 233.7 MHz against 233.3 MHz (+0.16 %) | 2 % | pass |
+| -3 dB bandwidth | k=0.75 | 2350 MHz against 2355.5 MHz (-0.24 %) | 2 % | pass |
+| -3 dB bandwidth | k=1 | 3096 MHz against 3099.5 MHz (-0.10 %) | 2 % | pass |
 | -3 dB bandwidth rises | k=0.5, k=0.75, k=1 | 233.7 < 2350 < 3096 MHz | strictly | pass |
+| equation (3) | k=0.5, Rs/Ri=100 | poles 0.445 %, zero 0 % | 1 % | pass |
+| equation (3) | k=1, Rs/Ri=100 | poles 0.251 %, zero 0 % | 1 % | pass |
 | peaking | all k | k=0: -2.07e-04 dB, k=0.5: -2.50e-04 dB, k=0.75: -1.75e-04 dB, k=1: -3.60e-05 dB, k=1.25: +6.62e-01 dB | peak > 1 + 1e-06 only at k=1.25 | pass |
 
-All 17 items pass. The sweep bandwidths differ from the exact ones in the table above by 0.25 % at most (at k = 0.75), which is the interpolation between sweep points. The tests in `tests/test_cec_transfer.py` give each comparison a case just past its limit in each direction, and damaged and missing inputs that must fail.
+All 22 items pass. The sweep bandwidths differ from the exact ones by 0.25 % at most (at k = 0.75), which is the interpolation between sweep points. Below the table the check prints equation (3)'s error against ngspice at the nominal Rs/Ri = 10, which it does not judge:
+
+| k | p1 | p2 | z |
+|---|---|---|---|
+| 0.5 | +4.54 % | -4.34 % | 0 |
+| 1 | +2.56 % | -2.50 % | 0 |
+
+These are the errors of the table above, now read from ngspice rather than from the exact roots. The tests in `tests/test_cec_transfer.py` give each comparison a case just past its limit in each direction, and damaged and missing inputs that must fail. A root that is not a number fails `match_roots` in either place of either list, and a root of the right magnitude and the wrong sign fails it too.
 
 ## Sampling-network study
 
@@ -138,7 +154,7 @@ The on-resistances at tt, from `ngspice -b analysis/switch_ron.sp` (1 mV across 
 
 Ss sits between A and B, so each side sees half of its resistance. As a hand check, take Ce = 0 with Ss 2 um and Cs 2 pF. One side is Ri = 42 ohm in series with Cs and 215 ohm in parallel with 2657 ohm, 241 ohm in all, so tau = 0.483 ns and the phase lag at 11.72 MHz is atan(2 pi f tau) = 2.04 degrees. The study reads -1.96 degrees (Ss 10 um gives 0.70 against 0.60 degrees). The 0.08 to 0.1 degree difference is a delay of about 20 ps, the time the falling gate of Ss takes to reach the switch's threshold after 19.5 ns. With CEC at k = 1, equation (2) leaves a phase of about -2 pi f Ri Cs, which is -0.35 degrees, and the study reads -0.26 degrees. The residual error at k = 1 is therefore set by Ri, not by Ss, and it hardly changes with the width of Ss or of the exchange switches.
 
-All the points below come from one run of `make study` (116 points, about 6 minutes on 5 cores). The whole table is doc/cec/study_table.md, which `python -m analysis.sampling_study` writes, and the plot is redrawn from it with `python -m analysis.sampling_study --replot`.
+All the points below come from one run of `make study` (116 points, about 6 minutes on 5 cores). After the spectrum's Nyquist bin was corrected, `make study JOBS=6` was run again (4 min 24 s) and wrote the same table to the printed digit, because no point's largest spur lies in the Nyquist bin. Every one of its 116 runs also passed the runner's stricter scan for singular matrices and failed stepping. The whole table is doc/cec/study_table.md, which `python -m analysis.sampling_study` writes, and the plot is redrawn from it with `python -m analysis.sampling_study --replot`.
 
 ![Sampled error and SFDR against k for Cs = 2 pF](cec/study.png)
 
@@ -184,10 +200,10 @@ CEC does what section 3 of the paper promises. At k = 1 it cuts the sampled erro
 We choose Cs = 2 pF, k = 1 (Ce = 2 pF) and Ss = 2 um by 0.15 um, with exchange switches of 5 um and Si of 20 um.
 
 - Noise. The sampled noise is 2 kT (Cs + Ce + Cp)/Cs^2. At 125 C with Cp = 0.3 pF it is 109 uVrms for these sizes, 127 uVrms for Cs = 1.5 pF and 159 uVrms for Cs = 1 pF. The specification's 250 uVrms must also hold the OTA's hold-phase noise, which the noise gain 1/beta of about 2.2 multiplies, so we keep the larger Cs.
-- Settling. The feedback factor is Cs/(Cs + Ce + Cp) = 0.465, which matches the beta of 0.48 that the OTA's gain and phase-margin budgets assume. A smaller k raises beta (0.61 at k = 0.5) but leaves 8 mV of sampled error at k = 0.5 instead of 1.9 mV.
-- Area. Both sides hold 2 (Cs + Ce) = 8 pF, which is 4000 um2 of MIM at 2 fF/um2 before dummies and spacing, inside the capacitor budget of about 15000 um2.
+- Settling. The feedback factor is Cs/(Cs + Ce + Cp) = 0.465, which matches the beta of 0.48 that the OTA's gain and phase-margin budgets assume. A smaller k raises beta (0.61 at k = 0.5) but leaves 8 mV of sampled error at k = 0.5 instead of 1.9 mV. k = 0.75 stays open as a fallback if the OTA's budgets need it. It gives beta 0.526 and 96.7 dB of SFDR at tt in the study, and takes Ce down to 1.5 pF, 1 pF less MIM in all. Its array is 7 x 8 units of 7.75 um (16, 12, 12 and 16 units), 9,237 um2 by `MimArray`'s drawing, 867 um2 less than the 8 x 8 array.
+- Area. Both sides hold 2 (Cs + Ce) = 8 pF. The sampler takes them as one `MimArray` of 8 x 8 units of 7.75 um, 16 units (2.00 pF) for each of CSP, CEP, CEN and CSN, with the dummy ring, the shields and the buses (`mim_w7p75_l7p75_r8_c8_cspx16_cepx16_cenx16_csnx16_d1`, in the primitive sweep). It measures 91.1 um by 110.9 um, 10,104 um2 (`signoff run signoff/primitives.toml`, the cell's area figure). The same capacitance as 4 x 4 units of 15.75 um takes 12,346 um2, because the ring of dummies is then a larger share. The 8 x 8 array leaves about 4,900 um2 of the plan's capacitor budget of about 15,000 um2 for the OTA's Miller capacitors (about 2 pF on each side, some 3,000 um2 with their own dummies), the two SC-CMFB loops and the level shifter. That is tight but enough for first sizes, and the OTA design will give the real figures.
 - Ss. At 2 um the switch is small enough for low feedthrough, which grows with the square of its parasitic capacitance (section 3, equation (4)), and CEC takes its error from 14.5 mV down to 1.9 mV. A 1 um switch leans on CEC harder (26 mV without it, and its SFDR drops to 72.5 dB with a kept polarity), and a 5 um switch gains little with CEC on.
 
 ### Kept polarity
 
-Keeping the polarity of the error charge (Se2 and Se4 wired back to their own side) does not lower the SFDR below 60 dB in this network. At the chosen sizes the SFDR is 82.1 dB at tt and 74.9 dB at ss, against 104.3 and 97.0 dB with CEC. The least SFDR anywhere in the study is 71.6 dB (Ss 1 um, Cs 2 pF, k = 1.25). What the kept polarity does is double the Rs error instead of cancelling it, 27.0 mV rms against 14.5 mV with Ce = 0 and 1.9 mV with CEC, which is a gain and phase error of the held signal (-0.29% and -3.65 degrees), not a distortion. So an SFDR row alone will not catch this fault. The row `sampler:faults:cec_polarity` stays on the pending list with this measurement as its reason.
+Keeping the polarity of the error charge (Se2 and Se4 wired back to their own side) does not lower the SFDR below 60 dB in this network. At the chosen sizes the SFDR is 82.1 dB at tt and 74.9 dB at ss, against 104.3 and 97.0 dB with CEC. The least SFDR anywhere in the study is 71.6 dB (Ss 1 um, Cs 2 pF, k = 1.25). What the kept polarity does is double the Rs error instead of cancelling it, 27.0 mV rms against 14.5 mV with Ce = 0 and 1.9 mV with CEC, which is a gain and phase error of the held signal (-0.29% and -3.65 degrees), not a distortion. So an SFDR row alone will not catch this fault. What does see it is the CEC gain, SFDR with CEC minus SFDR with Ce = 0, on which the specification has a stretch row of at least +6 dB. The kept polarity takes it to -5.4 dB at tt (82.1 against 87.5 dB) and -5.1 dB at ss (74.9 against 80.0 dB). The row `sampler:faults:cec_polarity` stays on the pending list with these measurements as its reason.

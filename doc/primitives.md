@@ -303,7 +303,7 @@ Note that the body's temperature coefficient (tc1 = -2.47e-3 per K in the model)
 
 ## Sweep and sign-off
 
-`odegen/sweep.py` lists the 43 cells that `make` builds, and `signoff/primitives.toml` lists the same cells (a unit test holds the two lists equal). They hold twelve transistor rows (one of them the mirror bench's bias), nine pairs, seven mirrors, seven resistor strings and eight MIM arrays, each primitive with its smallest and largest accepted sizes among them. The one exception is the mirrors' cascode length, which may go to 10 um while the longest swept cascode is 4 um. `signoff run signoff/primitives.toml` of 2026-12-22, on the layout with the tap strips, the pins beside the rows and the shielded MIM arrays, passed drc, lvs, pex and lef on every cell, held the committed LEFs to the rebuilt ones, met every specification row (the two stretch rows included) and caught both mirror faults (SIGNOFF PASS, 30 s on 8 cores). doc/sweep_table.md lists every cell's area and wiring capacitance from that run.
+`odegen/sweep.py` lists the 44 cells that `make` builds, and `signoff/primitives.toml` lists the same cells (a unit test holds the two lists equal). They hold twelve transistor rows (one of them the mirror bench's bias), nine pairs, seven mirrors, seven resistor strings and nine MIM arrays (one of them the sampler's Cs and Ce), each primitive with its smallest and largest accepted sizes among them. The one exception is the mirrors' cascode length, which may go to 10 um while the longest swept cascode is 4 um. `signoff run signoff/primitives.toml` of 2026-12-22, on the layout with the tap strips, the pins beside the rows and the shielded MIM arrays, passed drc, lvs, pex and lef on every cell, held the committed LEFs to the rebuilt ones, met every specification row (the two stretch rows included) and caught both mirror faults (SIGNOFF PASS, 32 s on 8 cores). doc/sweep_table.md lists every cell's area and wiring capacitance from that run.
 
 ## Pair offset
 

@@ -47,3 +47,4 @@ Figures of `signoff run signoff/primitives.toml` (signoff 1.6c, verdict PASS).
 | `mim_w8_l8_r4_c4_cpx8_cnx8_d1` | MimArray | 3771.2 | 260.4 |
 | `mim_w8_l8_r6_c8_cspx14_cepx10_cenx10_csnx14_d1` | MimArray | 8786.2 | 1292.1 |
 | `mim_w20_l20_r8_c8_cspx16_cepx16_cenx16_csnx16_d1` | MimArray | 49856.4 | 3881.3 |
+| `mim_w7p75_l7p75_r8_c8_cspx16_cepx16_cenx16_csnx16_d1` | MimArray | 10103.9 | 1532.0 |
