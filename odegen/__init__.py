@@ -1,9 +1,10 @@
 """Layout generators for SKY130 analog blocks."""
 
 from odegen.errors import DesignError
+from odegen.guard import GuardRing
 from odegen.mim import MimArray
 from odegen.mirror import CascodeMirror
 from odegen.mosfet import DiffPair, Mosfet
 from odegen.resistor import XhighPoString
 
-__all__ = ["CascodeMirror", "DesignError", "DiffPair", "MimArray", "Mosfet", "XhighPoString"]
+__all__ = ["CascodeMirror", "DesignError", "DiffPair", "GuardRing", "MimArray", "Mosfet", "XhighPoString"]

@@ -1,5 +1,6 @@
 """The primitive cells that `make` builds and signoff/primitives.toml judges."""
 
+from odegen.guard import GuardRing
 from odegen.mim import MimArray
 from odegen.mirror import CascodeMirror
 from odegen.mosfet import DiffPair, Mosfet
@@ -63,4 +64,11 @@ CELLS = [
     MimArray(8.0, 8.0, 6, 8, (("CSP", 14), ("CEP", 10), ("CEN", 10), ("CSN", 14))),
     MimArray(20.0, 20.0, 8, 8, (("CSP", 16), ("CEP", 16), ("CEN", 16), ("CSN", 16))),
     SAMPLER_CAPACITORS,
+    # guard rings
+    GuardRing(REFERENCE_PAIR, width=0.41),
+    GuardRing(MimArray(8.0, 8.0, 4, 4, (("CP", 8), ("CN", 8)))),
+    GuardRing(CascodeMirror("pfet_01v8", 2.0, 1.0, 0.5, 8, ratio=2, dummies=2)),
+    GuardRing(DiffPair("pfet_01v8", 2.0, 0.15, 16, dummies=2, rows=2), deep_nwell=False),
+    GuardRing(XhighPoString(0.69, 10.0, 4, 1), deep_nwell=False, width=2.0),
+    GuardRing(Mosfet("nfet_01v8", 2.0, 0.5, 8, dummies=2, rows=2), deep_nwell=False),
 ]

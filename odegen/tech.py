@@ -53,10 +53,19 @@ LEF_LAYERS = {"li": "li1", "met1": "met1", "met2": "met2", "met3": "met3", "met4
 # manufacturing grid (x.1b)
 grid = 0.005
 
-# nwell
+# nwell and deep nwell
 nwell_1 = 0.84            # width
 nwell_2a = 1.27           # spacing
 nwell_5 = 0.18            # enclosure of p+ diffusion and n+ tap (diff/tap.8, diff/tap.10)
+nwell_5a = 0.40           # overlap of the deep nwell's edge, outside it
+nwell_6 = 1.03            # overlap of the deep nwell's edge, inside it (enclosure of the nwell hole)
+difftap_11 = 0.13         # p+ tap to nwell spacing
+
+# Guard rings stand this far from the cell they hold and from each other. It is
+# the library's own and covers psdm.1 between the implants of two p+ rings
+# (0.38 um beyond 0.125 um of enclosure on each), difftap.3, diff/tap.11, and
+# nwell.2a between an inner n-well and the ring's n-well.
+guard_gap = 0.65
 
 # diffusion and tap
 difftap_1 = 0.15          # width
