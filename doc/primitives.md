@@ -301,6 +301,33 @@ At 10 mV the extracted cells agree with the hand figures to 0.01%. At 1 V the mo
 
 Note that the body's temperature coefficient (tc1 = -2.47e-3 per K in the model) does not show in ngspice-45. The same deck at 85 C gives 126,119 Ohm, which is only the heads' change. The body's value depends on its voltage, and ngspice drops a model's tc1 on such a resistor (a one-resistor deck with `r={1000*(1+0.001*abs(v(a,0)))}` reads 1000 Ohm at 85 C, against 851.8 Ohm with `r=1000`). The CTLE's results over temperature should be read with this in mind.
 
+## Guard ring (`GuardRing`)
+
+`GuardRing` wraps any cell of ours in closed tap rings. The sampler's OTA and capacitors will sit in deep n-well beside digital logic, and the switches and clocks in rings of their own, so every such block is built by wrapping it. For example `GuardRing(DiffPair("nfet_01v8", 4.0, 1.0, 8, rows=2))` is `guard_dnw_w0p5_pair_nfet_01v8_w4_l1_f8_d1_r2`.
+
+| Parameter | Allowed values |
+|---|---|
+| `inner` | a `Mosfet`, `DiffPair`, `CascodeMirror`, `MimArray` or `XhighPoString` (a block later) |
+| `deep_nwell` | True (default) or False |
+| `width` | width of every tap ring, 0.41 um (one contact row with 0.12 um of tap on each side, licon.7) to 2 um, on the 5 nm grid |
+| `kit` | sky130A |
+
+With deep n-well the inner cell stands in an isolated p-well. From the inside out there are a p+ ring in that p-well (VPW), an n-well ring with its n+ tap (VNW) over the edge of the deep n-well, and a p+ ring in the substrate (VSUB). The n-well ring overlaps the deep n-well's edge by at least 1.03 um inside and 0.4 um outside (nwell.6 and nwell.5a), and its n+ tap sits in the middle of the n-well band. Without deep n-well there is a p+ ring in the substrate (VSUB), and where the inner cell has an n-well of its own (a pfet cell), an n+ ring (VNW) comes first in an n-well that merges with the cell's. Every ring stands 0.65 um from the cell and from the next ring (`tech.guard_gap`), which holds psdm.1 between two p+ rings' implants, difftap.3, diff/tap.11 and nwell.2a.
+
+Each ring is one closed loop of tap, li and met1, drawn as four overlapping sides, with contacts (licon and mcon) along all four sides in as many rows as its width holds. The met1 loop is the ring's pin. The inner cell's body is tied to the ring that holds it by four met2 straps, one across each side, with two vias at each end. An nfet cell or a resistor string in deep n-well joins VPW, without it VSUB, and a pfet cell joins VNW in either case, because an n-well inside the deep n-well is the deep n-well's own net. A MIM array has no body and is tied to nothing.
+
+| Inner cell | With deep n-well | Without |
+|---|---|---|
+| nfet row, pair or mirror, resistor string | body B to VPW; ports VNW, VPW, VSUB | body B to VSUB; port VSUB |
+| pfet row, pair or mirror | body B to VNW; ports VNW, VPW, VSUB | body B to VNW; ports VNW, VSUB |
+| MIM array | ports VNW, VPW, VSUB | port VSUB |
+
+The SPICE view holds the inner cell's subcircuit and the wrapper's, which instantiates it with B on its ring's net. LVS holds the ties. A schematic that puts the pfet mirror's body on VPW instead of VNW, or the nfet pair's on VSUB instead of VPW, fails it ("port VNW also has 5 pfet_01v8 body" and "port VPW also has 3 nfet_01v8 body"), in a scratch configuration that pointed the schematic at such copies. The LEF keeps the inner cell's blockages, and the rings are pins of USE POWER (VNW) and GROUND (VPW, VSUB).
+
+`GuardRing` refuses an inner cell that is not one of ours, a width under 0.41 um, over 2 um, off the grid or not a number, a `deep_nwell` that is not True or False, and an n-well cell without a body pin, whose well could not be tied.
+
+`emit()` also writes `build/rings/NAME.json`, the ring list. It names, for each ring and each of its layers, the net and the outer and inner edge of the band the ring must fill, in nm, and the deep n-well's box where there is one. The rings check reads it.
+
 ## Sweep and sign-off
 
 `odegen/sweep.py` lists the 44 cells that `make` builds, and `signoff/primitives.toml` lists the same cells (a unit test holds the two lists equal). They hold twelve transistor rows (one of them the mirror bench's bias), nine pairs, seven mirrors, seven resistor strings and nine MIM arrays (one of them the sampler's Cs and Ce), each primitive with its smallest and largest accepted sizes among them. The one exception is the mirrors' cascode length, which may go to 10 um while the longest swept cascode is 4 um. `signoff run signoff/primitives.toml` of 2026-12-22, on the layout with the tap strips, the pins beside the rows and the shielded MIM arrays, passed drc, lvs, pex and lef on every cell, held the committed LEFs to the rebuilt ones, met every specification row (the two stretch rows included) and caught both mirror faults (SIGNOFF PASS, 32 s on 8 cores). doc/sweep_table.md lists every cell's area and wiring capacitance from that run.
