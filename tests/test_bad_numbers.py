@@ -2,7 +2,7 @@ import math
 
 import pytest
 
-from odegen import CascodeMirror, DesignError, DiffPair, MimArray, Mosfet, XhighPoString
+from odegen import CascodeMirror, DesignError, DiffPair, GuardRing, MimArray, Mosfet, XhighPoString
 
 GOOD = [
     (Mosfet, dict(device="nfet_01v8", w=1.0, l=0.15, fingers=4)),
@@ -10,12 +10,13 @@ GOOD = [
     (CascodeMirror, dict(device="nfet_01v8", w=2.0, l=1.0, l_cascode=0.5, fingers=8)),
     (XhighPoString, dict(width=0.69, length=10.0, segments=4)),
     (MimArray, dict(w=8.0, l=8.0, rows=2, columns=2, groups=(("CP", 2), ("CN", 2)))),
+    (GuardRing, dict(inner=Mosfet("nfet_01v8", 1.0, 0.15, 4), width=0.5)),
 ]
 
 NOT_NUMBERS = [math.nan, math.inf, -math.inf, [1.0], (1.0,), {"w": 1.0}, None, 1 + 0j]
 CASES = [(kind, arguments, key, value)
          for kind, arguments in GOOD
-         for key in arguments if key not in ("device", "groups")
+         for key in arguments if key not in ("device", "groups", "inner")
          for value in NOT_NUMBERS]
 
 

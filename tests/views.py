@@ -8,7 +8,8 @@ from odegen import tech
 
 
 def spice_ports(path):
-    match = re.search(r"^\.subckt\s+(\S+)\s+(.*)$", path.read_text(), re.M)
+    """The cell's own subcircuit, named as the file, among any others the file holds."""
+    match = re.search(rf"^\.subckt\s+({re.escape(path.stem)})\s+(.*)$", path.read_text(), re.M)
     return match.group(1), set(match.group(2).split())
 
 
@@ -34,7 +35,7 @@ def lef_pins(path):
 
 def assert_same_ports(cell, folder):
     """The emitted SPICE, GDS and LEF of cell name the cell and its ports alike."""
-    spice, gds, lef = cell.emit(folder)
+    spice, gds, lef, *_ = cell.emit(folder)
     name, ports = spice_ports(spice)
     assert ports == set(cell.ports)
     assert gds_labels(gds) == (name, ports)
