@@ -26,6 +26,11 @@ lef: build
 rings: build
 	$(PYTHON) -m odegen.rings
 
+# the wrapped cell drawn in the primitives document
+PICTURE := guard_dnw_w0p5_mirror_pfet_01v8_w2_l1_lc0p5_f8_x2_d2
+picture: build
+	$(PYTHON) -m odegen.picture build/gds/$(PICTURE).gds doc/guard_ring.png
+
 test: $(VENV)/ready
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests
 
@@ -48,4 +53,4 @@ check: build rings test cec-check
 clean:
 	rm -rf build
 
-.PHONY: all build lef rings test cec-check study check clean
+.PHONY: all build lef rings picture test cec-check study check clean
