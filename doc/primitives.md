@@ -328,9 +328,63 @@ The SPICE view holds the inner cell's subcircuit and the wrapper's, which instan
 
 `emit()` also writes `build/rings/NAME.json`, the ring list. It names, for each ring and each of its layers, the net and the outer and inner edge of the band the ring must fill, in nm, and the deep n-well's box where there is one. The rings check reads it.
 
+### The wrapped cells
+
+The picture shows `guard_dnw_w0p5_mirror_pfet_01v8_w2_l1_lc0p5_f8_x2_d2`, the pfet mirror of the sweep in deep n-well. From the inside out we see the VPW ring, the n-well band with the VNW ring in its middle (the deep n-well's edge runs under it), and the VSUB ring. The four met2 straps that tie the mirror's body to VNW cross the VPW ring at the middle of each side.
+
+![The pfet mirror in deep n-well with its three rings](guard_ring.png)
+
+The picture is made by `make picture`, which runs `python -m odegen.picture build/gds/guard_dnw_w0p5_mirror_pfet_01v8_w2_l1_lc0p5_f8_x2_d2.gds doc/guard_ring.png` on the GDS of `make build`. The script draws any GDS with KLayout, 1600 pixels wide unless a third argument gives another width. Contacts, implants, markers and labels are left out. A ring's tap, li and met1 lie on top of each other, so a ring shows as one dark green band.
+
+| Layer | GDS | Colour | Pattern |
+|---|---|---|---|
+| dnwell | 64/18 | light blue | sparse dots |
+| nwell | 64/20 | green | light cross-hatch |
+| diff | 65/20 | light green | dense dots |
+| tap | 65/44 | dark green | dense dots |
+| poly | 66/20 | red | solid |
+| li | 67/20 | purple | light right hatch |
+| met1 | 68/20 | blue | light left hatch |
+| met2 | 69/20 | orange | light cross-hatch |
+| met3 | 70/20 | cyan | light right hatch |
+| capm | 89/44 | pink | sparse dots |
+| met4 | 71/20 | olive | light left hatch |
+
+The sweep holds six wrapped cells, three in deep n-well and three without. The outline is the cell's bounding box, implants included, and the areas are the `CELL.area_um2` figures of `signoff run signoff/primitives.toml` of 2026-12-22 that first ran the ring fault (SIGNOFF PASS). A 0.5 um ring set in deep n-well roughly doubles a small cell's area, because the n-well band alone is 1.43 um wide and every ring keeps 0.65 um to the next.
+
+| Cell | Rings, inside out | Ring width (um) | Outline (um) | Area (um2) | Inner cell's area (um2) |
+|---|---|---|---|---|---|
+| `guard_dnw_w0p41_pair_nfet_01v8_w4_l1_f8_d1_r2` | VPW, VNW, VSUB | 0.41 | 31.59 x 30.05 | 949.3 | 490.9 |
+| `guard_dnw_w0p5_mim_w8_l8_r4_c4_cpx8_cnx8_d1` | VPW, VNW, VSUB | 0.5 | 64.69 x 76.74 | 4964.3 | 3771.2 |
+| `guard_dnw_w0p5_mirror_pfet_01v8_w2_l1_lc0p5_f8_x2_d2` | VPW, VNW, VSUB | 0.5 | 73.82 x 19.05 | 1406.3 | 650.7 |
+| `guard_sub_w0p5_pair_pfet_01v8_w2_l0p15_f16_d2_r2` | VNW, VSUB | 0.5 | 24.06 x 22.72 | 546.6 | 330.1 |
+| `guard_sub_w2_res_xhigh_po_w0p69_l10_s4_d1` | VSUB | 2 | 13.01 x 21.98 | 286.0 | 122.6 |
+| `guard_sub_w0p5_mos_nfet_01v8_w2_l0p5_f8_d2_r2` | VSUB | 0.5 | 15.84 x 16.09 | 254.9 | 179.9 |
+
+### Rings check
+
+A guard ring only guards if it is closed, and neither DRC nor LVS asks for that (see the ring fault below). `make rings` builds the views and runs `python -m odegen.rings`, which reads each wrapped cell's GDS and ring list and checks every band of the list. `make check` runs it after `make build`. Without cell names it checks every `GuardRing` of the sweep, and `--build DIR` reads the views from another folder than `build`.
+
+For each band the merged layer is cut to the band, the outer box less the inner box. Shapes that only touch at a corner count as apart. The cut must be exactly one polygon with exactly one hole, and the hole must enclose the inner box, so a gap of one grid step (5 nm) across any side fails, while a notch that leaves 5 nm of the band passes. The check fails with a line naming cell, ring and layer when:
+
+- a band is not one closed loop, on tap, li or met1 of any ring or on the n-well band of a deep n-well cell
+- a band that the list names is empty in the GDS
+- the tap band holds no licon, or the met1 band no mcon, inside one of its four sides (a cut in a corner counts for neither side)
+- the met1 band holds no met1 label (68/5) of the ring's net
+- the deep n-well is not one box equal to the listed one, or one of its edges is not inside the merged n-well of the n-well band, or the list gives a deep n-well that is not drawn, or none while one is drawn
+- the GDS or the list is missing or can't be read, the list lacks a key, a box is not four integers, the inner box is not inside the outer one, a layer is not tap, li, met1 or nwell, a tap ring lacks one of its three layers, or a deep n-well has no n-well band
+
+It prints a line for every band and the deep n-well, and on success a last line such as `rings: 6 cells, 42 bands closed`. A failure reads like `FAIL guard_sub_w0p5_mos_nfet_01v8_w2_l0p5_f8_d2_r2 VSUB tap: not one closed loop: 1 polygon with 0 holes in the band`, and the exit status is 1.
+
+### Ring fault
+
+The `ring_segment` fault leaves out the bottom side of every VSUB ring (its tap, li, met1, implant and contacts) while the ring lists still name the whole band. Its `[[fault]]` entry in the primitives configuration rebuilds the views in signoff's copy with `python -m odegen.build build` and expects the rings check to print "VSUB tap: not one closed loop". The rings check fails on the tap, li and met1 of all six VSUB rings and on their missing bottom contacts (30 problems), and signoff counts the fault as caught.
+
+We also ran DRC and LVS on the broken rings, with `signoff run signoff/primitives.toml --only drc,lvs` on a scratch copy of the tree with the patch applied (2026-12-22, signoff 1.6c). LVS matched all 50 cells, because the three remaining sides still join the ring's pin. DRC passed every cell whose body is tied to VPW or VNW or which has no body, so the C-shaped VSUB rings of `guard_dnw_w0p41_pair_nfet_01v8_w4_l1_f8_d1_r2`, `guard_dnw_w0p5_mim_w8_l8_r4_c4_cpx8_cnx8_d1`, `guard_dnw_w0p5_mirror_pfet_01v8_w2_l1_lc0p5_f8_x2_d2` and `guard_sub_w0p5_pair_pfet_01v8_w2_l0p15_f16_d2_r2` were clean. It failed only the two cells tied to VSUB, `guard_sub_w0p5_mos_nfet_01v8_w2_l0p5_f8_d2_r2` and `guard_sub_w2_res_xhigh_po_w0p69_l10_s4_d1`, because the vias of the bottom met2 strap now land where the met1 side is missing (via.4a_a in KLayout, and met1.2, met1.6 and via.5a in Magic, all at those vias). DRC saw the stranded vias, not the open ring.
+
 ## Sweep and sign-off
 
-`odegen/sweep.py` lists the 44 cells that `make` builds, and `signoff/primitives.toml` lists the same cells (a unit test holds the two lists equal). They hold twelve transistor rows (one of them the mirror bench's bias), nine pairs, seven mirrors, seven resistor strings and nine MIM arrays (one of them the sampler's Cs and Ce), each primitive with its smallest and largest accepted sizes among them. The one exception is the mirrors' cascode length, which may go to 10 um while the longest swept cascode is 4 um. `signoff run signoff/primitives.toml` of 2026-12-22, on the layout with the tap strips, the pins beside the rows and the shielded MIM arrays, passed drc, lvs, pex and lef on every cell, held the committed LEFs to the rebuilt ones, met every specification row (the two stretch rows included) and caught both mirror faults (SIGNOFF PASS, 32 s on 8 cores). doc/sweep_table.md lists every cell's area and wiring capacitance from that run.
+`odegen/sweep.py` lists the 50 cells that `make` builds, and `signoff/primitives.toml` lists the same cells (a unit test holds the two lists equal). They hold twelve transistor rows (one of them the mirror bench's bias), nine pairs, seven mirrors, seven resistor strings nine MIM arrays (one of them the sampler's Cs and Ce) and six guard rings, each primitive with its smallest and largest accepted sizes among them. The one exception is the mirrors' cascode length, which may go to 10 um while the longest swept cascode is 4 um. `signoff run signoff/primitives.toml` of 2026-12-22, on the layout with the tap strips, the pins beside the rows and the shielded MIM arrays, passed drc, lvs, pex and lef on every cell, held the committed LEFs to the rebuilt ones, met every specification row (the two stretch rows included) and caught both mirror faults (SIGNOFF PASS, 32 s on 8 cores). doc/sweep_table.md lists every cell's area and wiring capacitance from a later run of the same day, which added the six guard rings and caught all three faults, the ring fault among them (SIGNOFF PASS, 41 s on 3 cores).
 
 ## Pair offset
 
