@@ -196,6 +196,7 @@ def dnwell_problem(cell, ring_list):
 
 def check_cell(name, gds, ring_list):
     """Print a line for each band and the deep n-well; return the count of closed bands and of failures."""
+    # Hold the layout as long as the cell: a cell dies with its layout.
     layout, cell = read_gds(gds, name)
     rings = read_list(ring_list, name)
     closed, failures = 0, 0
