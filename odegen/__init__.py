@@ -5,6 +5,7 @@ from odegen.guard import GuardRing
 from odegen.mim import MimArray
 from odegen.mirror import CascodeMirror
 from odegen.mosfet import DiffPair, Mosfet
+from odegen.pnp import PnpArray
 from odegen.resistor import XhighPoString
 
-__all__ = ["CascodeMirror", "DesignError", "DiffPair", "GuardRing", "MimArray", "Mosfet", "XhighPoString"]
+__all__ = ["CascodeMirror", "DesignError", "DiffPair", "GuardRing", "MimArray", "Mosfet", "PnpArray", "XhighPoString"]

@@ -4,6 +4,7 @@ from odegen.guard import GuardRing
 from odegen.mim import MimArray
 from odegen.mirror import CascodeMirror
 from odegen.mosfet import DiffPair, Mosfet
+from odegen.pnp import PnpArray
 from odegen.resistor import XhighPoString
 
 # the reference cells of the pair and mirror benches
@@ -71,4 +72,7 @@ CELLS = [
     GuardRing(DiffPair("pfet_01v8", 2.0, 0.15, 16, dummies=2, rows=2), deep_nwell=False),
     GuardRing(XhighPoString(0.69, 10.0, 4, 1), deep_nwell=False, width=2.0),
     GuardRing(Mosfet("nfet_01v8", 2.0, 0.5, 8, dummies=2, rows=2), deep_nwell=False),
+    # pnp arrays
+    PnpArray(0.68),
+    PnpArray(3.40),
 ]

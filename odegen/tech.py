@@ -43,6 +43,7 @@ LAYERS = {
     "nsdm": (93, 44),
     "psdm": (94, 20),
     "npc": (95, 20),
+    "pnp": (82, 44),          # PNPID, the vertical pnp marker
     "lvtn": (125, 44),
     "prbndry": (235, 4),
 }
@@ -194,6 +195,17 @@ w_max = 20.0
 # is the library's.
 XHIGH_PO = {"model": "sky130_fd_pr__res_xhigh_po", "widths": (0.35, 0.69, 1.41, 2.85, 5.73),
             "l_min": 0.51, "l_max": 50.0}
+
+
+# The vertical pnp_05v5. Magic's deck takes an n-well under the PNPID marker as
+# the pnp layer, with a p+ emitter in it, the well as base and the substrate as
+# collector, and picks the fixed-size subcircuit by the emitter's area in um2.
+# The kit's subcircuits take no parameters and their pins are collector, base,
+# emitter.
+PNP = {
+    0.68: {"model": "sky130_fd_pr__pnp_05v5_W0p68L0p68", "area": (0.45, 0.47)},
+    3.40: {"model": "sky130_fd_pr__pnp_05v5_W3p40L3p40", "area": (11.55, 11.57)},
+}
 
 
 def kit_root(kit):

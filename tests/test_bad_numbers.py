@@ -2,7 +2,7 @@ import math
 
 import pytest
 
-from odegen import CascodeMirror, DesignError, DiffPair, GuardRing, MimArray, Mosfet, XhighPoString
+from odegen import CascodeMirror, DesignError, DiffPair, GuardRing, MimArray, Mosfet, PnpArray, XhighPoString
 
 GOOD = [
     (Mosfet, dict(device="nfet_01v8", w=1.0, l=0.15, fingers=4)),
@@ -11,6 +11,7 @@ GOOD = [
     (XhighPoString, dict(width=0.69, length=10.0, segments=4)),
     (MimArray, dict(w=8.0, l=8.0, rows=2, columns=2, groups=(("CP", 2), ("CN", 2)))),
     (GuardRing, dict(inner=Mosfet("nfet_01v8", 1.0, 0.15, 4), width=0.5)),
+    (PnpArray, dict(w=3.4)),
 ]
 
 NOT_NUMBERS = [math.nan, math.inf, -math.inf, [1.0], (1.0,), {"w": 1.0}, None, 1 + 0j]
