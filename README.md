@@ -11,6 +11,7 @@ Every block is drawn from our own primitives in `odegen`. A primitive is a froze
 | `CascodeMirror` | a low-voltage cascoded mirror, 1:1 to 1:4, units in a centred palindrome | IN, OUT, VB, S on met3, B on the met1 ring |
 | `MimArray` | cap_mim_m3_1 units in up to four common-centroid groups with a dummy ring | each group's top and bottom plate, and DUM, on met3 |
 | `XhighPoString` | res_xhigh_po segments in series with dummies at both ends and a tap ring | P, N on met2, B on the met1 ring |
+| `PnpArray` | nine pnp_05v5 units of one kit size in 3 x 3 in one n-well, the centre unit one device and the eight around it the other | E1, E2 on met3, B and C on met1 rings |
 
 Any value that the kit or the library does not allow raises `DesignError` before anything is drawn. doc/primitives.md describes the layouts and their measured figures.
 
@@ -31,6 +32,6 @@ The project needs the machine's `signoff` command. It runs the kit's DRC decks, 
 
 | Configuration | What it judges |
 |---|---|
-| `signoff/primitives.toml` | every swept primitive cell (drc, lvs, pex, lef, committed LEFs against rebuilt ones), the `pair` and `mirror` benches and the mirror faults |
+| `signoff/primitives.toml` | every swept primitive cell (drc, lvs, pex, lef, committed LEFs against rebuilt ones), the `pair` and `mirror` benches and the mirror faults, and the `pnp` bench for `signoff sim` |
 
 The specification's limits are in the locked `signoff/*.limits.toml` files, which are never edited here.

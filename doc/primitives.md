@@ -328,9 +328,97 @@ The SPICE view holds the inner cell's subcircuit and the wrapper's, which instan
 
 `emit()` also writes `build/rings/NAME.json`, the ring list. It names, for each ring and each of its layers, the net and the outer and inner edge of the band the ring must fill, in nm, and the deep n-well's box where there is one. The rings check reads it.
 
+## pnp array (`PnpArray`)
+
+`PnpArray` draws nine vertical pnp_05v5 units of one kit size in a 3 x 3 array, for a bias circuit or a temperature sensor. The centre unit is one device (emitter E1) and the eight around it are the other (emitter E2), with base and collector shared. Fed with equal emitter currents, the two devices run at a current density ratio of 8, and the difference of their base-emitter voltages is proportional to absolute temperature. For example `PnpArray(3.4)` is `pnp_05v5_w3p4_l3p4_3x3`.
+
+| Parameter | Allowed values |
+|---|---|
+| `w` | emitter side, 0.68 um or 3.40 um (the kit's W0p68L0p68 and W3p40L3p40) |
+| `kit` | sky130A |
+
+The kit has one subcircuit for each emitter size and neither takes a parameter, so `w` picks the model and is not free. Any other value is refused (0.685 um, 1 um, a string, NaN and so on).
+
+### Layout
+
+Magic's deck reads an n-well under the PNPID marker (82/44) as its pnp layer. A p+ diffusion in it is the emitter, the well is the base and the substrate is the collector, and the subcircuit is chosen by the emitter's area, 0.45 um2 to 0.47 um2 for W0p68L0p68 and 11.55 um2 to 11.57 um2 for W3p40L3p40. Our emitters are squares of 0.4624 um2 and 11.56 um2.
+
+Each emitter carries a full field of contacts, li and a met1 pad over the whole diffusion. The emitters sit in the cells of an n+ tap grid whose strips are 0.41 um wide (one contact row) and stand 0.4 um from every emitter, so the units repeat at w + 1.21 um (1.89 um and 4.61 um). The grid's outer ring is the same tap ring as the body ring of the other primitives, and its met1 is the pin B. The inner strips join it in tap, li and met1. One n-well encloses the grid by 0.18 um, so all nine units share one base.
+
+The PNPID marker is drawn for each unit on its own. It covers the emitter and reaches 0.5 um beyond it, which leaves 0.21 um of unmarked well along the middle of each inner strip. Magic takes a connected piece of marked well as one device, whatever it holds. A draft of this cell with one marker over the whole well extracted a single device, and LVS failed with "1 in the layout, 2 in the schematic" (a scratch configuration pointed at the draft). A p+ tap ring 0.4 um outside the well, with li and met1, takes the collector current and is the pin C.
+
+A met2 loop 0.8 um wide runs through the centres of the eight outer emitters and meets each of their met1 pads through four vias. It leaves the array left and right in met2 and meets the E2 pins through four via2 on each side. The centre emitter rises through four vias to a met2 pad and four via2 to a met3 strip, which runs up and down over the array to the E1 pins. The whole drawing is mirror-symmetric about both axes, and a unit test holds that on every layer.
+
+| Pin | Layer | Place | Net |
+|---|---|---|---|
+| E1 | met3 | bars above and below the cell | emitter of the centre unit |
+| E2 | met3 | bars left and right of the cell | emitters of the eight outer units |
+| B | met1 ring | n+ tap ring around the emitters | base, the shared n-well |
+| C | met1 ring | p+ tap ring, outermost | collector, the substrate |
+
+The collector is the substrate, so C must be the substrate net of whatever block holds the array, normally ground. The LEF closes li1 to met5 over the area inside the base ring, which holds every emitter and the inner grid, and leaves both rings and the four met3 bars open.
+
+The SPICE view has one line for each unit, bottom row first, in the kit's pin order of collector, base and emitter:
+
+    X1 C B E2 sky130_fd_pr__pnp_05v5_W3p40L3p40
+    ...
+    X5 C B E1 sky130_fd_pr__pnp_05v5_W3p40L3p40
+    ...
+    X9 C B E2 sky130_fd_pr__pnp_05v5_W3p40L3p40
+
+LVS compares the model names, and so the sizes. The W3p40L3p40 layout against a schematic that names W0p68L0p68 fails ("pnp_05v5_w0p68l0p68: 0 in the layout, 2 in the schematic"), in a scratch configuration that pointed the schematic at such a copy. Both sizes are in the sweep. `pnp_05v5_w0p68_l0p68_3x3` measures 10.46 um by 10.46 um and `pnp_05v5_w3p4_l3p4_3x3` 18.62 um by 18.62 um, and both pass Magic's full rules (latch-up rules LU.2 and LU.3 included) and the KLayout deck.
+
+### Delta Vbe and its bench
+
+The `pnp` bench (`benches/pnp.sp`) feeds 8 uA into E1 and 8 uA into E2 of `pnp_05v5_w3p4_l3p4_3x3`, with B and C grounded. The centre unit then carries 8 uA and each outer unit 1 uA. It also feeds 1 uA into each emitter of `pnp_05v5_w0p68_l0p68_3x3`. The bench has no specification row, and `signoff run` does not run it. Its figures are characterisation.
+
+The currents keep both units well inside the ideal region of the kit's model. The W3p40L3p40 model's high-injection knee (ikf) is 386 uA per unit, so at 8 uA the centre unit's forward current term is 2.4% of it at tt and 3.1% at ss_hot, where ikf falls with temperature. At the other end, the outer units' 1 uA keeps the recombination current (ise = 0.77 fA, ne = 1.64) at 8% of their base current at tt and 11% at ss_hot. Its effect on the emitter current is a few tenths of a percent. The W0p68L0p68 model knees at 33 uA and has 219 Ohm of emitter resistance, so its array runs at 1 uA.
+
+| Figure | Meaning |
+|---|---|
+| `vbe_centre_mv`, `vbe_outer_mv` | emitter voltage of the centre and the outer device of the W3p40L3p40 array, which is Veb with the base grounded |
+| `dvbe_mv` | `vbe_centre_mv` - `vbe_outer_mv` |
+| `dvbe_ideal_mv` | (kT/q) ln 8 at the simulation's temperature, with T = t + 273.15 K |
+| `dvbe_excess_pct` | 100 x (`dvbe_mv` / `dvbe_ideal_mv` - 1) |
+| `vbe_centre_w0p68_mv`, `vbe_outer_w0p68_mv`, `dvbe_w0p68_mv`, `dvbe_excess_w0p68_pct` | the same for the W0p68L0p68 array |
+
+Note that the bench takes T = 300.15 K at 27 C, which gives 53.785 mV. The 53.75 mV often quoted is for kT/q = 25.85 mV (300 K).
+
+The unit tests run the bench on stand-in arrays of ideal pnp devices (nf = 1 and nf = 1.05, no high injection, no recombination current and no series resistance) and check that ΔVbe is nf (kT/q) ln 8 at 27 C, 125 C and -40 C. With the centre and outer units exchanged, ΔVbe comes out as minus (kT/q) ln 8, and a deck without its cells fails.
+
+Each run below was made on the extracted netlists with `signoff sim signoff/primitives.toml pnp --corner CORNER` at the corner in its row.
+
+| Corner | Veb centre (mV) | Veb outer (mV) | ΔVbe (mV) | (kT/q) ln 8 (mV) | Excess |
+|---|---|---|---|---|---|
+| tt, 27 C | 734.33 | 679.57 | 54.761 | 53.785 | +1.82% |
+| ss_hot, 125 C | 562.87 | 489.95 | 72.928 | 71.345 | +2.22% |
+| ff_cold, -40 C | 842.68 | 800.24 | 42.441 | 41.779 | +1.58% |
+
+The W0p68L0p68 array at 1 uA reads 56.698 mV (+5.42%) at tt, 75.233 mV (+5.45%) at ss_hot and 43.725 mV (+4.66%) at ff_cold, from the same runs.
+
+### Hand check of delta Vbe
+
+The kit's pnp_05v5 models (the combined models that signoff loads, continuous BJT models) are Gummel-Poon transistors of SPICE level 1. With the base and collector grounded, Vbc is zero, so the collector current is Is exp(Vbe / (nf Vt)) / qb and the base current is Is exp(Vbe / (nf Vt)) / bf + ise exp(Vbe / (ne Vt)). The base charge is qb = q1 (1 + (1 + 4 q2)^nkf) / 2, with q1 = 1 / (1 - Vbe / var) and q2 = Is exp(Vbe / (nf Vt)) / ikf. The emitter resistance re and base resistance rb add their drops to the junction voltage. Each term below is the part of ΔVbe that one effect adds, worked out from these equations and the W3p40L3p40 model's parameters at each corner's temperature (the model's tref is 30 C), not from a simulation.
+
+| Term | Model parameters | tt (mV) | ss_hot (mV) | ff_cold (mV) |
+|---|---|---|---|---|
+| (kT/q) ln 8 | | 53.785 | 71.345 | 41.779 |
+| emission coefficient, (nf - 1) (kT/q) ln 8 | nf = 1.0009, tnf1 = 5.97e-6 /K, tnf2 = -3.0e-8 /K2 | 0.047 | 0.085 | 0.014 |
+| reverse Early voltage in q1, nf Vt ln(q1 centre / q1 outer) | var = 4.3 V | 0.394 | 0.663 | 0.245 |
+| high injection in qb | ikf = 386 uA, tikf1 = -2.456e-3 /K, nkf = 0.426 | 0.441 | 0.755 | 0.287 |
+| base current | bf = 18.7 x sw_nw_rs_mult^0.95, xtb = 1.69, ise = 0.77 fA, ne = 1.64 | 0.024 | 0.024 | 0.019 |
+| emitter resistance, re x 7 uA | re = 5.38 Ohm | 0.038 | 0.038 | 0.038 |
+| base resistance, rb x the difference of the base currents | rb = 73.3 Ohm | 0.033 | 0.016 | 0.060 |
+| sum, by hand | | 54.761 | 72.928 | 42.441 |
+| simulated (`dvbe_mv`) | | 54.761 | 72.928 | 42.441 |
+
+The hand sums agree with the simulations to the last printed digit at every corner, and they are built term by term from (kT/q) ln 8. So a factor of 2 or a swapped sense in the bench would show at once. The excess over (kT/q) ln 8 comes almost wholly from two terms of about 0.4 mV each at tt. The model's reverse Early voltage is only 4.3 V, so q1 grows by about 1.5% between the outer units' Veb and the centre unit's, and the centre unit runs 2.4% of the way into high injection against 0.3% for the outer units. Both terms scale with Vt and grow at ss_hot, where ikf is 23% lower, so the excess rises from 1.58% at ff_cold to 2.22% at ss_hot. A circuit that takes ΔVbe as its PTAT voltage should expect this 1.6% to 2.2% gain error and its slight curvature. The emission coefficient is 1.0009, which adds only 0.05 mV, and the base current and both series resistances add under 0.1 mV together.
+
+The W0p68L0p68 model departs further. Its nf is 1.028, which alone adds 1.5 mV (2.8%) at tt, and its re of 219 Ohm adds 0.19 mV across the 0.875 uA difference of the unit currents. The same terms give 56.698 mV at tt, 75.232 mV at ss_hot and 43.725 mV at ff_cold by hand. The W3p40L3p40 array is the better choice for a bias or a sensor, at 3.2 times the area (346.7 um2 against 109.4 um2).
+
 ## Sweep and sign-off
 
-`odegen/sweep.py` lists the 44 cells that `make` builds, and `signoff/primitives.toml` lists the same cells (a unit test holds the two lists equal). They hold twelve transistor rows (one of them the mirror bench's bias), nine pairs, seven mirrors, seven resistor strings and nine MIM arrays (one of them the sampler's Cs and Ce), each primitive with its smallest and largest accepted sizes among them. The one exception is the mirrors' cascode length, which may go to 10 um while the longest swept cascode is 4 um. `signoff run signoff/primitives.toml` of 2026-12-22, on the layout with the tap strips, the pins beside the rows and the shielded MIM arrays, passed drc, lvs, pex and lef on every cell, held the committed LEFs to the rebuilt ones, met every specification row (the two stretch rows included) and caught both mirror faults (SIGNOFF PASS, 32 s on 8 cores). doc/sweep_table.md lists every cell's area and wiring capacitance from that run.
+`odegen/sweep.py` lists the 52 cells that `make` builds, and `signoff/primitives.toml` lists the same cells (a unit test holds the two lists equal). They hold twelve transistor rows (one of them the mirror bench's bias), nine pairs, seven mirrors, seven resistor strings, nine MIM arrays (one of them the sampler's Cs and Ce), six guard rings and both pnp arrays, each primitive with its smallest and largest accepted sizes among them. The one exception is the mirrors' cascode length, which may go to 10 um while the longest swept cascode is 4 um. `signoff run -j 3 signoff/primitives.toml` of 2026-12-22, with the guard rings and the pnp arrays in the sweep, passed drc, lvs, pex and lef on every cell, held the committed LEFs to the rebuilt ones, met every specification row (the two stretch rows included) and caught both mirror faults (SIGNOFF PASS, 47 s on 3 cores). doc/sweep_table.md lists every cell's area and wiring capacitance from that run.
 
 ## Pair offset
 

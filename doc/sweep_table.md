@@ -48,3 +48,11 @@ Figures of `signoff run signoff/primitives.toml` (signoff 1.6c, verdict PASS).
 | `mim_w8_l8_r6_c8_cspx14_cepx10_cenx10_csnx14_d1` | MimArray | 8786.2 | 1292.1 |
 | `mim_w20_l20_r8_c8_cspx16_cepx16_cenx16_csnx16_d1` | MimArray | 49856.4 | 3881.3 |
 | `mim_w7p75_l7p75_r8_c8_cspx16_cepx16_cenx16_csnx16_d1` | MimArray | 10103.9 | 1532.0 |
+| `guard_dnw_w0p41_pair_nfet_01v8_w4_l1_f8_d1_r2` | GuardRing | 949.3 | 289.8 |
+| `guard_dnw_w0p5_mim_w8_l8_r4_c4_cpx8_cnx8_d1` | GuardRing | 4964.3 | 1377.9 |
+| `guard_dnw_w0p5_mirror_pfet_01v8_w2_l1_lc0p5_f8_x2_d2` | GuardRing | 1406.3 | 360.8 |
+| `guard_sub_w0p5_pair_pfet_01v8_w2_l0p15_f16_d2_r2` | GuardRing | 546.6 | 142.3 |
+| `guard_sub_w2_res_xhigh_po_w0p69_l10_s4_d1` | GuardRing | 286.0 | 5.9 |
+| `guard_sub_w0p5_mos_nfet_01v8_w2_l0p5_f8_d2_r2` | GuardRing | 254.9 | 24.9 |
+| `pnp_05v5_w0p68_l0p68_3x3` | PnpArray | 109.4 | 16.9 |
+| `pnp_05v5_w3p4_l3p4_3x3` | PnpArray | 346.7 | 34.3 |
