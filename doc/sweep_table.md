@@ -54,3 +54,5 @@ Figures of `signoff run signoff/primitives.toml` (signoff 1.6c, verdict PASS).
 | `guard_sub_w0p5_pair_pfet_01v8_w2_l0p15_f16_d2_r2` | GuardRing | 546.6 | 142.3 |
 | `guard_sub_w2_res_xhigh_po_w0p69_l10_s4_d1` | GuardRing | 286.0 | 5.9 |
 | `guard_sub_w0p5_mos_nfet_01v8_w2_l0p5_f8_d2_r2` | GuardRing | 254.9 | 24.9 |
+| `pnp_05v5_w0p68_l0p68_3x3` | PnpArray | 109.4 | 16.9 |
+| `pnp_05v5_w3p4_l3p4_3x3` | PnpArray | 346.7 | 34.3 |
