@@ -424,7 +424,7 @@ LVS compares the model names, and so the sizes. The W3p40L3p40 layout against a 
 
 ### Delta Vbe and its bench
 
-The `pnp` bench (`benches/pnp.sp`) feeds 8 uA into E1 and 8 uA into E2 of `pnp_05v5_w3p4_l3p4_3x3`, with B and C grounded. The centre unit then carries 8 uA and each outer unit 1 uA. It also feeds 1 uA into each emitter of `pnp_05v5_w0p68_l0p68_3x3`. The bench has no specification row, and `signoff run` does not run it. Its figures are characterisation.
+The `pnp` bench (`benches/pnp.sp`) feeds 8 uA into E1 and 8 uA into E2 of `pnp_05v5_w3p4_l3p4_3x3`, with B and C grounded. The centre unit then carries 8 uA and each outer unit 1 uA. It also feeds 1 uA into each emitter of `pnp_05v5_w0p68_l0p68_3x3`. The specification has no row for it. Our own stretch row `pnp_dvbe` holds `dvbe_excess_pct` within 3 % of (kT/q) ln 8, so every `signoff run signoff/primitives.toml` runs the bench at the three corners and prints the figure, and it gates nothing. The run that merged the array read 1.58 % to 2.22 % over the corners.
 
 The currents keep both units well inside the ideal region of the kit's model. The W3p40L3p40 model's high-injection knee (ikf) is 386 uA per unit, so at 8 uA the centre unit's forward current term is 2.4% of it at tt and 3.1% at ss_hot, where ikf falls with temperature. At the other end, the outer units' 1 uA keeps the recombination current (ise = 0.77 fA, ne = 1.64) at 8% of their base current at tt and 11% at ss_hot. Its effect on the emitter current is a few tenths of a percent. The W0p68L0p68 model knees at 33 uA and has 219 Ohm of emitter resistance, so its array runs at 1 uA.
 
