@@ -18,6 +18,7 @@ class Drawing:
         self.rects = []            # (layer, x0, y0, x1, y1)
         self.pins = []             # (net, layer, x0, y0, x1, y1)
         self.blocks = []           # (x0, y0, x1, y1) of device areas
+        self.obstructions = []     # (layer, x0, y0, x1, y1) closed on one layer only
 
     def rect(self, layer, x0, y0, x1, y1):
         if layer not in tech.LAYERS:
@@ -39,6 +40,12 @@ class Drawing:
     def block(self, x0, y0, x1, y1):
         """A device area that the LEF closes to routing on every layer."""
         self.blocks.append((min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1)))
+
+    def obstruct(self, layer, x0, y0, x1, y1):
+        """An area that the LEF closes to routing on one layer; it draws nothing."""
+        if layer not in tech.LEF_LAYERS:
+            raise KeyError(f"{self.name}: {layer} is no routing layer")
+        self.obstructions.append((layer, min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1)))
 
     def bbox(self, layers=None):
         chosen = [r for r in self.rects if layers is None or r[0] in layers]
@@ -82,6 +89,8 @@ class Drawing:
         for net, layer, *box in self.pins:
             if any(_overlap(box, b) for b in self.blocks):
                 raise ValueError(f"{self.name}: pin {net} on {layer} lies in a blocked device area")
+            if any(o[0] == layer and _overlap(box, o[1:]) for o in self.obstructions):
+                raise ValueError(f"{self.name}: pin {net} on {layer} lies in an obstruction")
         pinned = {(p[1],) + tuple(p[2:]) for p in self.pins}
         x0, y0, x1, y1 = self.boundary()
         lines = [
@@ -105,9 +114,10 @@ class Drawing:
             lines += ["    END", f"  END {net}"]
         lines.append("  OBS")
         for layer, name in tech.LEF_LAYERS.items():
-            boxes = list(self.blocks)
+            closed = list(self.blocks) + [o[1:] for o in self.obstructions if o[0] == layer]
+            boxes = list(closed)
             boxes += [r[1:] for r in self.rects if r[0] == layer and r not in pinned
-                      and not any(_inside(r[1:], b) for b in self.blocks)]
+                      and not any(_inside(r[1:], b) for b in closed)]
             if boxes:
                 lines.append(f"    LAYER {name} ;")
                 lines += [f"      RECT {_um(a)} {_um(b)} {_um(c)} {_um(d)} ;" for a, b, c, d in boxes]

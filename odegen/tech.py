@@ -38,6 +38,10 @@ LAYERS = {
     "met4": (71, 20),
     "met4_label": (71, 5),
     "met4_pin": (71, 16),
+    "via4": (71, 44),
+    "met5": (72, 20),
+    "met5_label": (72, 5),
+    "met5_pin": (72, 16),
     "urpm": (79, 20),
     "capm": (89, 44),
     "nsdm": (93, 44),
@@ -47,7 +51,7 @@ LAYERS = {
     "prbndry": (235, 4),
 }
 
-# LEF routing layers, with the drawn layer of each (met5 is never drawn)
+# LEF routing layers, with the drawn layer of each
 LEF_LAYERS = {"li": "li1", "met1": "met1", "met2": "met2", "met3": "met3", "met4": "met4", "met5": "met5"}
 
 # manufacturing grid (x.1b)
@@ -124,6 +128,7 @@ m1_2 = 0.14               # spacing
 m1_4 = 0.03               # enclosure of mcon
 m1_5 = 0.06               # enclosure of mcon in one direction
 m1_6 = 0.083              # area, um2
+m1_3ab = 0.28             # spacing of metal wider than 3 um
 
 # via1
 via_1a = 0.15             # size
@@ -137,6 +142,7 @@ m2_2 = 0.14               # spacing
 m2_4 = 0.055              # enclosure of via1
 m2_5 = 0.085              # enclosure of via1 in one direction
 m2_6 = 0.0676             # area, um2
+m2_3ab = 0.28             # spacing of metal wider than 3 um
 
 # via2
 via2_1a = 0.20            # size
@@ -149,14 +155,30 @@ m3_1 = 0.30               # width
 m3_2 = 0.30               # spacing
 m3_4 = 0.065              # enclosure of via2
 m3_6 = 0.24               # area, um2
+m3_3cd = 0.40             # spacing of metal wider than 3 um
 
 # via3
 via3_1 = 0.20             # size
 via3_2 = 0.20             # spacing
+via3_4 = 0.06             # met3 enclosure
 via3_5 = 0.09             # met3 enclosure on two adjacent sides
 
 # met4
+m4_1 = 0.30               # width
 m4_2 = 0.30               # spacing
+m4_3 = 0.065              # enclosure of via3
+m4_5ab = 0.40             # spacing of metal wider than 3 um
+
+# via4
+via4_1 = 0.80             # size
+via4_2 = 0.80             # spacing
+via4_4 = 0.19             # met4 enclosure
+
+# met5
+m5_1 = 1.60               # width
+m5_2 = 1.60               # spacing
+m5_3 = 0.31               # enclosure of via4
+m5_4 = 4.0                # area, um2
 
 # MIM capacitor (capm over its met3 bottom plate)
 capm_2b = 1.2             # spacing of bottom plates, capm grown by capm.3

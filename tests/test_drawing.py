@@ -86,3 +86,30 @@ def test_spread_centres_cuts():
 def test_spread_fails_without_room():
     with pytest.raises(ValueError):
         spread(0, 165, 170, 340)
+
+
+def test_an_obstruction_closes_one_layer_only(tmp_path):
+    drawing = Drawing("probe")
+    drawing.pin("A", "met2", 0, 0, 500, 200)
+    drawing.rect("met2", 500, 0, 3000, 200)
+    drawing.rect("met1", 0, 0, 3000, 3000)
+    drawing.obstruct("met2", 500, -300, 3000, 500)
+    drawing.write_lef(tmp_path / "probe.lef")
+    pins, obs = lef_shapes(tmp_path / "probe.lef")
+    assert [box for layer, box in obs if layer == "met2"] == [(500, -300, 3000, 500)]
+    assert [box for layer, box in obs if layer == "met1"] == [(0, 0, 3000, 3000)]
+    assert not [layer for layer, _ in obs if layer not in ("met1", "met2")]
+    assert pins == [("A", "met2", (0, 0, 500, 200))]
+
+
+def test_a_pin_in_an_obstruction_is_refused(tmp_path):
+    drawing = Drawing("probe")
+    drawing.pin("A", "met2", 0, 0, 500, 200)
+    drawing.obstruct("met2", 400, 0, 3000, 200)
+    with pytest.raises(ValueError):
+        drawing.write_lef(tmp_path / "probe.lef")
+
+
+def test_an_obstruction_needs_a_routing_layer():
+    with pytest.raises(KeyError):
+        Drawing("probe").obstruct("via2", 0, 0, 100, 100)
