@@ -6,5 +6,6 @@ from odegen.mim import MimArray
 from odegen.mirror import CascodeMirror
 from odegen.mosfet import DiffPair, Mosfet
 from odegen.resistor import XhighPoString
+from odegen.route import ShieldedRoute
 
-__all__ = ["CascodeMirror", "DesignError", "DiffPair", "GuardRing", "MimArray", "Mosfet", "XhighPoString"]
+__all__ = ["CascodeMirror", "DesignError", "DiffPair", "GuardRing", "MimArray", "Mosfet", "ShieldedRoute", "XhighPoString"]

@@ -5,6 +5,7 @@ from odegen.mim import MimArray
 from odegen.mirror import CascodeMirror
 from odegen.mosfet import DiffPair, Mosfet
 from odegen.resistor import XhighPoString
+from odegen.route import ShieldedRoute
 
 # the reference cells of the pair and mirror benches
 REFERENCE_PAIR = DiffPair("nfet_01v8", 4.0, 1.0, 8, rows=2)
@@ -71,4 +72,9 @@ CELLS = [
     GuardRing(DiffPair("pfet_01v8", 2.0, 0.15, 16, dummies=2, rows=2), deep_nwell=False),
     GuardRing(XhighPoString(0.69, 10.0, 4, 1), deep_nwell=False, width=2.0),
     GuardRing(Mosfet("nfet_01v8", 2.0, 0.5, 8, dummies=2, rows=2), deep_nwell=False),
+    # shielded routes
+    ShieldedRoute("met1", ((0, 0), (12.0, 0), (12.0, -8.0)), 0.14, 0.3, 0.14, 1.0),
+    ShieldedRoute("met3", ((0, 0), (30.0, 0), (30.0, 20.0), (60.0, 20.0)), 0.3, 0.4, 0.3, 2.0),
+    ShieldedRoute("met4", ((0, 0), (0, 40.0), (25.0, 40.0)), 0.4, 1.2, 0.4, 4.0, plane_above=True),
+    ShieldedRoute("met2", ((0, 0), (0, 15.0), (-20.0, 15.0), (-20.0, 5.0)), 0.2, 0.4, 0.2, 1.5, plane_above=True),
 ]

@@ -2,7 +2,7 @@ import math
 
 import pytest
 
-from odegen import CascodeMirror, DesignError, DiffPair, GuardRing, MimArray, Mosfet, XhighPoString
+from odegen import CascodeMirror, DesignError, DiffPair, GuardRing, MimArray, Mosfet, ShieldedRoute, XhighPoString
 
 GOOD = [
     (Mosfet, dict(device="nfet_01v8", w=1.0, l=0.15, fingers=4)),
@@ -11,6 +11,8 @@ GOOD = [
     (XhighPoString, dict(width=0.69, length=10.0, segments=4)),
     (MimArray, dict(w=8.0, l=8.0, rows=2, columns=2, groups=(("CP", 2), ("CN", 2)))),
     (GuardRing, dict(inner=Mosfet("nfet_01v8", 1.0, 0.15, 4), width=0.5)),
+    (ShieldedRoute, dict(layer="met3", path=((0, 0), (10.0, 0), (10.0, 10.0)), width=0.3, shield_width=0.4,
+                         spacing=0.3, via_pitch=2.0)),
 ]
 
 NOT_NUMBERS = [math.nan, math.inf, -math.inf, [1.0], (1.0,), {"w": 1.0}, None, 1 + 0j]
@@ -45,3 +47,10 @@ def test_group_counts_that_are_no_numbers_are_design_errors():
     for count in (math.nan, math.inf, [2]):
         with pytest.raises(DesignError):
             MimArray(8.0, 8.0, 2, 2, (("CP", count), ("CN", 2)))
+
+
+def test_path_coordinates_that_are_no_numbers_are_design_errors(tmp_path):
+    for value in NOT_NUMBERS + [True, "10"]:
+        with pytest.raises(DesignError):
+            ShieldedRoute("met3", ((0, 0), (10.0, 0), (10.0, value)), 0.3, 0.4, 0.3, 2.0).emit(tmp_path)
+    assert not any(tmp_path.iterdir())
