@@ -12,15 +12,19 @@ $(VENV)/ready: requirements.txt
 	$(VENV)/bin/pip install --quiet --no-cache-dir -r requirements.txt
 	touch $@
 
-# spice, gds and lef of every swept cell
+# spice, gds and lef of every swept cell, and the route lists of the shielded routes
 build: $(VENV)/ready
-	rm -rf build/spice build/gds build/lef
+	rm -rf build/spice build/gds build/lef build/routes
 	$(PYTHON) -m odegen.build build
 
 # renew the committed LEF views after a layout change
 lef: build
 	rm -f lef/*.lef
 	cp build/lef/*.lef lef/
+
+# every shielded route whole, with its shields and planes where its route list puts them
+shields: build
+	$(PYTHON) -m odegen.shields
 
 test: $(VENV)/ready
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests
@@ -36,7 +40,7 @@ study: $(VENV)/ready
 	$(PYTHON) -m analysis.cec_transfer report
 
 # Print the open items whatever signoff says, then fail with it.
-check: build test cec-check
+check: build shields test cec-check
 	status=0; signoff run signoff/primitives.toml || status=$$?; \
 	echo; echo "Open items (signoff/pending):"; grep -v -e '^#' -e '^$$' signoff/pending; \
 	exit $$status
@@ -44,4 +48,4 @@ check: build test cec-check
 clean:
 	rm -rf build
 
-.PHONY: all build lef test cec-check study check clean
+.PHONY: all build lef shields test cec-check study check clean
