@@ -328,6 +328,88 @@ The SPICE view holds the inner cell's subcircuit and the wrapper's, which instan
 
 `emit()` also writes `build/rings/NAME.json`, the ring list. It names, for each ring and each of its layers, the net and the outer and inner edge of the band the ring must fill, in nm, and the deep n-well's box where there is one. The rings check reads it.
 
+## Shielded route (`ShieldedRoute`)
+
+Every clock line that leaves the sampler's clock generator will run as a shielded route. `ShieldedRoute` draws the signal as a wire along a Manhattan path on met1, met2, met3 or met4, with a shield wire on each side on the same layer, a plane on the layer below (li under met1) and, if asked, a second plane on the layer above (met5 over met4). Rows of cuts tie the shields to the planes, so the shields and planes are one net, which is normally tied to ground at the level above. For example
+
+    ShieldedRoute("met3", ((0, 0), (30.0, 0), (30.0, 20.0), (60.0, 20.0)), 0.3, 0.4, 0.3, 2.0)
+
+is `route_met3_w0p3_s0p3_sh0p4_v2_e30_n20_e30`, an 80 um met3 line with two bends, 0.3 um wide, between 0.4 um shields 0.3 um away, over a met2 plane, with a cut to the plane at least every 2 um along each shield.
+
+| Parameter | Allowed values |
+|---|---|
+| `layer` | met1, met2, met3 or met4 |
+| `path` | 3 to 17 points (x, y) in um on the 5 nm grid, within 5000 um of the origin. Each segment runs along x or y and every inner point is a right-angle bend |
+| `width` | signal width, from the layer's width rule (0.14 um on met1 and met2, 0.3 um on met3 and met4) to 2 um, a multiple of 0.01 um |
+| `shield_width` | width of each shield, from the least in the table below to 2 um, a multiple of 0.01 um |
+| `spacing` | signal to each shield, from the layer's spacing rule (0.14 um on met1 and met2, 0.3 um on met3 and met4) to 2 um |
+| `via_pitch` | the greatest distance between neighbouring cuts along a shield, from the least in the table below to 5 um |
+| `plane_above` | False (default) or True |
+| `signal`, `shield` | net names, 1 to 8 capitals and digits starting with a capital, SIG and SHIELD by default, and not the same |
+| `kit` | sky130A |
+
+A shield must be wide enough for its cuts. Each metal encloses a cut on all four sides by the larger of its all-sides and one-direction rules (for example 0.085 um of met1 round a via, via.4a and via.5a), which sets the least shield width. The least pitch is twice a cut's size and spacing, so that every stretch between two fixed cuts can be divided evenly (see Layout) without two cuts coming closer than the spacing rule.
+
+| Layer | Plane below, cut | Plane above, cut | Least shield width | Least `via_pitch` |
+|---|---|---|---|---|
+| met1 | li, mcon | met2, via | 0.29 um (0.32 um with the plane above) | 0.72 um |
+| met2 | met1, via | met3, via2 | 0.32 um (0.37 um) | 0.64 um (0.8 um) |
+| met3 | met2, via2 | met4, via3 | 0.33 um (0.38 um) | 0.8 um |
+| met4 | met3, via3 | met5, via4 | 0.33 um (1.18 um) | 0.8 um (3.2 um) |
+
+The 2 um limit on widths and spacing is the library's own and keeps every wire of the route under the 3 um at which the wide-metal spacing rules start. The 5 um limit on the pitch is also ours, so that no stretch of shield is more than 5 um of wire away from a plane. A segment must be at least as long as the corridor's width (signal, spacings and shields) plus two least pitches, 2.5 um in the example, and at most 500 um. Segments that do not meet must keep their corridors apart by the largest of the layer's wide-metal spacing, each plane's wide-metal spacing plus its margin on both sides, and the cut spacing, so a path can't run back along itself or close a loop.
+
+The cell is drawn with the first point of the path at its origin, so a route can be given in the coordinates of the level above and placed at its first point. The name lists the segments as moves (e30 is 30 um east, then n, w and s), with `_pa` for a plane above and `_net_clk_vss` for nets other than SIG and SHIELD.
+
+### Layout
+
+The signal is a wire of `width` centred on the path, flush with the two end points and filled to a square at each bend. Each shield runs `spacing` from the signal's edge. At a bend the outer shield runs on past the corner, so it turns as one unbroken L round the signal's corner, and the inner shield turns inside the bend where it meets the spacing of the next segment. The planes cover the corridor of every segment, from the outer edge of one shield to the outer edge of the other and round the outer corner of every bend. The planes reach beyond the shields where a plane's enclosure of the cuts needs it. In the sweep that is only the met4 route, whose two planes reach 0.11 um beyond its 1.2 um shields for the met5 plane's enclosure of via4 (m5.3).
+
+The cuts sit on each shield's centre line. There is one in every corner of a shield and one near each end, set in far enough for each metal's enclosure, and between these the cuts are spread evenly at no more than `via_pitch`. With a plane above, the cuts to the upper plane stand in the same places as those to the lower plane. The example has 84 via2 cuts, 1.9 um to 2 um apart along the shields.
+
+| Pin | Layer | Place | Net |
+|---|---|---|---|
+| SIG (`signal`) | `layer` | the last 0.5 um of the signal at each end | the signal |
+| SHIELD (`shield`) | `layer` | the last 0.5 um of each shield at each end, four pins | shields and planes, USE GROUND |
+
+The LEF closes the whole corridor to routing on the route's layer, including the spacings between signal and shields, so a router can't run a wire beside the signal, and it closes the planes on their layers. Only the pins at the two ends are open. The layers that the route does not use stay open, so other wires may cross it. The SPICE view is a subcircuit with the two ports and no device line.
+
+### The route list
+
+`emit()` also writes `build/routes/NAME.json`. It records, in nm from the cell's origin, the path, the layer, the signal's net and width, the shield's net, width and spacing, and the via pitch. It then says where each part must be: a box for each side of each segment between its bends, the outer and inner corner box of each bend, and for each plane its layer, whether it lies below or above, its cut layer and the corridor box of each segment that it must cover. The shields check reads it.
+
+### The shields check
+
+`python -m odegen.shields` checks every `ShieldedRoute` of the sweep (`make shields`, which `make check` runs after the build). Cell names and `--build DIR` may be given. The check derives the signal, the shields and the corridor from the list's path and widths with KLayout paths, and refuses a list whose boxes disagree with them. Then it reads the route's GDS and prints a line for each of the following, ok or FAIL.
+
+| Part | Fails where |
+|---|---|
+| signal | any part of a segment (with its square at a bend) is not drawn, or metal lies in the spacing between the signal and a shield |
+| shields | any part of a listed shield box of either side of a segment, or of a bend's outer or inner corner box, is not drawn |
+| planes | any part of a segment's corridor is not covered by a listed plane |
+| cuts | a stretch of shield, with its corner boxes, has more than `via_pitch` without a cut to one of the planes |
+
+It also fails on a missing or unreadable GDS or route list, a GDS without a cell of the route's name, a list with a missing or malformed key, and a sweep with no route. The check asks for coverage, so a notch of one grid step in a shield's edge fails as well as a cut across it. A passing run ends with `shields: 4 routes, 10 segments shielded`. The unit tests draw a two-bend route from a route list and a drawing written in tests/cases, and take it apart one grid step at a time (a gap in each side of each segment, a plane edge, the signal, each corner of both bends), move cuts to exactly the pitch and one step past it, and damage each input.
+
+### What signoff sees of a route
+
+Every swept route passes drc, pex and lef and is held to its committed LEF. LVS can't judge a route, because signoff's lvs fails every cell whose schematic has no device ("the schematic holds no device"), so the row `primitives:lvs:route_*` in signoff/pending carries it as a tool finding and the shields check stands in. Extraction works as for any cell.
+
+The `shield_gap` fault (tests/faults/shield_gap.patch) leaves out the left shield of every route's second segment and keeps its cuts. `signoff run signoff/primitives.toml` catches it through the shields check ("segment 1 left shield: gap at ..."). In a scratch copy with the patch applied and rebuilt, `signoff run signoff/primitives.toml --only drc,lvs` failed DRC on all four routes, but only on the cuts left without metal over them (KLayout's m1.4, m2.4_a, via2.4_a, m3.4_a, m4.3_a and via4.4_a, and Magic's enclosure rules). When the same copy also left out that shield's cuts, DRC passed all four routes (a scratch configuration with the four routes, `--only drc,lvs`), and the shields check reported both the gap and the stretch without cuts, for example "segment 1 left shield: 20 um without a via2 to the met2 plane (at most 2 um)". LVS failed every route in both copies as it does without the fault.
+
+### Hand check of the capacitance
+
+The extracted coupling of the signal to the shield net was compared with a hand estimate for two routes. Each was extracted with `signoff extract signoff/primitives.toml CELL` and summed with `python -m analysis.coupling build/extracted/CELL.spice`.
+
+By hand, the signal sees the plane below as a parallel plate (eps w / h), each shield as a parallel plate over the wire's thickness (eps t / s), and fringe fields to both. The fringe is taken from the three-line formulas of Sakurai and Tamaru (IEEE Transactions on Electron Devices, 1983), whose ground and coupling terms together give the whole capacitance to the shield net, since the plane and both neighbours are that net. The heights are those of Magic's extraction style for the kit. On met3 the wire is 0.845 um thick with 0.42 um of oxide down to met2, and on met1 it is 0.36 um thick, 0.34 um above li. We take eps_r = 4 for the oxide. Magic's own area coefficient of met3 over met2 (86.19 aF/um2 over 0.42 um) corresponds to 4.09.
+
+| Route | Length | Plate (fF/um) | Shields (fF/um) | Fringe (fF/um) | Hand (fF) | Extracted SIG to SHIELD (fF) |
+|---|---|---|---|---|---|---|
+| `route_met3_w0p3_s0p3_sh0p4_v2_e30_n20_e30` | 80 um | 0.025 | 0.200 | 0.099 | 25.9 | 22.31 |
+| `route_met1_w0p14_s0p14_sh0p3_v1_e12_s8` | 20 um | 0.015 | 0.182 | 0.111 | 6.2 | 5.28 |
+
+The hand figures are 16% and 17% above Magic's. The plate and the shield plates alone give 18.0 fF and 3.9 fF, 19% and 26% below it. Either way a factor of 2 would show, and so would a missing shield, whose plate alone is 0.1 fF/um on the met3 route. Note that the lateral coupling to the shields is most of the total, so the line's capacitance depends mainly on `spacing`. The shield net sees 15.19 fF to the substrate on the met3 route, and the signal only 0.04 fF, because the plane screens it.
+
 ## Sweep and sign-off
 
 `odegen/sweep.py` lists the 44 cells that `make` builds, and `signoff/primitives.toml` lists the same cells (a unit test holds the two lists equal). They hold twelve transistor rows (one of them the mirror bench's bias), nine pairs, seven mirrors, seven resistor strings and nine MIM arrays (one of them the sampler's Cs and Ce), each primitive with its smallest and largest accepted sizes among them. The one exception is the mirrors' cascode length, which may go to 10 um while the longest swept cascode is 4 um. `signoff run signoff/primitives.toml` of 2026-12-22, on the layout with the tap strips, the pins beside the rows and the shielded MIM arrays, passed drc, lvs, pex and lef on every cell, held the committed LEFs to the rebuilt ones, met every specification row (the two stretch rows included) and caught both mirror faults (SIGNOFF PASS, 32 s on 8 cores). doc/sweep_table.md lists every cell's area and wiring capacitance from that run.
