@@ -412,7 +412,7 @@ The hand figures are 16% and 17% above Magic's. The plate and the shield plates 
 
 ## Sweep and sign-off
 
-`odegen/sweep.py` lists the 44 cells that `make` builds, and `signoff/primitives.toml` lists the same cells (a unit test holds the two lists equal). They hold twelve transistor rows (one of them the mirror bench's bias), nine pairs, seven mirrors, seven resistor strings and nine MIM arrays (one of them the sampler's Cs and Ce), each primitive with its smallest and largest accepted sizes among them. The one exception is the mirrors' cascode length, which may go to 10 um while the longest swept cascode is 4 um. `signoff run signoff/primitives.toml` of 2026-12-22, on the layout with the tap strips, the pins beside the rows and the shielded MIM arrays, passed drc, lvs, pex and lef on every cell, held the committed LEFs to the rebuilt ones, met every specification row (the two stretch rows included) and caught both mirror faults (SIGNOFF PASS, 32 s on 8 cores). doc/sweep_table.md lists every cell's area and wiring capacitance from that run.
+`odegen/sweep.py` lists the 54 cells that `make` builds, and `signoff/primitives.toml` lists the same cells (a unit test holds the two lists equal). They hold twelve transistor rows (one of them the mirror bench's bias), nine pairs, seven mirrors, seven resistor strings, nine MIM arrays (one of them the sampler's Cs and Ce), six cells in guard rings and four shielded routes, each primitive with its smallest and largest accepted sizes among them. There are two exceptions. The mirrors' cascode length may go to 10 um while the longest swept cascode is 4 um, and the routes cover the four routing layers, one and two bends, a U-turn, and routes with and without the plane above rather than the extremes of their widths. `signoff run signoff/primitives.toml -j 3` of 2026-12-22, on the layout with the shielded routes, passed drc, pex and lef on every cell and lvs on every cell but the four routes, held the committed LEFs to the rebuilt ones, met every specification row (the two stretch rows included) and caught both mirror faults and the shield_gap fault. It ended SIGNOFF OPEN on the routes' LVS row alone, a tool finding (see Shielded route), in 42 s on 3 cores. doc/sweep_table.md lists every cell's area and wiring capacitance from that run.
 
 ## Pair offset
 
