@@ -12,9 +12,10 @@ $(VENV)/ready: requirements.txt
 	$(VENV)/bin/pip install --quiet --no-cache-dir -r requirements.txt
 	touch $@
 
-# spice, gds and lef of every swept cell, and the ring lists of the wrapped ones
+# spice, gds and lef of every swept cell, the ring lists of the wrapped ones
+# and the route lists of the shielded routes
 build: $(VENV)/ready
-	rm -rf build/spice build/gds build/lef build/rings
+	rm -rf build/spice build/gds build/lef build/rings build/routes
 	$(PYTHON) -m odegen.build build
 
 # renew the committed LEF views after a layout change
@@ -31,6 +32,10 @@ PICTURE := guard_dnw_w0p5_mirror_pfet_01v8_w2_l1_lc0p5_f8_x2_d2
 picture: build
 	$(PYTHON) -m odegen.picture build/gds/$(PICTURE).gds doc/guard_ring.png
 
+# every shielded route whole, with its shields and planes where its route list puts them
+shields: build
+	$(PYTHON) -m odegen.shields
+
 test: $(VENV)/ready
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests
 
@@ -45,7 +50,7 @@ study: $(VENV)/ready
 	$(PYTHON) -m analysis.cec_transfer report
 
 # Print the open items whatever signoff says, then fail with it.
-check: build rings test cec-check
+check: build rings shields test cec-check
 	status=0; signoff run signoff/primitives.toml || status=$$?; \
 	echo; echo "Open items (signoff/pending):"; grep -v -e '^#' -e '^$$' signoff/pending; \
 	exit $$status
@@ -53,4 +58,4 @@ check: build rings test cec-check
 clean:
 	rm -rf build
 
-.PHONY: all build lef rings picture test cec-check study check clean
+.PHONY: all build lef rings shields picture test cec-check study check clean

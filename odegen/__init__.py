@@ -7,5 +7,6 @@ from odegen.mirror import CascodeMirror
 from odegen.mosfet import DiffPair, Mosfet
 from odegen.pnp import PnpArray
 from odegen.resistor import XhighPoString
+from odegen.route import ShieldedRoute
 
-__all__ = ["CascodeMirror", "DesignError", "DiffPair", "GuardRing", "MimArray", "Mosfet", "PnpArray", "XhighPoString"]
+__all__ = ["CascodeMirror", "DesignError", "DiffPair", "GuardRing", "MimArray", "Mosfet", "PnpArray", "ShieldedRoute", "XhighPoString"]

@@ -6,6 +6,7 @@ from odegen.mirror import CascodeMirror
 from odegen.mosfet import DiffPair, Mosfet
 from odegen.pnp import PnpArray
 from odegen.resistor import XhighPoString
+from odegen.route import ShieldedRoute
 
 # the reference cells of the pair and mirror benches
 REFERENCE_PAIR = DiffPair("nfet_01v8", 4.0, 1.0, 8, rows=2)
@@ -75,4 +76,10 @@ CELLS = [
     # pnp arrays
     PnpArray(0.68),
     PnpArray(3.40),
+    # shielded routes
+    ShieldedRoute("met1", ((0, 0), (12.0, 0), (12.0, -8.0)), 0.14, 0.3, 0.14, 1.0),
+    ShieldedRoute("met3", ((0, 0), (30.0, 0), (30.0, 20.0), (60.0, 20.0)), 0.3, 0.4, 0.3, 2.0),
+    ShieldedRoute("met4", ((0, 0), (0, 40.0), (25.0, 40.0)), 0.4, 1.2, 0.4, 4.0, plane_above=True),
+    ShieldedRoute("met2", ((0, 0), (0, 15.0), (-20.0, 15.0), (-20.0, 5.0)), 0.2, 0.4, 0.2, 1.5, plane_above=True),
+    ShieldedRoute("met2", ((0, 0), (20.0, 0), (20.0, 20.0)), 2.0, 2.0, 2.0, 5.0),
 ]
