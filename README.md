@@ -12,6 +12,8 @@ Every block is drawn from our own primitives in `odegen`. A primitive is a froze
 | `MimArray` | cap_mim_m3_1 units in up to four common-centroid groups with a dummy ring | each group's top and bottom plate, and DUM, on met3 |
 | `XhighPoString` | res_xhigh_po segments in series with dummies at both ends and a tap ring | P, N on met2, B on the met1 ring |
 | `PnpArray` | nine pnp_05v5 units of one kit size in 3 x 3 in one n-well, the centre unit one device and the eight around it the other | E1, E2 on met3, B and C on met1 rings |
+| `GuardRing` | any of the cells above in closed tap rings, in deep n-well (VPW, VNW and VSUB rings) or not (VSUB, and VNW around an n-well cell), the cell's body tied to the ring that holds it | the cell's own pins, and each ring on met1 |
+| `ShieldedRoute` | a signal wire along a Manhattan path on met1 to met4 between two shield wires, over a plane (and optionally under one), stitched by cuts | the signal's two ends on its layer, the shield net |
 
 Any value that the kit or the library does not allow raises `DesignError` before anything is drawn. doc/primitives.md describes the layouts and their measured figures.
 
@@ -24,7 +26,7 @@ On a fresh machine with the kit under `PDK_ROOT` and the EDA tools on `PATH`:
     make          # builds the SPICE, GDS and LEF of every cell in the sweep (build/)
     make check    # unit tests, then sign-off of the primitive sweep
 
-`make` creates a Python environment in `.venv` from the pinned `requirements.txt` (klayout for geometry, lcapy, numpy and matplotlib for the analysis, pytest). `make check` also runs the CEC transfer check against ngspice (`make cec-check`, seconds). `make study` runs the sampling-network study (about 6 minutes on 5 cores) and redraws its plots. `make lef` copies freshly built LEFs over the committed ones in `lef/` after a layout change. `.ci/run` installs what is missing and calls `make check`.
+`make check` also runs our own layout checks, `make rings` (every guard ring one closed, contacted loop) and `make shields` (every shielded route whole over its plane), and `make picture` redraws the guard-ring picture of the primitives document. `make` creates a Python environment in `.venv` from the pinned `requirements.txt` (klayout for geometry, lcapy, numpy and matplotlib for the analysis, pytest). `make check` also runs the CEC transfer check against ngspice (`make cec-check`, seconds). `make study` runs the sampling-network study (about 6 minutes on 5 cores) and redraws its plots. `make lef` copies freshly built LEFs over the committed ones in `lef/` after a layout change. `.ci/run` installs what is missing and calls `make check`.
 
 ## Sign-off
 
@@ -32,6 +34,6 @@ The project needs the machine's `signoff` command. It runs the kit's DRC decks, 
 
 | Configuration | What it judges |
 |---|---|
-| `signoff/primitives.toml` | every swept primitive cell (drc, lvs, pex, lef, committed LEFs against rebuilt ones), the `pair` and `mirror` benches and the mirror faults, and the `pnp` bench for `signoff sim` |
+| `signoff/primitives.toml` | every swept primitive cell (drc, lvs, pex, lef, committed LEFs against rebuilt ones), the `pair`, `mirror` and `pnp` benches, the two mirror faults, and the ring and shield faults that our own checks must catch |
 
 The specification's limits are in the locked `signoff/*.limits.toml` files, which are never edited here.
