@@ -6,13 +6,13 @@ all four sides and a met1 label of the ring's net, and a deep n-well must be one
 lie under its n-well ring. Run it as `python -m odegen.rings [--build DIR] [CELL ...]`.
 """
 
-import json
 import sys
 from pathlib import Path
 
 import klayout.db as db
 
-from odegen import tech
+from odegen import layoutcheck, tech
+from odegen.layoutcheck import box, count, read_json, region, run, swept
 
 RING_LAYERS = ("tap", "li", "met1", "nwell")
 TAP_LAYERS = ("tap", "li", "met1")
@@ -26,14 +26,7 @@ class RingListError(Exception):
 def read_list(path, name):
     """The ring list at path, checked key by key; RingListError for anything missing or malformed."""
     path = Path(path)
-    if not path.is_file():
-        raise RingListError(f"no ring list {path}")
-    try:
-        data = json.loads(path.read_text())
-    except (OSError, UnicodeDecodeError, json.JSONDecodeError) as error:
-        raise RingListError(f"ring list {path} is no JSON: {error}")
-    if not isinstance(data, dict):
-        raise RingListError(f"ring list {path} is no object")
+    data = read_json(path, "ring list", RingListError)
     for key in ("cell", "rings", "dnwell"):
         if key not in data:
             raise RingListError(f"ring list {path} has no key {key!r}")
@@ -78,41 +71,12 @@ def read_list(path, name):
 
 
 def _box(value, where):
-    if (not isinstance(value, list) or len(value) != 4
-            or any(isinstance(v, bool) or not isinstance(v, int) for v in value)):
-        raise RingListError(f"{where} {value!r} is not four integers")
-    x0, y0, x1, y1 = value
-    if x1 <= x0 or y1 <= y0:
-        raise RingListError(f"{where} {value!r} is empty")
-    return tuple(value)
+    return box(value, where, RingListError)
 
 
 def read_gds(path, name):
     """The layout at path and its cell `name`; RingListError for a missing or unreadable file."""
-    path = Path(path)
-    if not path.is_file():
-        raise RingListError(f"no GDS {path}")
-    layout = db.Layout()
-    try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        raise RingListError(f"GDS {path} can't be read: {error}")
-    if layout.dbu != 0.001:
-        raise RingListError(f"GDS {path} has a database unit of {layout.dbu} um, not 1 nm")
-    cell = layout.cell(name)
-    if cell is None:
-        raise RingListError(f"GDS {path} has no cell {name}")
-    return layout, cell
-
-
-def _region(cell, layer):
-    index = cell.layout().find_layer(*tech.LAYERS[layer])
-    if index is None:
-        return db.Region()
-    region = db.Region(cell.begin_shapes_rec(index))
-    # Shapes that only touch at a corner are not joined on silicon, so keep them apart.
-    region.min_coherence = True
-    return region.merged()
+    return layoutcheck.read_gds(path, name, RingListError)
 
 
 def _band(outer, inner):
@@ -139,7 +103,7 @@ def loop_problem(region, outer, inner):
     polygons = list(cut.each())
     holes = sum(p.holes() for p in polygons)
     if len(polygons) != 1 or holes != 1:
-        return f"not one closed loop: {_count(len(polygons), 'polygon')} with {_count(holes, 'hole')} in the band"
+        return f"not one closed loop: {count(len(polygons), 'polygon')} with {count(holes, 'hole')} in the band"
     hole = db.Region(db.Polygon(list(polygons[0].each_point_hole(0))))
     if not (db.Region(db.Box(*inner)) - hole).is_empty():
         return "not one closed loop: its hole does not enclose the inner box"
@@ -173,7 +137,7 @@ def has_label(cell, net, outer, inner):
 
 def dnwell_problem(cell, ring_list):
     """What is wrong with the cell's deep n-well against its list, or None."""
-    drawn = _region(cell, "dnwell")
+    drawn = region(cell, "dnwell")
     listed = ring_list["dnwell"]
     if listed is None:
         return None if drawn.is_empty() else "dnwell is drawn but the list has none"
@@ -181,12 +145,12 @@ def dnwell_problem(cell, ring_list):
         return f"the listed dnwell {list(listed)} is not drawn"
     polygons = list(drawn.each())
     if len(polygons) != 1 or not polygons[0].is_box():
-        return f"dnwell is {_count(len(polygons), 'polygon')}, not one box"
+        return f"dnwell is {count(len(polygons), 'polygon')}, not one box"
     box = polygons[0].bbox()
     if (box.left, box.bottom, box.right, box.top) != listed:
         return f"dnwell is {[box.left, box.bottom, box.right, box.top]}, not the listed {list(listed)}"
     ring = next(r for r in ring_list["rings"] if r["layer"] == "nwell")
-    under = _region(cell, "nwell") & _band(ring["outer"], ring["inner"])
+    under = region(cell, "nwell") & _band(ring["outer"], ring["inner"])
     edges = drawn.edges()
     outside = edges - edges.inside_part(under)
     if not outside.is_empty():
@@ -203,7 +167,7 @@ def check_cell(name, gds, ring_list):
     for ring in rings["rings"]:
         net, layer, outer, inner = ring["net"], ring["layer"], ring["outer"], ring["inner"]
         problems = []
-        loop = loop_problem(_region(cell, layer), outer, inner)
+        loop = loop_problem(region(cell, layer), outer, inner)
         if loop:
             problems.append(loop)
         else:
@@ -236,45 +200,15 @@ def check_cell(name, gds, ring_list):
     return closed, failures
 
 
-def _count(number, noun):
-    return f"{number} {noun}{'' if number == 1 else 's'}"
-
-
 def wrapped_cells():
     from odegen.guard import GuardRing
-    from odegen.sweep import CELLS
 
-    return [cell.name for cell in CELLS if isinstance(cell, GuardRing)]
+    return swept(GuardRing)
 
 
 def main(argv):
-    args = list(argv[1:])
-    build = Path("build")
-    if args[:1] == ["--build"]:
-        if len(args) < 2:
-            print("usage: python -m odegen.rings [--build DIR] [CELL ...]")
-            return 2
-        build, args = Path(args[1]), args[2:]
-    names = args or wrapped_cells()
-    if not names:
-        print("rings: FAIL, no wrapped cell to check")
-        return 1
-
-    closed, failures = 0, 0
-    for name in names:
-        try:
-            done, failed = check_cell(name, build / "gds" / f"{name}.gds", build / "rings" / f"{name}.json")
-        except RingListError as error:
-            print(f"FAIL {name}: {error}")
-            failures += 1
-            continue
-        closed += done
-        failures += failed
-    if failures:
-        print(f"rings: FAIL, {_count(failures, 'problem')} in {_count(len(names), 'cell')}")
-        return 1
-    print(f"rings: {_count(len(names), 'cell')}, {_count(closed, 'band')} closed")
-    return 0
+    return run(argv, "rings", wrapped_cells, check_cell, "rings", RingListError, "cell",
+               lambda closed: f"{count(closed, 'band')} closed", "wrapped cell")
 
 
 if __name__ == "__main__":

@@ -7,13 +7,13 @@ drawn over its whole path, both shields over every segment and round every bend,
 from a cut to each plane. Run it as `python -m odegen.shields [--build DIR] [CELL ...]`.
 """
 
-import json
 import sys
 from pathlib import Path
 
 import klayout.db as db
 
-from odegen import tech
+from odegen import layoutcheck, tech
+from odegen.layoutcheck import box, count, read_json, region, run, swept
 
 ROUTE_LAYERS = ("met1", "met2", "met3", "met4")
 PLANE_LAYERS = ("li", "met1", "met2", "met3", "met4", "met5")
@@ -28,15 +28,8 @@ class RouteListError(Exception):
 def read_list(path, name):
     """The route list at path, checked key by key; RouteListError for anything missing or malformed."""
     path = Path(path)
-    if not path.is_file():
-        raise RouteListError(f"no route list {path}")
-    try:
-        data = json.loads(path.read_text())
-    except (OSError, UnicodeDecodeError, json.JSONDecodeError) as error:
-        raise RouteListError(f"route list {path} is no JSON: {error}")
+    data = read_json(path, "route list", RouteListError)
     where = f"route list {path}"
-    if not isinstance(data, dict):
-        raise RouteListError(f"{where} is no object")
     for key in ("cell", "layer", "path", "signal", "shield", "via_pitch", "shields", "corners", "planes"):
         if key not in data:
             raise RouteListError(f"{where} has no key {key!r}")
@@ -126,11 +119,7 @@ def _index(value, least, greatest, where):
 
 
 def _box(value, where):
-    if not isinstance(value, list) or len(value) != 4 or not all(_integer(v) for v in value):
-        raise RouteListError(f"{where} {value!r} is not four integers")
-    if value[2] <= value[0] or value[3] <= value[1]:
-        raise RouteListError(f"{where} {value!r} is empty")
-    return tuple(value)
+    return box(value, where, RouteListError)
 
 
 def _path(value, where):
@@ -200,30 +189,7 @@ def _agree(route, where):
 
 def read_gds(path, name):
     """The layout at path and its cell `name`; RouteListError for a missing or unreadable file."""
-    path = Path(path)
-    if not path.is_file():
-        raise RouteListError(f"no GDS {path}")
-    layout = db.Layout()
-    try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        raise RouteListError(f"GDS {path} can't be read: {error}")
-    if abs(layout.dbu - 0.001) > 1e-12:
-        raise RouteListError(f"GDS {path} has a database unit of {layout.dbu} um, not 1 nm")
-    cell = layout.cell(name)
-    if cell is None:
-        raise RouteListError(f"GDS {path} has no cell {name}, so the route is absent")
-    return layout, cell
-
-
-def _region(cell, layer):
-    index = cell.layout().find_layer(*tech.LAYERS[layer])
-    if index is None:
-        return db.Region()
-    region = db.Region(cell.begin_shapes_rec(index))
-    # Shapes that only touch at a corner are not joined on silicon, so keep them apart.
-    region.min_coherence = True
-    return region.merged()
+    return layoutcheck.read_gds(path, name, RouteListError, ", so the route is absent")
 
 
 def _where(region):
@@ -269,7 +235,7 @@ def shield_problems(route, metal):
 def plane_problems(route, cell):
     problems = []
     for plane in route["planes"]:
-        metal = _region(cell, plane["layer"])
+        metal = region(cell, plane["layer"])
         for k, box in enumerate(plane["boxes"]):
             missing = db.Region(db.Box(*box)) - metal
             if not missing.is_empty():
@@ -300,7 +266,7 @@ def largest_gap(band, along_x, centres):
 def cut_problems(route, cell):
     problems = []
     for plane in route["planes"]:
-        cuts = _region(cell, plane["cut"])
+        cuts = region(cell, plane["cut"])
         centres = [(p.bbox().center().x, p.bbox().center().y) for p in cuts.each()]
         for (k, side) in sorted(route["shields"]):
             band, along_x = stretch(route, k, side)
@@ -316,7 +282,7 @@ def check_route(name, gds, route_list):
     # Hold the layout as long as the cell: a cell dies with its layout.
     layout, cell = read_gds(gds, name)
     route = read_list(route_list, name)
-    metal = _region(cell, route["layer"])
+    metal = region(cell, route["layer"])
     segments = len(route["points"]) - 1
     parts = (
         ("signal", signal_problems(route, metal), f"whole over {segments} segments and clear of the shields"),
@@ -337,45 +303,15 @@ def check_route(name, gds, route_list):
     return segments, failures
 
 
-def _count(number, noun):
-    return f"{number} {noun}{'' if number == 1 else 's'}"
-
-
 def swept_routes():
     from odegen.route import ShieldedRoute
-    from odegen.sweep import CELLS
 
-    return [cell.name for cell in CELLS if isinstance(cell, ShieldedRoute)]
+    return swept(ShieldedRoute)
 
 
 def main(argv):
-    args = list(argv[1:])
-    build = Path("build")
-    if args[:1] == ["--build"]:
-        if len(args) < 2:
-            print("usage: python -m odegen.shields [--build DIR] [CELL ...]")
-            return 2
-        build, args = Path(args[1]), args[2:]
-    names = args or swept_routes()
-    if not names:
-        print("shields: FAIL, no shielded route to check")
-        return 1
-
-    segments, failures = 0, 0
-    for name in names:
-        try:
-            done, failed = check_route(name, build / "gds" / f"{name}.gds", build / "routes" / f"{name}.json")
-        except RouteListError as error:
-            print(f"FAIL {name}: {error}")
-            failures += 1
-            continue
-        segments += done
-        failures += failed
-    if failures:
-        print(f"shields: FAIL, {_count(failures, 'problem')} in {_count(len(names), 'route')}")
-        return 1
-    print(f"shields: {_count(len(names), 'route')}, {_count(segments, 'segment')} shielded")
-    return 0
+    return run(argv, "shields", swept_routes, check_route, "routes", RouteListError, "route",
+               lambda segments: f"{count(segments, 'segment')} shielded", "shielded route")
 
 
 if __name__ == "__main__":
