@@ -1,8 +1,12 @@
-"""Write the SPICE, GDS and LEF views of every swept cell: python -m odegen.build [OUT]."""
+"""Write the SPICE, GDS and LEF views of every swept cell, and the SPICE of every block: python -m odegen.build [OUT]."""
 
 import sys
 
+from odegen.blocks.ota import Ota
 from odegen.sweep import CELLS
+
+# blocks at schematic level: SPICE and the benches' probe lists
+BLOCKS = [Ota()]
 
 
 def main(argv):
@@ -10,6 +14,9 @@ def main(argv):
     for cell in CELLS:
         cell.emit(out)
         print(f"built {cell.name}")
+    for block in BLOCKS:
+        block.emit(out)
+        print(f"built {block.name}")
 
 
 if __name__ == "__main__":
