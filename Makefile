@@ -12,7 +12,7 @@ $(VENV)/ready: requirements.txt
 	$(VENV)/bin/pip install --quiet --no-cache-dir -r requirements.txt
 	touch $@
 
-# spice, gds and lef of every swept cell, and the ring lists of the wrapped ones
+# spice, gds and lef of every swept cell, the ring lists of the wrapped ones, and the blocks' spice
 build: $(VENV)/ready
 	rm -rf build/spice build/gds build/lef build/rings
 	$(PYTHON) -m odegen.build build
@@ -47,6 +47,7 @@ study: $(VENV)/ready
 # Print the open items whatever signoff says, then fail with it.
 check: build rings test cec-check
 	status=0; signoff run signoff/primitives.toml || status=$$?; \
+	signoff run signoff/sampler.toml || status=$$?; \
 	echo; echo "Open items (signoff/pending):"; grep -v -e '^#' -e '^$$' signoff/pending; \
 	exit $$status
 

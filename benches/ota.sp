@@ -68,20 +68,26 @@ Itp 0 ap dc 0 ac 0
 Itn 0 an dc 0 ac 0
 
 * DC closure: A and B through the feedback resistors, the differential output
-* about VCMI, which is where the sampled charge leaves their common mode
-Efp fp 0 vol = 'v(vcmi) + (v(outp) - v(outn)) / 2'
-Efn fn 0 vol = 'v(vcmi) - (v(outp) - v(outn)) / 2'
+* about VCMI, which is where the sampled charge leaves their common mode.
+* fixab = 1 holds A and B at VCMI through 1 kH instead, the bench that
+* finding 12 of the plan's design review rejects; it is run only to show what
+* it reads.
+.param fixab=0
+Efp fp 0 vol = 'v(vcmi) + (1 - {fixab}) * (v(outp) - v(outn)) / 2'
+Efn fn 0 vol = 'v(vcmi) - (1 - {fixab}) * (v(outp) - v(outn)) / 2'
 Rfp fp ap 1e12 noisy=0
 Rfn fn an 1e12 noisy=0
+Lfp fp ap {1e12 - {fixab} * (1e12 - 1e3)}
+Lfn fn an {1e12 - {fixab} * (1e12 - 1e3)}
 
 * DC closure of the SC nodes: the values their networks settle to
 Ecm1 e1 0 vol = 'v(xdut.pb) + (v(xdut.o1p) + v(xdut.o1n)) / 2 - v(xdut.o1ref)'
 Ecm2 e2 0 vol = 'v(xdut.bn2) + (v(outp) + v(outn)) / 2 - v(vcmo)'
 Elsp e3 0 vol = 'v(xdut.o1p) - v(xdut.o1ref) + v(xdut.cmfb2)'
 Elsn e4 0 vol = 'v(xdut.o1n) - v(xdut.o1ref) + v(xdut.cmfb2)'
-* Each driver is 1 TOhm with 1e12 H across it. The inductor carries the
-* leakage of the off switches (picoamperes, volts across 1 TOhm alone) at DC,
-* and above about 1 Hz the node sees the resistor alone.
+* Each driver, here and on A and B, is 1 TOhm with 1e12 H across it. The
+* inductor carries the leakage of the off switches (picoamperes, volts across
+* 1 TOhm alone) at DC, and above about 1 Hz the node sees the resistor alone.
 Rcm1 e1 xdut.cmfb1 1e12 noisy=0
 Rcm2 e2 xdut.cmfb2 1e12 noisy=0
 Rlsp e3 xdut.lsp 1e12 noisy=0
@@ -170,6 +176,8 @@ alter lcm1 = 1e3
 alter lcm2 = 1e3
 alter llsp = 1e3
 alter llsn = 1e3
+alter lfp = 1e3
+alter lfn = 1e3
 tran 20p 240n 0 50p
 write tran.raw
 let vod = v(outp) - v(outn)

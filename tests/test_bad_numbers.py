@@ -45,3 +45,13 @@ def test_group_counts_that_are_no_numbers_are_design_errors():
     for count in (math.nan, math.inf, [2]):
         with pytest.raises(DesignError):
             MimArray(8.0, 8.0, 2, 2, (("CP", count), ("CN", 2)))
+
+
+@pytest.mark.parametrize("key", ["pair_w", "pair_fingers", "cc_unit", "cc_units", "rz_length", "switch_wn"])
+@pytest.mark.parametrize("value", NOT_NUMBERS)
+def test_a_value_of_the_ota_that_is_no_number_is_a_design_error(tmp_path, key, value):
+    from odegen.blocks.ota import Ota
+
+    with pytest.raises(DesignError):
+        Ota(**{key: value}).emit(tmp_path)
+    assert not any(tmp_path.iterdir())
