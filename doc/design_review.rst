@@ -105,6 +105,31 @@ A second review of the plan was filed as an issue. Nothing was simulated for it,
      - The faults ``mirror_output_low`` and ``mirror_output_high`` of ``signoff/primitives.toml``. Each replaces the measured output by an ideal mirror 1.1 % low or 1.1 % high, and ``signoff run`` must see the ``mirror_ratio`` row fail.
      - Fixed. The ``mirror`` bench prints ``100 x |Iout/Iin - 1|``, both faults are caught, and the reference mirror meets the row at all three corners (0.058 % at worst, ff_cold, in ``signoff run signoff/primitives.toml``).
 
+Second round of the plan's design review
+----------------------------------------
+
+The second round of the plan's design review is kept in the plan's design review document. Its findings 12 and 13 touch the OTA, which now exists at schematic level.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 30 25 18 18
+
+   * - No.
+     - Failing case
+     - Rule we adopt
+     - Test or run
+     - Status
+   * - 12
+     - Holding A, B and the CMFB nets at fixed values through 1 kH opens every DC loop of the OTA. The outputs then need A and B right to microvolts, a fixed CMFB net puts the common mode at a rail, and a toy hold loop with A fixed resonated at 76 Hz.
+     - A and B take their DC only through 1 TOhm from VCMI + (OUTP - OUTN)/2, and each CMFB net and level-shifter gate through 1 TOhm from a behavioural copy of its SC rule. Each resistor has 1e12 H across it to carry the leakage of the off switches. Gain and loop gain are read at 10 Hz, and the operating point is compared with a clocked transient.
+     - The row ``ota_op_agreement`` of ``signoff/sampler.toml`` (at most 10 mV), and ``signoff sim signoff/sampler.toml ota --corner tt --schematic --at fixab=1``, which holds A and B at VCMI through 1 kH.
+     - Fixed at schematic level. The operating point agrees with the transient within 3.44 mV at every corner (``signoff run signoff/sampler.toml``). With A and B fixed the same bench reads a loop gain of -17.5 dB at 10 Hz, a resonance at 27 Hz with 0.8 degrees of margin and 0.43 Vrms of hold-phase noise, against 77.0 dB and 191.5 uVrms with the loops closed (tt). The row stays pending until the OTA layout, because rows hold the extracted netlist.
+   * - 13
+     - Sf lies inside the hold loop. A transmission gate there measured 1.05 kOhm at ss_hot, a pole at 141 MHz against a crossover near 100 MHz.
+     - Sf is bootstrapped and held under 150 ohm, and the OTA's hold load includes it.
+     - The ``ota`` bench, whose hold load has Sf as a 150 ohm bench resistor and the exchange switch as 200 ohm in series with Ce, and its rows ``ota_phase_margin`` and ``ota_loop_gain``.
+     - Covered for the OTA. With Sf's 150 ohm in the loop the phase margin is at least 80.3 degrees and the loop gain at least 71.9 dB at every corner (``signoff run signoff/sampler.toml``, schematic). The switch resistance table and the bootstrapped Sf come with the switches.
+
 Review of the primitives
 ------------------------
 

@@ -14,6 +14,8 @@ Every block is drawn from our own primitives in `odegen`. A primitive is a froze
 
 Any value that the kit or the library does not allow raises `DesignError` before anything is drawn. doc/primitives.md describes the layouts and their measured figures.
 
+The first block is the sampler's two-stage OTA, `odegen.blocks.ota.Ota`, built from the primitives through a small block base that checks its netlist (doc/ota.md).
+
 The sample-and-hold's sizes come from analysis first. doc/cec_analysis.md derives the compensated transfer of the CEC network with lcapy, checks it against ngspice, and reports the sampling-network study that chose Cs = 2 pF, k = 1 and a 2 um sampling switch.
 
 ## Set-up and use
@@ -21,7 +23,7 @@ The sample-and-hold's sizes come from analysis first. doc/cec_analysis.md derive
 On a fresh machine with the kit under `PDK_ROOT` and the EDA tools on `PATH`:
 
     make          # builds the SPICE, GDS and LEF of every cell in the sweep (build/)
-    make check    # unit tests, then sign-off of the primitive sweep
+    make check    # unit tests, then sign-off of the primitive sweep and of the sampler
 
 `make` creates a Python environment in `.venv` from the pinned `requirements.txt` (klayout for geometry, lcapy, numpy and matplotlib for the analysis, pytest). `make check` also runs the CEC transfer check against ngspice (`make cec-check`, seconds). `make study` runs the sampling-network study (about 6 minutes on 5 cores) and redraws its plots. `make lef` copies freshly built LEFs over the committed ones in `lef/` after a layout change. `.ci/run` installs what is missing and calls `make check`.
 
@@ -32,5 +34,6 @@ The project needs the machine's `signoff` command. It runs the kit's DRC decks, 
 | Configuration | What it judges |
 |---|---|
 | `signoff/primitives.toml` | every swept primitive cell (drc, lvs, pex, lef, committed LEFs against rebuilt ones), the `pair` and `mirror` benches and the mirror faults |
+| `signoff/sampler.toml` | the sample-and-hold's parts; so far the OTA at schematic level with its `ota` bench (doc/ota.md) |
 
 The specification's limits are in the locked `signoff/*.limits.toml` files, which are never edited here.
