@@ -12,8 +12,8 @@ $(VENV)/ready: requirements.txt
 	$(VENV)/bin/pip install --quiet --no-cache-dir -r requirements.txt
 	touch $@
 
-# spice, gds and lef of every swept cell, the ring lists of the wrapped ones
-# and the route lists of the shielded routes
+# spice, gds and lef of every swept cell, the ring lists of the wrapped ones,
+# the route lists of the shielded routes, and the blocks' spice
 build: $(VENV)/ready
 	rm -rf build/spice build/gds build/lef build/rings build/routes
 	$(PYTHON) -m odegen.build build
@@ -52,6 +52,7 @@ study: $(VENV)/ready
 # Print the open items whatever signoff says, then fail with it.
 check: build rings shields test cec-check
 	status=0; signoff run signoff/primitives.toml || status=$$?; \
+	signoff run signoff/sampler.toml || status=$$?; \
 	echo; echo "Open items (signoff/pending):"; grep -v -e '^#' -e '^$$' signoff/pending; \
 	exit $$status
 

@@ -77,7 +77,7 @@ Findings
      - open
      - None in the design, because the design is not weakened to catch a fault. The fault is measured at schematic level in the sampling-network study and listed as a miss if it still passes.
      - The ``cec_polarity`` fault entry and the measurement in the sampling-network study.
-     - Still open, and listed. The sampling-network study (the CEC analysis document, section on the kept polarity) measured the kept polarity at schematic level. At the chosen sizes it leaves the SFDR at 82.1 dB (tt) and 74.9 dB (ss), above 60 dB, while it doubles the sampled error. It takes the CEC gain to -5.4 dB at tt (82.1 against 87.5 dB with Ce = 0) and -5.1 dB at ss (74.9 against 80.0 dB), so the stretch row on the CEC gain (at least +6 dB) would see it where the SFDR row can't. The fault itself is not written, and the row ``sampler:faults:cec_polarity`` stays on the pending list with that measurement.
+     - Still open, and listed. The sampling-network study (the CEC analysis document, section on the kept polarity) measured the kept polarity at schematic level. At the chosen sizes it leaves the SFDR at 82.1 dB (tt) and 74.9 dB (ss), above 60 dB, while it doubles the sampled error. It takes the CEC gain to -5.4 dB at tt (82.1 against 87.5 dB with Ce = 0) and -5.1 dB at ss (74.9 against 80.0 dB), so the stretch row on the CEC gain (at least +6 dB) would see it where the SFDR row can't. The fault itself is not written, and the row ``todo:fault:cec_polarity`` stays on the pending list with that measurement.
    * - 11
      - Smaller errors. The SFDR budget took 0.6 V peak on each output (it is 0.3 V). The Ce noise term was written as kT/Ce (it is k kT/Cs). The phases added up to 39 ns of the 40 ns period, and the capacitor area was 2 to 3 times too low.
      - low
@@ -104,6 +104,31 @@ A second review of the plan was filed as an issue. Nothing was simulated for it,
      - The ``mirror`` bench reports the magnitude ``100 x |Iout/Iin - 1|``.
      - The faults ``mirror_output_low`` and ``mirror_output_high`` of ``signoff/primitives.toml``. Each replaces the measured output by an ideal mirror 1.1 % low or 1.1 % high, and ``signoff run`` must see the ``mirror_ratio`` row fail.
      - Fixed. The ``mirror`` bench prints ``100 x |Iout/Iin - 1|``, both faults are caught, and the reference mirror meets the row at all three corners (0.058 % at worst, ff_cold, in ``signoff run signoff/primitives.toml``).
+
+Second round of the plan's design review
+----------------------------------------
+
+The second round of the plan's design review is kept in the plan's design review document. Its findings 12 and 13 touch the OTA, which now exists at schematic level.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 30 25 18 18
+
+   * - No.
+     - Failing case
+     - Rule we adopt
+     - Test or run
+     - Status
+   * - 12
+     - Holding A, B and the CMFB nets at fixed values through 1 kH opens every DC loop of the OTA. The outputs then need A and B right to microvolts, a fixed CMFB net puts the common mode at a rail, and a toy hold loop with A fixed resonated at 76 Hz.
+     - A and B take their DC only through 1 TOhm from VCMI + (OUTP - OUTN)/2, and each CMFB net and level-shifter gate through 1 TOhm from a behavioural copy of its SC rule. Each resistor has 1e12 H across it to carry the leakage of the off switches. Gain and loop gain are read at 10 Hz, and the operating point is compared with a clocked transient.
+     - The row ``ota_op_agreement`` of ``signoff/sampler.toml`` (at most 10 mV), and ``tests/faults/ota_fixed_ab.patch``, a deliberate test bug that holds A and B at VCMI through 1 kH, applied to a copy of the tree and run once with ``signoff sim signoff/sampler.toml ota --corner tt --schematic`` (loop gain -17.5 dB, 0.8 degrees of phase margin, 0.43 Vrms of hold-phase noise).
+     - Fixed at schematic level. The operating point agrees with the transient within 3.44 mV at every corner (``signoff run signoff/sampler.toml``). With A and B fixed the same bench reads a loop gain of -17.5 dB at 10 Hz, a resonance at 27 Hz with 0.8 degrees of margin and 0.43 Vrms of hold-phase noise, against 77.0 dB and 191.5 uVrms with the loops closed (tt). The row stays pending until the OTA layout, because rows hold the extracted netlist.
+   * - 13
+     - Sf lies inside the hold loop. A transmission gate there measured 1.05 kOhm at ss_hot, a pole at 141 MHz against a crossover near 100 MHz.
+     - Sf is bootstrapped and held under 150 ohm, and the OTA's hold load includes it.
+     - The ``ota`` bench, whose hold load has Sf as a 150 ohm bench resistor and the exchange switch as 200 ohm in series with Ce, and its rows ``ota_phase_margin`` and ``ota_loop_gain``.
+     - Covered for the OTA. With Sf's 150 ohm in the loop the phase margin is at least 80.3 degrees and the loop gain at least 71.9 dB at every corner (``signoff run signoff/sampler.toml``, schematic). The switch resistance table and the bootstrapped Sf come with the switches.
 
 Review of the primitives
 ------------------------
@@ -212,7 +237,7 @@ A second review, filed as an issue, probed the ngspice runner, the CEC check and
    * - 8
      - The kept polarity's effect on the CEC gain was not in the pending reason or in finding 10.
      - Both now give -5.4 dB at tt and -5.1 dB at ss against the stretch row's +6 dB.
-     - The reason of ``sampler:faults:cec_polarity`` and finding 10 above.
+     - The reason of ``todo:fault:cec_polarity`` (the row ``sampler:faults:cec_polarity`` left the list when the sampler configuration came, because no fault is listed under it yet) and finding 10 above.
      - Fixed.
    * - 9
      - ``tests/fixtures`` held ngspice outputs of the project's own decks.

@@ -54,4 +54,13 @@ def test_path_coordinates_that_are_no_numbers_are_design_errors(tmp_path):
     for value in NOT_NUMBERS + [True, "10"]:
         with pytest.raises(DesignError):
             ShieldedRoute("met3", ((0, 0), (10.0, 0), (10.0, value)), 0.3, 0.4, 0.3, 2.0).emit(tmp_path)
+
+
+@pytest.mark.parametrize("key", ["pair_w", "pair_fingers", "cc_unit", "cc_units", "rz_length", "switch_wn"])
+@pytest.mark.parametrize("value", NOT_NUMBERS)
+def test_a_value_of_the_ota_that_is_no_number_is_a_design_error(tmp_path, key, value):
+    from odegen.blocks.ota import Ota
+
+    with pytest.raises(DesignError):
+        Ota(**{key: value}).emit(tmp_path)
     assert not any(tmp_path.iterdir())

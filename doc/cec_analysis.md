@@ -206,4 +206,4 @@ We choose Cs = 2 pF, k = 1 (Ce = 2 pF) and Ss = 2 um by 0.15 um, with exchange s
 
 ### Kept polarity
 
-Keeping the polarity of the error charge (Se2 and Se4 wired back to their own side) does not lower the SFDR below 60 dB in this network. At the chosen sizes the SFDR is 82.1 dB at tt and 74.9 dB at ss, against 104.3 and 97.0 dB with CEC. The least SFDR anywhere in the study is 71.6 dB (Ss 1 um, Cs 2 pF, k = 1.25). What the kept polarity does is double the Rs error instead of cancelling it, 27.0 mV rms against 14.5 mV with Ce = 0 and 1.9 mV with CEC, which is a gain and phase error of the held signal (-0.29% and -3.65 degrees), not a distortion. So an SFDR row alone will not catch this fault. What does see it is the CEC gain, SFDR with CEC minus SFDR with Ce = 0, on which the specification has a stretch row of at least +6 dB. The kept polarity takes it to -5.4 dB at tt (82.1 against 87.5 dB) and -5.1 dB at ss (74.9 against 80.0 dB). The row `sampler:faults:cec_polarity` stays on the pending list with these measurements as its reason.
+Keeping the polarity of the error charge (Se2 and Se4 wired back to their own side) does not lower the SFDR below 60 dB in this network. At the chosen sizes the SFDR is 82.1 dB at tt and 74.9 dB at ss, against 104.3 and 97.0 dB with CEC. The least SFDR anywhere in the study is 71.6 dB (Ss 1 um, Cs 2 pF, k = 1.25). What the kept polarity does is double the Rs error instead of cancelling it, 27.0 mV rms against 14.5 mV with Ce = 0 and 1.9 mV with CEC, which is a gain and phase error of the held signal (-0.29% and -3.65 degrees), not a distortion. So an SFDR row alone will not catch this fault. What does see it is the CEC gain, SFDR with CEC minus SFDR with Ce = 0, on which the specification has a stretch row of at least +6 dB. The kept polarity takes it to -5.4 dB at tt (82.1 against 87.5 dB) and -5.1 dB at ss (74.9 against 80.0 dB). The row `todo:fault:cec_polarity` stays on the pending list with these measurements as its reason.
