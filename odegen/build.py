@@ -1,8 +1,10 @@
-"""Write the SPICE, GDS and LEF views of every swept cell: python -m odegen.build [OUT]."""
+"""Write the views of every swept cell and the SPICE of the sampler's blocks: python -m odegen.build [OUT]."""
 
 import sys
+from pathlib import Path
 
-from odegen.sweep import CELLS
+from odegen.blocks.switches import probes
+from odegen.sweep import BLOCKS, CELLS, NETWORK
 
 
 def main(argv):
@@ -10,6 +12,14 @@ def main(argv):
     for cell in CELLS:
         cell.emit(out)
         print(f"built {cell.name}")
+
+    # blocks: SPICE only until they are laid out
+    for block in BLOCKS:
+        block.emit(out)
+        print(f"built {block.name}")
+    saves = Path(out) / "benches" / "network_saves.sp"
+    saves.parent.mkdir(parents=True, exist_ok=True)
+    saves.write_text("* saved by the network bench, written by odegen.build\n" + "\n".join(probes(NETWORK)) + "\n")
 
 
 if __name__ == "__main__":

@@ -1,5 +1,6 @@
 """The primitive cells that `make` builds and signoff/primitives.toml judges."""
 
+from odegen.blocks.switches import Network
 from odegen.guard import GuardRing
 from odegen.mim import MimArray
 from odegen.mirror import CascodeMirror
@@ -82,4 +83,17 @@ CELLS = [
     ShieldedRoute("met4", ((0, 0), (0, 40.0), (25.0, 40.0)), 0.4, 1.2, 0.4, 4.0, plane_above=True),
     ShieldedRoute("met2", ((0, 0), (0, 15.0), (-20.0, 15.0), (-20.0, 5.0)), 0.2, 0.4, 0.2, 1.5, plane_above=True),
     ShieldedRoute("met2", ((0, 0), (20.0, 0), (20.0, 20.0)), 2.0, 2.0, 2.0, 5.0),
+]
+
+# the sampler's blocks, emitted as SPICE by odegen.build and judged by signoff/sampler.toml
+NETWORK = Network()
+BLOCKS = [
+    NETWORK.input_switch,
+    NETWORK.feedback_switch,
+    NETWORK.sampling_switch,
+    NETWORK.sampling_boost,
+    NETWORK.exchange_switches,
+    NETWORK.exchange_boost,
+    NETWORK.shorts,
+    NETWORK,
 ]
