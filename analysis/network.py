@@ -7,6 +7,7 @@ because the line is missing.
 """
 
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -20,9 +21,22 @@ RUNS = ("cec_on.raw", "cec_off.raw", "toggle.raw")
 NAMES = ("sfdr_db", "hd3_db", "error_rms_mv", "gain_error_pct", "phase_error_deg")
 
 
+def run_times(log):
+    """CPU seconds of each transient, from ngspice's running total after each one."""
+    totals = [float(t) for t in re.findall(r"Total analysis time \(seconds\) = (\S+)", log)]
+    if len(totals) != len(RUNS):
+        raise StudyError(f"expected {len(RUNS)} analysis times in the log, found {len(totals)}")
+    return [later - earlier for earlier, later in zip([0.0] + totals, totals)]
+
+
 def figures(folder):
     folder = Path(folder)
     lines = []
+    log = folder / "run.log"
+    if not log.is_file():
+        raise StudyError(f"no log {log}")
+    for run, seconds in zip(("on", "off", "toggle"), run_times(log.read_text())):
+        lines.append(f"tran_{run}_s = {seconds:.4g}")
     on = measure(held_samples(folder / "held_on.txt"))
     off = measure(held_samples(folder / "held_off.txt"))
     for name in NAMES:

@@ -50,14 +50,17 @@ set filetype=binary
 
 * CEC_EN high
 tran 100p 1320n 0 100p
+rusage totaltime
 write cec_on.raw
 meas tran ss_gate avg v(xdut.gss) from=1201n to=1219n
 meas tran se1_gate avg v(xdut.gse1) from=1201n to=1219n
 meas tran se2_gate avg v(xdut.gse2) from=1221n to=1239n
-let ss_gate_target = {vcmi} + {vdd}
-let ss_boost = (ss_gate - {vcmi}) / {vdd}
-let se1_boost = (se1_gate - {vcmi}) / {vdd}
-let se2_boost = (se2_gate - {vcmi}) / {vdd}
+let vcmi_level = mean(v(vcmi))
+let vdd_level = mean(v(vdd))
+let ss_gate_target = vcmi_level + vdd_level
+let ss_boost = (ss_gate - vcmi_level) / vdd_level
+let se1_boost = (se1_gate - vcmi_level) / vdd_level
+let se2_boost = (se2_gate - vcmi_level) / vdd_level
 print ss_gate_target
 print ss_boost
 print se1_boost
@@ -70,6 +73,7 @@ destroy all
 * CEC_EN low
 alter vsteady dc = 0
 tran 100p 1320n 0 100p
+rusage totaltime
 write cec_off.raw
 linearize v(outp) v(outn)
 let held = v(outp) - v(outn)
@@ -79,13 +83,15 @@ destroy all
 * CEC_EN low for five periods, then high
 alter vtoggle dc = 1
 tran 100p 280n 0 100p
+rusage totaltime
 write toggle.raw
 meas tran cm_before find v(ap) at=179.5n
 meas tran cm_before_n find v(an) at=179.5n
 meas tran cm_after find v(ap) at=219.5n
 meas tran cm_after_n find v(an) at=219.5n
-let cm_before_mv = 1000 * ((cm_before + cm_before_n) / 2 - {vcmi})
-let cm_after_mv = 1000 * ((cm_after + cm_after_n) / 2 - {vcmi})
+let vcmi_level = mean(v(vcmi))
+let cm_before_mv = 1000 * ((cm_before + cm_before_n) / 2 - vcmi_level)
+let cm_after_mv = 1000 * ((cm_after + cm_after_n) / 2 - vcmi_level)
 print cm_before_mv
 print cm_after_mv
 .endc

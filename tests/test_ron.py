@@ -1,0 +1,48 @@
+import pytest
+
+from analysis import ron
+
+
+def log(values, extra=""):
+    lines = ["Circuit: switches"]
+    for name in ron.SWITCHES:
+        for level, ohm in values.get(name, {0.6: 100.0, 0.9: 120.0, 1.2: 110.0}).items():
+            lines.append(f"ron {name} {level} {0.001 / ohm:.9e} 0.001")
+    return "\n".join(lines) + "\n" + extra
+
+
+def test_just_past_the_limit_is_printed_past_it():
+    table = ron.read(log({"sf": {0.6: 100.0, 0.9: 150.01, 1.2: 149.0}}))
+    lines = ron.report(table)
+    assert "sf_ohm = 150.01" in lines
+
+
+@pytest.mark.parametrize("values,level", [({0.6: 140.0, 0.9: 10.0, 1.2: 90.0}, 0.6), ({0.6: 90.0, 0.9: 10.0, 1.2: 140.0}, 1.2)])
+def test_the_largest_is_picked_in_either_order(values, level):
+    ohm, found = ron.worst(ron.read(log({"sf": values})))["sf"]
+    assert ohm == pytest.approx(140.0)
+    assert found == level
+
+
+def test_two_millivolts_over_the_current():
+    text = log({}).replace("ron se2 0.9 8.333333333e-06 0.001", "ron se2 0.9 1e-05 0.002")
+    assert ron.read(text)["se2"][0.9] == pytest.approx(200.0)
+
+
+@pytest.mark.parametrize("damage", ["ron sf 0.9 abc 0.001", "ron sf 0.9 0 0.001", "ron sf 0.9 -1e-5 0.001",
+                                    "ron sf 0.9 nan 0.001", "ron sf 0.9", "ron sf 0.9 1e-5 0.001"])
+def test_a_garbled_or_doubled_line_fails(damage):
+    with pytest.raises(ron.RonError):
+        ron.read(log({}, extra=damage + "\n"))
+
+
+def test_a_missing_switch_or_level_fails():
+    text = log({})
+    with pytest.raises(ron.RonError):
+        ron.read("\n".join(line for line in text.splitlines() if " sf " not in line))
+    with pytest.raises(ron.RonError):
+        ron.read("\n".join(line for line in text.splitlines() if line != "ron cm 0.9 8.333333333e-06 0.001"))
+
+
+def test_no_log_fails(tmp_path):
+    assert ron.main(["ron", str(tmp_path)]) == 1

@@ -1,0 +1,171 @@
+import numpy as np
+import pytest
+
+from analysis import stress
+
+DECK = """* two devices under a block
+.subckt pair D G S B
+X1 S B S B sky130_fd_pr__nfet_01v8 w=1 l=0.15
+X2 D G S B sky130_fd_pr__nfet_01v8 w=1 l=0.15
+.ends pair
+.subckt block A Y VDD VSS
+Xn y1 A VSS VSS pair
+Xp Y y1 VDD VDD sky130_fd_pr__pfet_01v8 w=2
++ l=0.15
+.ends block
+Xdut in out vdd 0 block
+Vdd vdd 0 1.8
+.control
+tran 1n 10n
+.endc
+.end
+"""
+
+
+def write_raw(path, waves, points=None, cut=0):
+    names = list(waves)
+    columns = np.column_stack([waves[name] for name in names]).astype("<f8")
+    points = len(columns) if points is None else points
+    lines = ["Title: test", "Plotname: Transient Analysis", "Flags: real", f"No. Variables: {len(names)}",
+             f"No. Points: {points}", "Variables:"]
+    for index, name in enumerate(names):
+        label = name if name == "time" else f"v({name})"
+        lines.append(f"\t{index}\t{label}\t{'time' if name == 'time' else 'voltage'}")
+    body = columns.tobytes()
+    path.write_bytes(("\n".join(lines) + "\nBinary:\n").encode() + body[:len(body) - cut])
+
+
+def waves(**overrides):
+    time = np.linspace(0, 10e-9, 11)
+    base = {"time": time, "in": np.zeros(11), "out": np.zeros(11), "vdd": np.full(11, 1.8),
+            "xdut.y1": np.zeros(11)}
+    base.update({name: np.asarray(value, dtype=float) for name, value in overrides.items()})
+    return base
+
+
+def found(tmp_path):
+    (tmp_path / "deck.sp").write_text(DECK)
+    return stress.devices(stress.read_netlist(tmp_path / "deck.sp"))
+
+
+def test_devices_are_flattened_with_their_nets(tmp_path):
+    devices = found(tmp_path)
+    assert [d.path for d in devices] == ["xdut.xn.x1", "xdut.xn.x2", "xdut.xp"]
+    assert devices[1] == stress.Device("xdut.xn.x2", "n", "xdut.y1", "in", "0", "0")
+    assert devices[2] == stress.Device("xdut.xp", "p", "out", "xdut.y1", "vdd", "vdd")
+
+
+def test_includes_are_read_and_kit_files_left_out(tmp_path):
+    (tmp_path / "cells.spice").write_text(DECK.split("Xdut")[0])
+    (tmp_path / "run.sp").write_text(".include /pdk/libs.tech/models.spice\n.include cells.spice\n"
+                                     "Xdut in out vdd 0 block\n.end\n")
+    assert len(stress.devices(stress.read_netlist(tmp_path / "run.sp"))) == 3
+
+
+def test_vgs_just_past_the_limit_is_picked(tmp_path):
+    w = waves(**{"in": [0, 0, 0, 1.9801, 0, 0, 0, 0, 0, 0, 0]})
+    worst = stress.stress(found(tmp_path), w, "a")
+    assert worst["vgs"].value == pytest.approx(1.9801)
+    assert worst["vgs"].value > stress.LIMIT
+    assert worst["vgs"].device == "xdut.xn.x2"
+    assert worst["vgs"].time == pytest.approx(3e-9)
+
+
+@pytest.mark.parametrize("first,second", [(1.5, 1.99), (1.99, 1.5)])
+def test_the_larger_of_unequal_values_is_kept_in_either_order(tmp_path, first, second):
+    # Vds of the nfet from out... y1 against 0, and of the pfet from out against vdd
+    y1 = [0] * 11
+    y1[2] = first
+    out = [1.8] * 11
+    out[6] = 1.8 - second
+    worst = stress.stress(found(tmp_path), waves(**{"xdut.y1": y1, "out": out}), "a")
+    assert worst["vds"].value == pytest.approx(max(first, second))
+    assert worst["vds"].device == ("xdut.xn.x2" if first > second else "xdut.xp")
+
+
+def test_results_of_several_runs_combine_to_the_largest(tmp_path):
+    low = stress.stress(found(tmp_path), waves(**{"in": [1.0] * 11}), "low")
+    high = stress.stress(found(tmp_path), waves(**{"in": [1.99] * 11}), "high")
+    for order in ((low, high), (high, low)):
+        assert stress.combine(order)["vgs"].source == "high"
+
+
+def test_gate_to_body_counts_only_without_a_channel(tmp_path):
+    # gate 2.5 V over its source on ground: a channel while the threshold is 0.8 V, none at 2.6 V
+    w = waves(**{"in": [2.5] * 11, "xdut.y1": [1.2] * 11})
+    devices = [d for d in found(tmp_path) if d.path == "xdut.xn.x2"]
+    assert stress.stress(devices, {**w, stress.threshold_name(devices[0]): np.full(11, 0.8)})["vgb_off"].value == -np.inf
+    assert stress.stress(devices, {**w, stress.threshold_name(devices[0]): np.full(11, 2.6)})["vgb_off"].value == pytest.approx(2.5)
+    # no threshold saved: no channel at any instant
+    assert stress.stress(devices, w)["vgb_off"].value == pytest.approx(2.5)
+
+
+def test_a_pfet_channel_is_below_its_source(tmp_path):
+    devices = [d for d in found(tmp_path) if d.path == "xdut.xp"]
+    w = waves(**{"xdut.y1": [0.0] * 11, "out": [1.8] * 11})
+    name = stress.threshold_name(devices[0])
+    assert stress.stress(devices, {**w, name: np.full(11, -0.5)})["vgb_off"].value == -np.inf
+    assert stress.stress(devices, {**w, name: np.full(11, -1.9)})["vgb_off"].value == pytest.approx(1.8)
+
+
+def test_instants_before_the_start_are_left_out(tmp_path):
+    w = waves(**{"in": [2.5, 2.5, 0, 0, 0, 0, 0, 0, 0, 0, 0]})
+    assert stress.stress(found(tmp_path), w, "a", start=2e-9)["vgs"].value == pytest.approx(1.8)
+    assert stress.stress(found(tmp_path), w, "a")["vgs"].value == pytest.approx(2.5)
+
+
+def test_junctions(tmp_path):
+    w = waves(**{"xdut.y1": [3.0] * 11})
+    worst = stress.stress(found(tmp_path), w, "a")
+    assert worst["junction"].value == pytest.approx(3.0)
+
+
+def test_raw_file_reads_back(tmp_path):
+    write_raw(tmp_path / "r.raw", waves(**{"in": np.arange(11) / 10}))
+    back = stress.read_raw(tmp_path / "r.raw")
+    assert set(back) == {"time", "in", "out", "vdd", "xdut.y1"}
+    assert back["in"][5] == pytest.approx(0.5)
+
+
+@pytest.mark.parametrize("damage", ["truncated", "nan", "header", "points", "time", "missing"])
+def test_a_garbled_raw_file_fails(tmp_path, damage):
+    w = waves()
+    if damage == "truncated":
+        write_raw(tmp_path / "r.raw", w, cut=8)
+    elif damage == "nan":
+        w["in"][4] = np.nan
+        write_raw(tmp_path / "r.raw", w)
+    elif damage == "header":
+        (tmp_path / "r.raw").write_bytes(b"Title: x\nNo. Variables: two\nBinary:\n" + bytes(16))
+    elif damage == "points":
+        write_raw(tmp_path / "r.raw", w, points=12)
+    elif damage == "time":
+        w["time"] = w["time"][::-1].copy()
+        write_raw(tmp_path / "r.raw", w)
+    if damage == "missing":
+        with pytest.raises(stress.StressError):
+            stress.read_raw(tmp_path / "none.raw")
+        return
+    with pytest.raises(stress.StressError):
+        stress.read_raw(tmp_path / "r.raw")
+
+
+def test_a_net_without_a_waveform_fails(tmp_path):
+    w = waves()
+    del w["xdut.y1"]
+    with pytest.raises(stress.StressError):
+        stress.stress(found(tmp_path), w, "a")
+
+
+def test_a_netlist_without_transistors_fails(tmp_path):
+    (tmp_path / "deck.sp").write_text("* empty\nR1 a 0 1k\n.end\n")
+    with pytest.raises(stress.StressError):
+        stress.stress(stress.devices(stress.read_netlist(tmp_path / "deck.sp")), waves(), "a")
+
+
+def test_report_prints_every_kind_and_refuses_a_missing_one(tmp_path):
+    worst = stress.stress(found(tmp_path), waves(), "a")
+    lines = stress.report(worst)
+    assert [line.split(" = ")[0] for line in lines if " = " in line] == [f"stress_{k}" for k in stress.KINDS]
+    with pytest.raises(stress.StressError):
+        stress.report({k: v for k, v in worst.items() if k != "vgd"})
