@@ -1,8 +1,9 @@
 """On-resistance of the switches from the switches bench: the largest over each switch's signal range.
 
 The deck echoes "ron NAME LEVEL CURRENT VOLTS" for every switch at every level;
-each switch must appear at every level that any switch appears at, and each
-current must be a positive number, or nothing is printed for that switch.
+each switch must appear at every level that any switch appears at. A switch
+that carries no current at some level (it is off there) gets no figure, only
+a note; for Sf, which a row holds, that fails the bench.
 """
 
 import math
@@ -11,6 +12,7 @@ import sys
 from pathlib import Path
 
 SWITCHES = ("si", "sf", "ss", "cm", "se1", "se2", "se3", "se4", "output_short", "first_short")
+REQUIRED = ("sf",)
 
 
 class RonError(RuntimeError):
@@ -31,11 +33,12 @@ def read(text):
             level, current, volts = (float(w) for w in words[2:])
         except ValueError:
             raise RonError(f"line {number}: not a number in {line!r}") from None
-        if not all(math.isfinite(v) for v in (level, current, volts)) or current <= 0 or volts <= 0:
+        if not all(math.isfinite(v) for v in (level, current, volts)) or volts <= 0:
             raise RonError(f"line {number}: no on-resistance from {line!r}")
         if level in table.setdefault(name, {}):
             raise RonError(f"line {number}: {name} at {level} twice")
-        table[name][level] = volts / current
+        # no current forward: the switch is off at this level
+        table[name][level] = volts / current if current > 0 else math.inf
     missing = [name for name in SWITCHES if name not in table]
     if missing:
         raise RonError(f"no on-resistance of {', '.join(missing)}")
@@ -55,6 +58,11 @@ def worst(table):
 def report(table):
     lines = []
     for name, (ohm, level) in sorted(worst(table).items(), key=lambda item: SWITCHES.index(item[0])):
+        if math.isinf(ohm):
+            if name in REQUIRED:
+                raise RonError(f"{name} carries no current at {level:g} V")
+            lines.append(f"* {name} carries no current at level {level:g} V: it is off there")
+            continue
         lines.append(f"{name}_ohm = {ohm:.6g}")
         lines.append(f"* largest on-resistance of {name}: {ohm:.1f} ohm at level {level:g} V")
     return lines

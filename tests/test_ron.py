@@ -29,8 +29,8 @@ def test_two_millivolts_over_the_current():
     assert ron.read(text)["se2"][0.9] == pytest.approx(200.0)
 
 
-@pytest.mark.parametrize("damage", ["ron sf 0.9 abc 0.001", "ron sf 0.9 0 0.001", "ron sf 0.9 -1e-5 0.001",
-                                    "ron sf 0.9 nan 0.001", "ron sf 0.9", "ron sf 0.9 1e-5 0.001"])
+@pytest.mark.parametrize("damage", ["ron sf 0.9 abc 0.001", "ron sf 0.9 nan 0.001", "ron sf 0.9",
+                                    "ron sf 0.9 1e-5 0.001", "ron sf 0.9 1e-5 0"])
 def test_a_garbled_or_doubled_line_fails(damage):
     with pytest.raises(ron.RonError):
         ron.read(log({}, extra=damage + "\n"))
@@ -46,3 +46,15 @@ def test_a_missing_switch_or_level_fails():
 
 def test_no_log_fails(tmp_path):
     assert ron.main(["ron", str(tmp_path)]) == 1
+
+
+@pytest.mark.parametrize("current", ["0", "-2.7e-08"])
+def test_a_switch_that_carries_no_current_gets_a_note_and_sf_fails(current):
+    text = log({}).replace("ron cm 0.9 8.333333333e-06 0.001", f"ron cm 0.9 {current} 0.001")
+    lines = ron.report(ron.read(text))
+    assert not any(line.startswith("cm_ohm") for line in lines)
+    assert any("cm carries no current" in line for line in lines)
+    assert any(line.startswith("sf_ohm") for line in lines)
+    text = log({}).replace("ron sf 0.9 8.333333333e-06 0.001", f"ron sf 0.9 {current} 0.001")
+    with pytest.raises(ron.RonError):
+        ron.report(ron.read(text))
