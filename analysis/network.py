@@ -7,7 +7,6 @@ because the line is missing.
 """
 
 import os
-import re
 import sys
 from pathlib import Path
 
@@ -21,21 +20,20 @@ RUNS = ("cec_on.raw", "cec_off.raw", "toggle.raw")
 NAMES = ("sfdr_db", "hd3_db", "error_rms_mv", "gain_error_pct", "phase_error_deg")
 
 
-def run_times(log):
-    """CPU seconds of each transient, from ngspice's running total after each one."""
-    totals = [float(t) for t in re.findall(r"Total analysis time \(seconds\) = (\S+)", log)]
-    if len(totals) != len(RUNS):
-        raise StudyError(f"expected {len(RUNS)} analysis times in the log, found {len(totals)}")
-    return [later - earlier for earlier, later in zip([0.0] + totals, totals)]
+def run_times(folder):
+    """Wall seconds of each transient: the deck writes each run's raw file as soon as its transient ends."""
+    marks = ["run.sp", "cec_on.raw", "held_on.txt", "cec_off.raw", "held_off.txt", "toggle.raw"]
+    for name in marks:
+        if not (folder / name).is_file():
+            raise StudyError(f"no {name} to time the runs by")
+    times = [(folder / name).stat().st_mtime for name in marks]
+    return [times[1] - times[0], times[3] - times[2], times[5] - times[4]]
 
 
 def figures(folder):
     folder = Path(folder)
     lines = []
-    log = folder / "run.log"
-    if not log.is_file():
-        raise StudyError(f"no log {log}")
-    for run, seconds in zip(("on", "off", "toggle"), run_times(log.read_text())):
+    for run, seconds in zip(("on", "off", "toggle"), run_times(folder)):
         lines.append(f"tran_{run}_s = {seconds:.4g}")
     on = measure(held_samples(folder / "held_on.txt"))
     off = measure(held_samples(folder / "held_off.txt"))

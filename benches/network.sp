@@ -50,7 +50,6 @@ set filetype=binary
 
 * CEC_EN high
 tran 100p 1320n 0 100p
-rusage totaltime
 write cec_on.raw
 meas tran ss_gate avg v(xdut.gss) from=1201n to=1219n
 meas tran se1_gate avg v(xdut.gse1) from=1201n to=1219n
@@ -73,7 +72,6 @@ destroy all
 * CEC_EN low
 alter vsteady dc = 0
 tran 100p 1320n 0 100p
-rusage totaltime
 write cec_off.raw
 linearize v(outp) v(outn)
 let held = v(outp) - v(outn)
@@ -83,7 +81,6 @@ destroy all
 * CEC_EN low for five periods, then high
 alter vtoggle dc = 1
 tran 100p 280n 0 100p
-rusage totaltime
 write toggle.raw
 meas tran cm_before find v(ap) at=179.5n
 meas tran cm_before_n find v(an) at=179.5n
