@@ -15,7 +15,7 @@ $(VENV)/ready: requirements.txt
 # spice, gds and lef of every swept cell, the ring lists of the wrapped ones
 # and the route lists of the shielded routes
 build: $(VENV)/ready
-	rm -rf build/spice build/gds build/lef build/rings build/routes
+	rm -rf build/spice build/gds build/lef build/rings build/routes build/benches
 	$(PYTHON) -m odegen.build build
 
 # renew the committed LEF views after a layout change
@@ -49,13 +49,18 @@ study: $(VENV)/ready
 	$(PYTHON) -m analysis.sampling_study --jobs $(JOBS)
 	$(PYTHON) -m analysis.cec_transfer report
 
+# on-resistance of the switches at the slow and cold crossing (ss, -40 C, 1.62 V), outside CI
+crossing-switches: build
+	signoff sim signoff/sampler.toml switches --corner ss_hot --at temp=-40 --at vdd=1.62 --schematic --out build/signoff/crossing
+
 # Print the open items whatever signoff says, then fail with it.
 check: build rings shields test cec-check
 	status=0; signoff run signoff/primitives.toml || status=$$?; \
+	signoff run signoff/sampler.toml || status=$$?; \
 	echo; echo "Open items (signoff/pending):"; grep -v -e '^#' -e '^$$' signoff/pending; \
 	exit $$status
 
 clean:
 	rm -rf build
 
-.PHONY: all build lef rings shields picture test cec-check study check clean
+.PHONY: all build lef rings shields picture test cec-check study crossing-switches check clean

@@ -224,3 +224,37 @@ A second review, filed as an issue, probed the ngspice runner, the CEC check and
      - An item of ``cec_transfer check`` compares equation (3)'s poles and zero with ngspice's pole-zero listing at Rs/Ri = 100 (0.25 % to 0.45 % off) within 1 %, and the check prints equation (3)'s error at the nominal ratio, not judged.
      - The ``equation (3)`` items of ``python -m analysis.cec_transfer check`` and ``test_equation_3_item_limits``.
      - Fixed.
+
+Second round of the design review
+---------------------------------
+
+After the sampling-network study, the changed plan went to one more reviewer. The rows below are the findings that the switches of the sampling network cover. Figures come from ``signoff sim signoff/sampler.toml network`` and ``switches`` on the schematic (the switches document, sections on stress, on-resistance and the CEC_EN toggle).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 30 6 25 18 18
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix in the plan
+     - Test or run
+     - Status
+   * - 13
+     - Sf sits inside the hold loop and was not boosted. A transmission gate measured 1.05 kOhm at ss_hot and tens of kOhm at ss, -40 C, 1.62 V.
+     - high
+     - Sf is bootstrapped and held under 150 ohm at every corner and at the slow and cold crossing. The switches near mid-supply are checked at the same crossing.
+     - The own row ``switch_sf_ohm`` of the ``switches`` bench at tt, ss_hot and ff_cold in CI, and ``make crossing-switches`` outside CI.
+     - Met on the schematic: 55.8, 94.6 and 31.6 ohm, and 64.5 ohm at the crossing. The output and first-stage shorts carry no current near 0.9 V at the crossing, and the OTA's CMFB switches are not in this branch.
+   * - 14
+     - Near Nyquist the bottom plates step by up to 0.6 V at the start of p1 and kick A and B apart, which put 2.1 V to 2.3 V on Ss, the CM switches and Se3 at ff_cold.
+     - medium
+     - The boost level is set for the kick, and the stress bench drives the alternating near-Nyquist input at ff_cold.
+     - The stress rows of the ``network`` bench at tt, ss_hot and ff_cold, with the full-scale bin-15 tone.
+     - The boost of Ss sits at 0.71 to 0.75 VDD with Ss widened to 3 um, and Vgs, Vgd and Vds of Ss, the CM switches and Se3 stay under 1.98 V at every corner. The stress rows still miss at ff_cold (2.04 V in a bootstrap core) and Vgb without a channel misses at every corner (2.10 V to 2.12 V on a CM switch), both listed with their figures.
+   * - 15
+     - With CEC_EN low the Ce plates floated, and enabling CEC again left the OTA input common mode 63 mV to 124 mV low at the first sampling instant.
+     - medium
+     - CEC_EN low ties the switched plates to VCMI, and the ``network`` bench toggles CEC_EN.
+     - The toggle run of the ``network`` bench (``cm_after_mv``).
+     - Fixed on the schematic: +0.21 mV (tt), +0.84 mV (ss_hot) and +0.02 mV (ff_cold) at the first sampling instant after the change.
