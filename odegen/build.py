@@ -1,12 +1,10 @@
 """Write the SPICE, GDS and LEF views of every swept cell, and the SPICE of every block: python -m odegen.build [OUT]."""
 
 import sys
+from pathlib import Path
 
-from odegen.blocks.ota import Ota
-from odegen.sweep import CELLS
-
-# blocks at schematic level: SPICE and the benches' probe lists
-BLOCKS = [Ota()]
+from odegen.blocks.switches import probes
+from odegen.sweep import BLOCKS, CELLS, NETWORK
 
 
 def main(argv):
@@ -14,9 +12,14 @@ def main(argv):
     for cell in CELLS:
         cell.emit(out)
         print(f"built {cell.name}")
+
+    # blocks at schematic level: SPICE and the benches' probe lists
     for block in BLOCKS:
         block.emit(out)
         print(f"built {block.name}")
+    saves = Path(out) / "benches" / "network_saves.sp"
+    saves.parent.mkdir(parents=True, exist_ok=True)
+    saves.write_text("* saved by the network bench, written by odegen.build\n" + "\n".join(probes(NETWORK)) + "\n")
 
 
 if __name__ == "__main__":
