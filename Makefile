@@ -49,6 +49,12 @@ study: $(VENV)/ready
 	$(PYTHON) -m analysis.sampling_study --jobs $(JOBS)
 	$(PYTHON) -m analysis.cec_transfer report
 
+# hold-phase noise of the OTA by device group, from the ota bench's own decks at tt and ss_hot
+OTA_RUNS := build/signoff/sampler.sim.ota/spec/ota
+ota-noise: build
+	signoff sim signoff/sampler.toml ota --corner tt,ss_hot --schematic
+	$(PYTHON) -m analysis.ota_noise $(OTA_RUNS)/tt $(OTA_RUNS)/ss_hot
+
 # Print the open items whatever signoff says, then fail with it.
 check: build rings shields test cec-check
 	status=0; signoff run signoff/primitives.toml || status=$$?; \
@@ -59,4 +65,4 @@ check: build rings shields test cec-check
 clean:
 	rm -rf build
 
-.PHONY: all build lef rings shields picture test cec-check study check clean
+.PHONY: all build lef rings shields picture test cec-check study ota-noise check clean
