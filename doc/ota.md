@@ -87,7 +87,7 @@ Load. The output sees the 1 pF external load, 0.2 pF of wiring, Cs in series wit
 
 Poles and zero. The loop crosses over at fc = beta gm1/(2 pi Cc) = 140 MHz. The output pole is at gm2/(2 pi (C2 + C1 + C1 C2/Cc)) = 279 MHz and the zero at 1/(2 pi Cc (Rz - 1/gm2)) = 455 MHz. The phase margin is 90 - atan(140/279) + atan(140/455) = 90 - 26.6 + 17.1 = 80.5 degrees.
 
-Noise. The input pair and the loads give a white input-referred density of 2 x 4kT gamma (1 + gm_load/gm1)/gm1 = (2.9 nV/sqrt(Hz))^2 with gamma = 0.8 at tt. Over the closed loop's noise bandwidth (pi/2) fc this gives 90 uVrms at the output at tt.
+Noise. The hold-phase output noise by hand is 180.9 uVrms at tt, from the input pair's white and flicker noise, the loads and the output devices. The section Hold-phase noise below works it out group by group beside the simulated breakdown.
 
 Current. Tail 643 uA, output stage 2 x 395 uA, bias about 90 uA, 1.52 mA at tt.
 
@@ -102,8 +102,8 @@ All figures are from one run of `signoff run signoff/sampler.toml` (the `ota` be
 | crossover (MHz) | 140 | 124 | 88 | 165 | |
 | phase margin (deg) | 80.5 | 82.2 | 82.3 | 80.3 | `ota_phase_margin`, at least 70 |
 | current (mA) | 1.52 | 1.521 | 1.494 | 1.594 | `ota_current`, at most 1.6 |
-| input noise at 10 MHz (nV/sqrt(Hz)) | 2.9 (white) | 5.92 | 6.86 | 5.38 | |
-| hold-phase output noise (uVrms) | 90 | 191.5 | 208.4 | 178.2 | budget about 220 at 125 C |
+| input noise at 10 MHz (nV/sqrt(Hz)) | 5.9 (first stage, white and flicker) | 5.92 | 6.86 | 5.38 | |
+| hold-phase output noise (uVrms) | 180.9 | 191.5 | 208.4 | 178.2 | budget about 220 at 125 C |
 | least vds - vdsat (mV) | | 86.1 | 63.9 | 68.9 | `ota_headroom`, at least 50 |
 | largest terminal voltage (V) | | 1.80 | 1.62 | 1.98 | `ota_stress`, at most 1.98 |
 | operating point against transient (mV) | | 3.09 | 3.44 | 3.21 | `ota_op_agreement`, at most 10 |
@@ -112,7 +112,7 @@ All figures are from one run of `signoff run signoff/sampler.toml` (the `ota` be
 
 Every own row is met on the schematic at every corner. The rows still fail in `signoff run`, because a row holds the extracted netlist and the OTA has no layout yet, so each stands on the pending list with its schematic figure.
 
-The gain by hand lies 2.5 dB above the simulation at tt, within the accuracy of ro from single-finger figures. The crossover by hand is 13% high at tt, because the Miller capacitor also loads the first stage's output through Rz. The noise is where the hand model falls short. At 10 MHz the simulated density is still falling (27.6, 13.3 and 10.6 nV/sqrt(Hz) at the output at 1, 10 and 31.6 MHz at tt), so the flicker noise of the nfet_01v8 input pair is a large part of it there, and a contribution breakdown of the `.noise` run at ss_hot on an earlier sizing (a tail of 30 fingers of 5 um and 2.34 pF of Cc) put the output devices (`nout`, `ncm`, `pout`) at about 40% of the noise power. The hand figure, which holds only the first stage's white noise, is therefore about half the simulated one, and the integrated noise must be taken from the simulation. At ss_hot it is 208.4 uVrms, under the 220 uVrms share.
+The gain by hand lies 2.5 dB above the simulation at tt, within the accuracy of ro from single-finger figures. The crossover by hand is 13% high at tt, because the Miller capacitor also loads the first stage's output through Rz. The noise by hand lies 5.5% under the simulation at tt, and the section Hold-phase noise breaks both down by device group. At ss_hot the simulated noise is 208.4 uVrms, under the 220 uVrms share, but the kit's model leaves out most of the nulling resistors' noise, which would take it to 219.9 uVrms (same section).
 
 The least headroom lies at the pMOS cascodes at the end of the full-scale holds at ss_hot, and at the tail or the loads at the other corners:
 
@@ -135,6 +135,63 @@ Loop gain. At the end of each full-scale hold the held output falls short of the
 Phase margin. The second hold is a 20 mV step, small enough to stay linear. Its overshoot is under 0.0001% at tt, and a second-order loop with that overshoot has a phase margin of at least 75.8 degrees (`pm_from_overshoot_deg`, the standard relation through the damping factor), against 82.2 degrees from the AC. The relation saturates near 76 degrees, where a second-order step stops overshooting, so it bounds the margin from below. At ff_cold the overshoot is 0.032%, which reads 74.5 degrees against 80.3. A margin of 40 degrees would show about 25% of overshoot.
 
 The loop gain itself comes from a differential double injection (Middlebrook's voltage and current injection, combined as T = (Tv Ti - 1)/(Tv + Ti + 2)) at the OTA inputs, so the OTA's input capacitance loading the network does not bias it. `tests/test_ota_loop_gain.py` runs the bench's own injection lines on a toy loop with a transconductor, its output pole and the same capacitive network, and holds the result to the exact loop gain within 0.01 dB and 0.1 degree.
+
+## Hold-phase noise
+
+The `ota` bench integrates the differential output noise of the hold loop from 10 Hz to 10 GHz (`hold_noise_uv`). `make ota-noise` runs the bench at tt and ss_hot (`signoff sim signoff/sampler.toml ota --corner tt,ss_hot --schematic`) and passes each corner's deck to `analysis/ota_noise.py`. The script keeps the bench's circuit and noise analysis, has ngspice integrate every noise generator on its own, and sums them by device group with flicker apart from white noise. It also integrates four bands, reads each device's flicker and channel noise at 1 kHz and prints the operating point of the main devices. Its totals equal the bench's (191.50 and 208.44 uVrms). Every simulated figure in this section is from one `make ota-noise` (this commit), and the hand figures take their operating point from it.
+
+### Breakdown
+
+| Group | tt, white (uV^2) | tt, flicker (uV^2) | tt, share | ss_hot, all (uV^2) | ss_hot, share | Hand, tt (uV^2) |
+|---|---|---|---|---|---|---|
+| input pair (`pair`) | 11715 | 8729 | 55.7% | 22711 | 52.3% | 11280 white, 8380 flicker |
+| nMOS output devices (`nout`) | 6296 | 503 | 18.5% | 8915 | 20.5% | 5610 white |
+| pMOS loads (`load`) | 3974 | 74 | 11.0% | 5107 | 11.8% | 3800 white |
+| nMOS common-mode devices (`ncm`) | 2452 | 225 | 7.3% | 3393 | 7.8% | 2190 white |
+| pMOS output devices (`pout`) | 1627 | 18 | 4.5% | 2248 | 5.2% | 1470 white |
+| nulling resistors (`rzn`, `rzp`), heads only | 787 | 0 | 2.1% | 809 | 1.9% | left out |
+| pMOS cascodes (`pcasn`, `pcasp`) | 185 | 0 | 0.5% | 153 | 0.4% | left out |
+| nMOS cascodes (`ncasn`, `ncasp`) | 86 | 0 | 0.2% | 110 | 0.3% | left out |
+| tail, bias, SC switches, first-stage short | 0 | 0 | 0 | 0 | 0 | |
+| bench elements | 0 | 0 | 0 | 0 | 0 | |
+| all | 27121 | 9550 | 36671 (191.5 uVrms) | 43446 (208.4 uVrms) | | 32730 (180.9 uVrms) |
+
+The tail, the bias, the switches of the CMFB loops and the level shifter and the first-stage short make only common-mode noise in the hold, so none of it reaches the differential output. The bench's own elements add nothing either. Sf and the exchange switch are behavioural current sources, which ngspice gives no noise, and the resistors that close the loops at DC are noiseless on purpose. The figure is therefore the OTA's own noise, and the thermal noise of the real switches in the hold belongs to the sampler's noise row.
+
+| Band | tt (uV^2) | tt, flicker (uV^2) | tt, share | ss_hot (uV^2) | ss_hot, share |
+|---|---|---|---|---|---|
+| 10 Hz to 1 kHz | 751 | 751 | 2.0% | 765 | 1.8% |
+| 1 kHz to 100 kHz | 1555 | 1547 | 4.2% | 1578 | 3.6% |
+| 100 kHz to 10 MHz | 3978 | 3208 | 10.8% | 4594 | 10.6% |
+| 10 MHz to 10 GHz | 30386 | 4043 | 82.9% | 36509 | 84.0% |
+
+Flicker noise is 26% of the power at tt and 21% at ss_hot, nearly all of it the input pair's. It is not an artefact of starting the integral at 10 Hz. The flicker of the nfet_01v8 model falls as f^-0.84, more slowly than 1/f, and the pair's flicker corner lies at 18.6 MHz, so most of the flicker power lies between 100 kHz and the loop's bandwidth, and only 751 uV^2 (2.0%) lies below 1 kHz. A real hold sees this noise as well, so nothing in the integral is of a kind that the specification's noise row would leave out.
+
+### Hand analysis by group
+
+Device noise. The kit's MOS models use BSIM4's holistic channel noise (TNOIMOD = 1), S_id = 4kT (Vdseff/Id) [(RNOIA (gm + gmbs) + gds)^2 - RNOIB^2 (gm + gmbs + gds)^2]. Written as 4kT gamma gm, gamma is close to (gm Vdseff/Id)(1 + gmbs/gm)^2 (RNOIA^2 - RNOIB^2). We drop the model's small bias terms on RNOIA and RNOIB and take the operating point at tt:
+
+| Device, per side | Id (uA) | gm (mS) | gmbs (mS) | Vdseff (mV) | RNOIA, RNOIB | gamma | sqrt(S_id) (pA/sqrt(Hz)) |
+|---|---|---|---|---|---|---|---|
+| input pair | 321.4 | 5.154 | 0.936 | 93.4 | 0.94, 0.26 | 1.80 | 12.4 |
+| pMOS load | 321.4 | 3.228 | 0.820 | 156.8 | 0.69, 0.34 | 0.97 | 7.19 |
+| nMOS output | 279.3 | 4.200 | 0.956 | 100.8 | 0.94, 0.26 | 1.91 | 11.5 |
+| nMOS common mode | 115.5 | 1.622 | 0.368 | 108.9 | 0.94, 0.26 | 1.92 | 7.19 |
+| pMOS output | 394.9 | 2.533 | 0.408 | 218.8 | 0.69, 0.34 | 0.83 | 5.89 |
+
+The nMOS devices have a gamma near 1.9, where the earlier hand figure assumed 0.8. In moderate inversion gm Vdseff/Id is 1.5, and the model counts the body transconductance in the channel noise (a factor of 1.4 for the pair), although it adds nothing to the pair's gain. This alone more than doubles the pair's noise power against the earlier estimate.
+
+First stage, white noise. The drain currents of the pair and of the loads reach the first stage's outputs alike, so at the input they give S_in = 2 (S_id,pair + S_id,load)/gm1^2 = (3.40 nV/sqrt(Hz))^2 + (1.97 nV/sqrt(Hz))^2 = (3.93 nV/sqrt(Hz))^2, differential. The loop cancels a drain current with a voltage across the OTA's inputs, which charges Cin as well, so the noise gain is 1/beta = 2.21 below the crossover. A source in series with an input sees (Cs + Ce + Cp)/Cs = 2.15 instead, which is what the breakdown run reads for the bench's `vtp` source (2.1497). With the crossover, output pole and zero of the hand analysis (140, 279 and 455 MHz), the closed loop T/(1 + T) has a noise bandwidth of 200 MHz, a little under the one-pole (pi/2) fc = 220 MHz. The pair gives 3.40^2 x 2.21^2 x 200 MHz = 11280 uV^2 and the loads 3800 uV^2.
+
+First stage, flicker noise. The kit's unified flicker model (FNOIMOD = 1) has no short form in moderate inversion, so we take each device's flicker level from the model at its operating point. The breakdown run reads the ratio of the pair's flicker noise to its channel noise at 1 kHz, where both see the same transfer, as 3866. With EF = 0.84 that puts the flicker corner at f_k = 1 kHz x 3866^(1/0.84) = 18.6 MHz, and the pair's input noise at S_in,pair (f_k/f)^0.84. Through a single pole at fc' = 127 MHz, which gives the same 200 MHz noise bandwidth, the integral of (f_k/f)^0.84 from 10 Hz is f_k^0.84 [fc'^0.16 pi/(2 cos(0.42 pi)) - 10^0.16/0.16] = 116 f_k^0.84 (f in Hz). The pair's flicker noise is then 3.40^2 x 2.21^2 x 116 x (18.6 MHz)^0.84 = 8380 uV^2, of which 8.5% lies below 1 kHz. Because the level comes from the model, this figure checks the transfer and the integration, not the kit's flicker parameters.
+
+Output stage. The drain currents of the output devices flow into the output node. Below the crossover the loop takes them out, and above the first stage's pole the Miller loop makes the output stage a conductance G = gm2 Cc/(Cc + C1) = 5.15 mS across C = C2 + C1 Cc/(C1 + Cc) = 2.94 pF. With Rz taking away the feedforward through Cc, the transfer from a current at one output to the differential output is (C1 + Cc) s/(a0 + a1 s + a2 s^2), with a1 = gm2 Cc and a2 = C1 C2 + Cc (C1 + C2). Its integral (C1 + Cc)^2/(4 a1 a2) = 1/(4 G C) = 1.65e13 ohm^2 Hz does not depend on the loop's low-frequency term a0. A device on both sides thus gives 2 kT gamma gm/(G C), the output node's kT/C scaled by gamma and by the device's gm over G. Sf adds to this. Above f_Sf = 1/(2 pi x 150 ohm x C_ser) = 970 MHz its 150 ohm cuts the series branch through Cs (C_ser = Cs (Ce + Cp + Cin)/(Cs + Ce + Cp + Cin) = 1.10 pF) off the output, and the tail of the noise above f_Sf sees C' = C - C_ser = 1.85 pF. That raises the integral by (2/pi)(f_p/f_Sf)((C/C')^2 - 1) = 0.28, with f_p = G/(2 pi C) = 279 MHz, to 2.11e13 ohm^2 Hz. Over both sides `nout` gives 2 x (11.5 pA)^2 x 2.11e13 ohm^2 Hz = 5610 uV^2, `ncm` 2190 uV^2 and `pout` 1470 uV^2.
+
+Total. By hand the groups add up to 32730 uV^2, 180.9 uVrms at tt, 5.5% under the simulated 191.5 uVrms. The first-stage groups lie 4% under their simulated shares and the output devices 10% to 11% under, so a factor of 2 in any group, or a noise gain of 1 in place of 2.2, would stand out. The hand analysis leaves out 1880 uV^2 (5.1% of the power): the heads of the nulling resistors (787 uV^2), the cascodes (270 uV^2), whose noise the pair and the loads degenerate, and the flicker noise of the loads and the output devices (820 uV^2). The density agrees as well. At 10 MHz the first stage gives (3.93 nV/sqrt(Hz))^2 of white noise and flicker noise of 1.69 times the pair's white noise, 5.9 nV/sqrt(Hz) in all, against the bench's 5.92.
+
+### Nulling resistors
+
+The kit's res_xhigh_po model draws the body of the resistor as a resistor whose value depends on the voltage across it, which ngspice turns into a behavioural source without noise. Only its two heads make thermal noise. `analysis/xhigh_po_noise.sp` (`ngspice -b`, with `hh` and 125 in place of `tt` and 27 for ss_hot) reads the OTA's nulling resistor as 314.2 ohm with the thermal noise of 53.1 ohm at tt, and as 349.7 ohm with that of 49.4 ohm at ss_hot. Note that the model's 314.2 ohm lies above the 299 ohm of the circuit table. The whole resistor would give 314.2/53.1 times the heads' share, 4656 uV^2 at tt and 5725 uV^2 at ss_hot, and the hold-phase noise would be 201.3 uVrms at tt and 219.9 uVrms at ss_hot, against the share of about 220 uVrms at 125 C. The bench's figure is therefore optimistic by 5% in rms, and the ss_hot corner has almost no margin left once the resistors' full noise counts.
 
 ## Closing the loops at DC
 
