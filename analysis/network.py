@@ -11,12 +11,13 @@ import sys
 from pathlib import Path
 
 from analysis import stress
-from analysis.sampling_study import StudyError, held_samples, measure
+from analysis.sampling_study import PERIOD, StudyError, held_samples, measure
 
 # The first period starts from an operating point with empty bootstrap capacitors and its
 # held value is not read either, so stress is taken from the end of its hold phase on.
 STRESS_FROM = 39.5e-9
 RUNS = ("cec_on.raw", "cec_off.raw", "toggle.raw")
+LISTED = 5                     # devices named for each kind of stress
 NAMES = ("sfdr_db", "hd3_db", "error_rms_mv", "gain_error_pct", "phase_error_deg")
 
 
@@ -44,8 +45,10 @@ def figures(folder):
     lines.append(f"cec_gain_db = {on['sfdr_db'] - off['sfdr_db']:.6g}")
 
     found = stress.devices(stress.read_netlist(folder / "run.sp"))
-    worst = stress.combine(stress.stress(found, stress.read_raw(folder / run), run, STRESS_FROM) for run in RUNS)
-    lines += stress.report(worst)
+    ranked = stress.combine_rankings(stress.ranking(found, stress.read_raw(folder / run), run, STRESS_FROM)
+                                     for run in RUNS)
+    lines += stress.report(stress.top(ranked))
+    lines += stress.listing(ranked, LISTED, PERIOD)
     return lines
 
 

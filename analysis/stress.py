@@ -1,14 +1,16 @@
-"""Device stress in a transient: the largest Vgs, Vgd, Vds, gate-to-body voltage without a channel, and junction voltage.
+"""Device stress in a transient: the largest Vgs, Vgd, Vds, gate-to-body voltage without a channel, and junction voltages.
 
 The deck that ngspice ran is flattened down to the kit's transistors, so each
 one is known by its path (xdut.xss_ss.x2) and its four nets. The waveforms come
 from binary raw files that the deck wrote with every node and, for some
-devices, the model's threshold voltage. A device has a channel at an instant
-when its gate is more than its threshold beyond both source and drain (above
-them for an nfet, below them for a pfet). A device whose threshold was not
-saved counts as having no channel at any instant, which is the strict reading.
+devices, the model's threshold voltage. A device has no channel at an instant
+when its gate is less than its threshold above both source and drain (below
+them for a pfet), so it has one as soon as the gate is past its threshold from
+either of them. A device whose threshold was not saved counts as having no
+channel at any instant, which is the strict reading.
 """
 
+import argparse
 import math
 import re
 import sys
@@ -22,7 +24,7 @@ LIMIT = 1.98                   # V, Vgs, Vgd, Vds and Vgb without a channel
 # diode_pd2nw_05v5, rated 5.5 V in reverse; the n-well to substrate junction
 # is held to the same figure.
 JUNCTION_LIMIT = 5.5
-KINDS = ("vgs", "vgd", "vds", "vgb_off", "junction")
+KINDS = ("vgs", "vgd", "vds", "vgb_off", "junction", "forward")
 TRANSISTOR = re.compile(r"sky130_fd_pr__([np])fet_\w+")
 GROUND = ("0", "gnd")
 
@@ -191,16 +193,18 @@ class Worst:
     source: str
 
 
-def stress(devices_found, waves, source="", start=0.0):
-    """The largest value of each kind over the devices from time start on, with the device and instant that see it."""
+def ranking(devices_found, waves, source="", start=0.0):
+    """Each device's largest value of each kind from time start on, with its instant, largest first."""
     if not devices_found:
         raise StressError("no transistor in the netlist")
+    if "time" not in waves:
+        raise StressError(f"{source}: no time vector")
     kept = waves["time"] >= start
     if np.count_nonzero(kept) < 2:
         raise StressError(f"{source}: no waveform after {start * 1e9:g} ns")
     waves = {name: values[kept] for name, values in waves.items()}
     time = waves["time"]
-    worst = {kind: Worst(-math.inf, "", math.nan, source) for kind in KINDS}
+    ranked = {kind: [] for kind in KINDS}
 
     def node(name):
         if name == "0":
@@ -215,8 +219,7 @@ def stress(devices_found, waves, source="", start=0.0):
                 return
             values = np.where(mask, values, -math.inf)
         index = int(np.argmax(values))
-        if values[index] > worst[kind].value:
-            worst[kind] = Worst(float(values[index]), device.path, float(time[index]), source)
+        ranked[kind].append(Worst(float(values[index]), device.path, float(time[index]), source))
 
     for device in devices_found:
         d, g, s, b = (node(n) for n in (device.d, device.g, device.s, device.b))
@@ -234,11 +237,20 @@ def stress(devices_found, waves, source="", start=0.0):
         keep("vgb_off", np.abs(g - b), device, ~channel)
 
         # reverse bias of the source and drain junctions, and of the n-well to the substrate
-        sign = 1 if device.kind == "n" else -1
-        keep("junction", sign * np.maximum(d - b, s - b), device)
-        if device.kind == "p":
-            keep("junction", b, device)
-    return worst
+        if device.kind == "n":
+            keep("junction", np.maximum(d - b, s - b), device)
+            keep("forward", np.maximum(b - d, b - s), device)
+        else:
+            keep("junction", np.maximum(np.maximum(b - d, b - s), b), device)
+            keep("forward", np.maximum(np.maximum(d - b, s - b), -b), device)
+    return {kind: sorted(entries, key=lambda e: -e.value) for kind, entries in ranked.items()}
+
+
+def stress(devices_found, waves, source="", start=0.0):
+    """The largest value of each kind over the devices from time start on, with the device and instant that see it."""
+    ranked = ranking(devices_found, waves, source, start)
+    return {kind: entries[0] if entries else Worst(-math.inf, "", math.nan, source)
+            for kind, entries in ranked.items()}
 
 
 def combine(results):
@@ -248,6 +260,45 @@ def combine(results):
             if kind not in merged or entry.value > merged[kind].value:
                 merged[kind] = entry
     return merged
+
+
+def combine_rankings(results):
+    """Rankings of several runs as one: each device keeps its largest value of each kind over the runs."""
+    merged = {kind: {} for kind in KINDS}
+    for ranked in results:
+        for kind, entries in ranked.items():
+            for entry in entries:
+                held = merged[kind].get(entry.device)
+                if held is None or entry.value > held.value:
+                    merged[kind][entry.device] = entry
+    return {kind: sorted(entries.values(), key=lambda e: -e.value) for kind, entries in merged.items()}
+
+
+def top(ranked):
+    """The largest entry of each kind of a ranking, as stress gives it."""
+    return {kind: entries[0] for kind, entries in ranked.items() if entries}
+
+
+def listing(ranked, count, period=None, limit=LIMIT):
+    """Comment lines naming the count largest devices of each kind, and how many are past its bar.
+
+    A value counts as past the bar when it is still past it as the figure
+    prints (six decimals). Forward bias has no bar of its own, so any forward
+    voltage counts.
+    """
+    bars = {"junction": JUNCTION_LIMIT, "forward": 0.0}
+    lines = []
+    for kind in KINDS:
+        entries = ranked.get(kind, [])
+        bar = bars.get(kind, limit)
+        past = sum(1 for entry in entries if round(entry.value, 6) > bar)
+        lines.append(f"* {kind}: {past} of {len(entries)} devices over {bar:g} V")
+        for entry in entries[:count]:
+            when = f"{entry.time * 1e9:.3f} ns"
+            if period:
+                when += f", {math.fmod(entry.time, period) * 1e9:.3f} ns into the period"
+            lines.append(f"*   {entry.value:.4f} V on {entry.device} at {when} ({entry.source})")
+    return lines
 
 
 def report(worst):
@@ -263,14 +314,22 @@ def report(worst):
 
 
 def main(argv):
-    if len(argv) < 4:
-        print("usage: python -m analysis.stress START_NS DECK RAW...", file=sys.stderr)
-        return 2
+    parser = argparse.ArgumentParser(prog="python -m analysis.stress",
+                                     description="largest stress of each kind over the raw files of one deck")
+    parser.add_argument("start_ns", type=float, help="instants before this are left out")
+    parser.add_argument("deck", help="the deck that ngspice ran")
+    parser.add_argument("raw", nargs="+", help="binary raw files it wrote")
+    parser.add_argument("--list", type=int, default=0, metavar="N", help="also name the N largest devices of each kind")
+    parser.add_argument("--period", type=float, default=0, metavar="NS", help="give each instant within this period too")
+    args = parser.parse_args(argv[1:])
     try:
-        start = float(argv[1]) * 1e-9
-        found = devices(read_netlist(argv[2]))
-        worst = combine(stress(found, read_raw(path), Path(path).name, start) for path in argv[3:])
-        print("\n".join(report(worst)))
+        found = devices(read_netlist(args.deck))
+        ranked = combine_rankings(ranking(found, read_raw(path), Path(path).name, args.start_ns * 1e-9)
+                                  for path in args.raw)
+        lines = report(top(ranked))
+        if args.list:
+            lines += listing(ranked, args.list, args.period * 1e-9)
+        print("\n".join(lines))
     except StressError as error:
         print(f"stress: {error}", file=sys.stderr)
         return 1

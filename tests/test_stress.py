@@ -169,3 +169,66 @@ def test_report_prints_every_kind_and_refuses_a_missing_one(tmp_path):
     assert [line.split(" = ")[0] for line in lines if " = " in line] == [f"stress_{k}" for k in stress.KINDS]
     with pytest.raises(stress.StressError):
         stress.report({k: v for k, v in worst.items() if k != "vgd"})
+
+
+@pytest.mark.parametrize("drain,source", [(-0.3, 0.5), (0.5, -0.3)])
+def test_a_pfet_junction_takes_the_lower_of_its_source_and_drain(drain, source):
+    # n-well on vdd: the terminal farther below it sets the reverse bias, past the n-well's own 1.8 V
+    devices = [stress.Device("xdut.xp", "p", "out", "xdut.y1", "in", "vdd")]
+    w = waves(**{"out": [drain] * 11, "in": [source] * 11})
+    assert stress.stress(devices, w)["junction"].value == pytest.approx(1.8 - min(drain, source))
+
+
+@pytest.mark.parametrize("first,second", [(0.25, 0.31), (0.31, 0.25)])
+def test_forward_bias_keeps_the_larger_in_either_order(tmp_path, first, second):
+    # the nfet x2's drain y1 under its body (0) at one instant, the pfet's drain over its n-well at another
+    y1 = [0.0] * 11
+    y1[3] = -first
+    out = [1.8] * 11
+    out[7] = 1.8 + second
+    worst = stress.stress(found(tmp_path), waves(**{"xdut.y1": y1, "out": out}), "a")
+    assert worst["forward"].value == pytest.approx(max(first, second))
+    assert worst["forward"].device == ("xdut.xn.x2" if first > second else "xdut.xp")
+
+
+def test_ranking_lists_every_device_largest_first(tmp_path):
+    w = waves(**{"in": [1.5] * 11})
+    ranked = stress.ranking(found(tmp_path), w, "a")
+    assert [e.device for e in ranked["vgs"]] == ["xdut.xp", "xdut.xn.x2", "xdut.xn.x1"]
+    assert [e.value for e in ranked["vgs"]] == pytest.approx([1.8, 1.5, 0.0])
+    assert stress.top(ranked)["vgs"] == stress.stress(found(tmp_path), w, "a")["vgs"]
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_rankings_of_several_runs_keep_each_device_at_its_largest(tmp_path, order):
+    low = stress.ranking(found(tmp_path), waves(**{"in": [1.0] * 11}), "low")
+    high = stress.ranking(found(tmp_path), waves(**{"in": [1.985] * 11}), "high")
+    merged = stress.combine_rankings([low, high] if order == 0 else [high, low])
+    first = merged["vgs"][0]
+    assert (first.device, first.source) == ("xdut.xn.x2", "high")
+    assert len(merged["vgs"]) == 3
+
+
+def test_listing_counts_a_device_just_past_the_limit(tmp_path):
+    period = 4e-9
+    gate = [0.0] * 11
+    gate[6] = 1.9801
+    ranked = stress.ranking(found(tmp_path), waves(**{"in": gate}), "a")
+    lines = stress.listing(ranked, 1, period)
+    assert "* vgs: 1 of 3 devices over 1.98 V" in lines
+    assert "*   1.9801 V on xdut.xn.x2 at 6.000 ns, 2.000 ns into the period (a)" in lines
+    # a rounding error on the supply is not a miss, as the printed figure shows
+    gate[6] = 1.98 + 1e-12
+    lines = stress.listing(stress.ranking(found(tmp_path), waves(**{"in": gate}), "a"), 1)
+    assert "* vgs: 0 of 3 devices over 1.98 V" in lines
+
+
+def test_command_line_lists_and_fails_on_a_garbled_raw_file(tmp_path, capsys):
+    (tmp_path / "deck.sp").write_text(DECK)
+    write_raw(tmp_path / "r.raw", waves(**{"in": [1.99] * 11}))
+    assert stress.main(["stress", "0", str(tmp_path / "deck.sp"), str(tmp_path / "r.raw"), "--list", "2"]) == 0
+    out = capsys.readouterr().out
+    assert "stress_vgs = 1.990000" in out
+    assert "* vgs: 1 of 3 devices over 1.98 V" in out
+    write_raw(tmp_path / "r.raw", waves(), cut=8)
+    assert stress.main(["stress", "0", str(tmp_path / "deck.sp"), str(tmp_path / "r.raw")]) == 1
