@@ -2,12 +2,14 @@
 * Tone at bin 15 of 32 (25 MS/s), 0.3 V peak on each side; runs with CEC_EN high, CEC_EN low, and a toggle
 * from low to high. VCMI is the OTA's input common mode (1.2 V for its telescopic input stage).
 .include $ROOT/build/benches/network_saves.sp
-.param vcmi=1.2 vcmo=0.9 vcm1=1.2 amp=0.3 fin=11.71875e6 a0=1e4 gm=1m cpa=0.15p
+.param vcmi=1.2 vcmo=0.9 vcm1=1.2 amp=0.3 fin=11.71875e6 a0=1e4 gm=1m cpa=0.15p vpw={vcmi / 4}
 .option reltol=1e-4
 
 Vdd vdd 0 {vdd}
 Vcmi vcmi 0 {vcmi}
 Vcmo vcmo 0 {vcmo}
+* p-well of the switches near VCMI and of Si and Sf, a quarter of VCMI (its divider is not built yet)
+Vpw vpw 0 {vpw}
 Vinp vinp 0 sin(0.9 {amp} {fin})
 Vinn vinn 0 sin(0.9 {-amp} {fin})
 
@@ -25,7 +27,7 @@ Vtoggle toggle 0 0
 Vstep step 0 pwl(0 0 199.9n 0 200n 1)
 Bcec cec_en 0 V = {vdd} * (v(steady) + v(toggle) * v(step))
 
-Xdut vinp vinn ap an outp outn o1p o1n vcmi p1 p1b p1d p1db p2 p2b cec_en vdd 0 sampling_network
+Xdut vinp vinn ap an outp outn o1p o1n vcmi vpw p1 p1b p1d p1db p2 p2b cec_en vdd 0 sampling_network
 
 * OTA input and wiring capacitance on A and B
 Cpa ap 0 {cpa}

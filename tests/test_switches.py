@@ -47,7 +47,7 @@ def test_probes_save_every_net_and_the_lifted_fingers():
 def test_the_enable_adds_its_devices():
     plain = {i.name for i in Bootstrap().instances()}
     enabled = {i.name for i in Bootstrap(enable=True).instances()}
-    assert enabled - plain == {"zen", "zhold", "hold", "liften"}
+    assert enabled - plain == {"zen", "hold", "park", "liften"}
     assert Bootstrap(enable=True).ports == ("IN", "GATE", "CK", "CKB", "EN", "ENB", "VDD", "VSS")
 
 
@@ -77,3 +77,29 @@ def test_the_network_refuses_an_array_without_its_four_groups():
 
     with pytest.raises(DesignError):
         Network(capacitors=MimArray(8.0, 8.0, 4, 4, (("CP", 8), ("CN", 8))))
+
+
+def test_the_switches_near_vcmi_and_si_and_sf_sit_on_the_pwell_bias():
+    instances, _ = NETWORK.netlist()
+    bodies = {i.name: i.net("B") for i in instances if i.cell.ports == ("D", "G", "S", "B")}
+    on_pwell = {name for name, body in bodies.items() if body == "VPW"}
+    assert on_pwell == {"sip_switch", "sin_switch", "sfp_switch", "sfn_switch", "ss_ss", "ss_cma", "ss_cmb",
+                        "se_se1", "se_se2", "se_se3", "se_se4"}
+    # the bootstrap's own nfets reach the bottom plate, which is reset to VSS, so they stay on VSS
+    assert bodies["sip_boot_bottom"] == bodies["sip_boot_ztrack"] == "VSS"
+    assert "VPW" in NETWORK.ports
+
+
+@pytest.mark.parametrize("enable", [False, True])
+def test_z_is_held_high_by_the_gate_net_and_lifted_by_ckb(enable):
+    nets = {i.name: dict(i.nets) for i in Bootstrap(enable=enable).instances()}
+    assert (nets["zoff"]["G"], nets["zoff"]["D"], nets["zoff"]["S"]) == ("GATE", "z", "VDD")
+    assert (nets["zup"]["G"], nets["zup"]["D"], nets["zup"]["S"]) == ("CKB", "VDD", "z")
+    if enable:
+        assert (nets["park"]["G"], nets["park"]["D"], nets["park"]["S"]) == ("ENB", "bottom", "VSS")
+
+
+def test_the_cec_en_inverter_swings_to_vcmi():
+    instances, _ = NETWORK.netlist()
+    invp = next(i for i in instances if i.name == "invp")
+    assert (invp.net("S"), invp.net("B")) == ("VCMI", "VDD")

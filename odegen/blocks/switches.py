@@ -62,7 +62,8 @@ class Bootstrap(Block):
     """A capacitor charged to VDD while CK is low, then put between IN and the gate net while CK is high.
 
     IN is the terminal the gate follows. With enable, EN low keeps the gate
-    low whatever CK does; the core is then the same as the boost's.
+    low whatever CK does, and with it z high; the core is then the same as
+    the boost's.
     """
 
     cap: float = 14.0          # side of the MIM unit, um
@@ -80,7 +81,8 @@ class Bootstrap(Block):
     f_cascode: int = 4
     w_lift: float = 2.0        # nfet that lifts the gate to VDD less a threshold first, two fingers
     w_z: float = 1.0           # devices that pull the pass device's gate down
-    w_z_off: float = 2.0       # devices that hold it at VDD
+    w_z_off: float = 2.0       # pfet that holds it at VDD while the gate is low
+    w_z_up: float = 1.0        # nfet that lifts it as soon as CK falls
     w_track: float = 0.42      # nfet that keeps it on the bottom plate
     enable: bool = False
 
@@ -115,7 +117,12 @@ class Bootstrap(Block):
             # does not float down with the top plate and pull z below VSS.
             place("lift", nmos(self.w_lift, 2), D="VDD", G="CK", S="lifted" if self.enable else "mid", B="VSS"),
             place("ztrack", nmos(self.w_track, 1), D="z", G="GATE", S="bottom", B="VSS"),
-            place("zoff", pmos(self.w_z_off, 1), D="z", G="CK", S="VDD", B="VDD"),
+            # z is held at VDD by a pfet on the gate net rather than on CK, so the charge that this pfet
+            # releases as it turns off reaches a z that zon is already pulling down, and z never passes
+            # VDD. zup lifts z when CK falls, and the falling edge of its gate cancels what zon's gate
+            # couples into z on the rising edge.
+            place("zoff", pmos(self.w_z_off, 1), D="z", G="GATE", S="VDD", B="VDD"),
+            place("zup", nmos(self.w_z_up, 1), D="VDD", G="CKB", S="z", B="VSS"),
             # off: gate to VSS through a cascode, because the gate starts a capacitor voltage above IN
             place("cascode", nmos(self.w_cascode, self.f_cascode), D="GATE", G="VDD", S="mid", B="VSS"),
             place("off", nmos(self.w_off, self.f_off), D="mid", G="CKB", S="VSS", B="VSS"),
@@ -124,8 +131,10 @@ class Bootstrap(Block):
             instances += [
                 place("zon", nmos(self.w_z, 1), D="z", G="CK", S="zen", B="VSS"),
                 place("zen", nmos(self.w_z, 1), D="zen", G="EN", S="bottom", B="VSS"),
-                place("zhold", pmos(self.w_z_off, 1), D="z", G="EN", S="VDD", B="VDD"),
                 place("hold", nmos(self.w_off, self.f_off), D="mid", G="ENB", S="VSS", B="VSS"),
+                # EN low: the bottom plate stays on VSS all period, so `reset` turning off
+                # does not leave it floating below VSS
+                place("park", nmos(self.w_reset, self.f_reset), D="bottom", G="ENB", S="VSS", B="VSS"),
                 place("liften", nmos(self.w_lift, 2), D="lifted", G="EN", S="mid", B="VSS"),
             ]
         else:
@@ -143,7 +152,12 @@ class Bootstrap(Block):
 
 @dataclass(frozen=True)
 class BootstrappedSwitch(Block):
-    """An nfet_01v8 switch between IN and OUT whose gate follows IN by about VDD while CK is high."""
+    """An nfet_01v8 switch between IN and OUT whose gate follows IN by about VDD while CK is high.
+
+    The switch sits in a p-well on VPW rather than on VSS, so that its gate
+    stays well under 1.98 V above its body until a channel forms, even at the
+    top of the signal range.
+    """
 
     w: float = 5.0
     fingers: int = 4
@@ -156,13 +170,13 @@ class BootstrappedSwitch(Block):
             raise DesignError(f"{owner}: core must be a Bootstrap without enable, not {self.core!r}")
         nmos(self.w, self.fingers)
 
-    ports = ("IN", "OUT", "CK", "CKB", "VDD", "VSS")
+    ports = ("IN", "OUT", "CK", "CKB", "VPW", "VDD", "VSS")
 
     def nets(self):
         return ["gate"] + inlined_nets("boot", self.core)
 
     def instances(self):
-        return ([place("switch", nmos(self.w, self.fingers), D="OUT", G="gate", S="IN", B="VSS")]
+        return ([place("switch", nmos(self.w, self.fingers), D="OUT", G="gate", S="IN", B="VPW")]
                 + inline("boot", self.core, IN="IN", GATE="gate", CK="CK", CKB="CKB", VDD="VDD", VSS="VSS"))
 
     @property
@@ -213,7 +227,8 @@ class SamplingSwitch(Block):
     """Ss between the top plates A and B, its pMOS on the opposite edge, and the CM switches to VCMI.
 
     GATE is the boosted p1 level. The pMOS is driven by P1B, so its gate rises
-    as the gate of Ss falls and its feedthrough partly cancels that of Ss.
+    as the gate of Ss falls and its feedthrough partly cancels that of Ss. The
+    nfets sit in a p-well on VPW.
     """
 
     w: float = 3.0
@@ -229,17 +244,17 @@ class SamplingSwitch(Block):
             _fingers(owner, name, getattr(self, name))
         nmos(self.w, self.fingers), pmos(self.w_p, self.fingers_p), nmos(self.w_cm, self.fingers_cm)
 
-    ports = ("A", "B", "VCMI", "GATE", "P1B", "VDD", "VSS")
+    ports = ("A", "B", "VCMI", "VPW", "GATE", "P1B", "VDD")
 
     def nets(self):
         return []
 
     def instances(self):
         return [
-            place("ss", nmos(self.w, self.fingers), D="B", G="GATE", S="A", B="VSS"),
+            place("ss", nmos(self.w, self.fingers), D="B", G="GATE", S="A", B="VPW"),
             place("sp", pmos(self.w_p, self.fingers_p), D="B", G="P1B", S="A", B="VDD"),
-            place("cma", nmos(self.w_cm, self.fingers_cm), D="A", G="GATE", S="VCMI", B="VSS"),
-            place("cmb", nmos(self.w_cm, self.fingers_cm), D="B", G="GATE", S="VCMI", B="VSS"),
+            place("cma", nmos(self.w_cm, self.fingers_cm), D="A", G="GATE", S="VCMI", B="VPW"),
+            place("cmb", nmos(self.w_cm, self.fingers_cm), D="B", G="GATE", S="VCMI", B="VPW"),
         ]
 
     @property
@@ -255,7 +270,7 @@ class ExchangeSwitches(Block):
     the boosted p2 level (Se2 and Se4, each Ce on the opposite side). While
     CEC_EN is low the two boosts keep G1 and G2 low, and the pMOS ties hold
     CEP and CEN at VCMI, so enabling the exchange again finds them at the
-    level of A and B.
+    level of A and B. The four nfets sit in a p-well on VPW.
     """
 
     w: float = 5.0
@@ -269,7 +284,7 @@ class ExchangeSwitches(Block):
             _fingers(owner, name, getattr(self, name))
         nmos(self.w, self.fingers), pmos(self.w_tie, self.fingers_tie)
 
-    ports = ("A", "B", "CEP", "CEN", "VCMI", "G1", "G2", "CEC_EN", "VDD", "VSS")
+    ports = ("A", "B", "CEP", "CEN", "VCMI", "VPW", "G1", "G2", "CEC_EN", "VDD")
 
     def nets(self):
         return []
@@ -278,10 +293,10 @@ class ExchangeSwitches(Block):
         switch = nmos(self.w, self.fingers)
         tie = pmos(self.w_tie, self.fingers_tie)
         return [
-            place("se1", switch, D="CEP", G="G1", S="A", B="VSS"),
-            place("se3", switch, D="CEN", G="G1", S="B", B="VSS"),
-            place("se2", switch, D="CEP", G="G2", S="B", B="VSS"),
-            place("se4", switch, D="CEN", G="G2", S="A", B="VSS"),
+            place("se1", switch, D="CEP", G="G1", S="A", B="VPW"),
+            place("se3", switch, D="CEN", G="G1", S="B", B="VPW"),
+            place("se2", switch, D="CEP", G="G2", S="B", B="VPW"),
+            place("se4", switch, D="CEN", G="G2", S="A", B="VPW"),
             place("tiep", tie, D="CEP", G="CEC_EN", S="VCMI", B="VDD"),
             place("tien", tie, D="CEN", G="CEC_EN", S="VCMI", B="VDD"),
         ]
@@ -331,7 +346,8 @@ class Network(Block):
 
     The OTA is left out: its inputs are A and B (AP, AN) and its outputs
     OUTP and OUTN, and the first-stage outputs O1P and O1N reach only the
-    first-stage short. The clocks are ports.
+    first-stage short. The clocks are ports, and so is VPW, the bias of the
+    p-well that holds Si, Sf, Ss, the CM switches and Se1 to Se4.
     """
 
     capacitors: MimArray = MimArray(7.75, 7.75, 8, 8, (("CSP", 16), ("CEP", 16), ("CEN", 16), ("CSN", 16)))
@@ -356,26 +372,27 @@ class Network(Block):
             raise DesignError(f"{owner}: the capacitor array must hold CSP, CEP, CEN and CSN, not {groups}")
 
     name = "sampling_network"
-    ports = ("VINP", "VINN", "AP", "AN", "OUTP", "OUTN", "O1P", "O1N", "VCMI", "P1", "P1B", "P1D", "P1DB",
+    ports = ("VINP", "VINN", "AP", "AN", "OUTP", "OUTN", "O1P", "O1N", "VCMI", "VPW", "P1", "P1B", "P1D", "P1DB",
              "P2", "P2B", "CEC_EN", "VDD", "VSS")
 
     def parts(self):
         """(prefix, block, nets) of every block placed."""
         clocks = dict(VDD="VDD", VSS="VSS")
         return [
-            ("sip", self.input_switch, dict(IN="VINP", OUT="xp", CK="P1D", CKB="P1DB", **clocks)),
-            ("sin", self.input_switch, dict(IN="VINN", OUT="xn", CK="P1D", CKB="P1DB", **clocks)),
-            ("ss", self.sampling_switch, dict(A="AP", B="AN", VCMI="VCMI", GATE="gss", P1B="P1B", **clocks)),
+            ("sip", self.input_switch, dict(IN="VINP", OUT="xp", CK="P1D", CKB="P1DB", VPW="VPW", **clocks)),
+            ("sin", self.input_switch, dict(IN="VINN", OUT="xn", CK="P1D", CKB="P1DB", VPW="VPW", **clocks)),
+            ("ss", self.sampling_switch, dict(A="AP", B="AN", VCMI="VCMI", VPW="VPW", GATE="gss", P1B="P1B",
+                                              VDD="VDD")),
             ("bss", self.sampling_boost, dict(REF="VCMI", GATE="gss", CK="P1", CKB="P1B", EN="VDD", ENB="VSS",
                                               **clocks)),
-            ("se", self.exchange_switches, dict(A="AP", B="AN", CEP="cep", CEN="cen", VCMI="VCMI", G1="gse1",
-                                                G2="gse2", CEC_EN="CEC_EN", **clocks)),
+            ("se", self.exchange_switches, dict(A="AP", B="AN", CEP="cep", CEN="cen", VCMI="VCMI", VPW="VPW",
+                                                G1="gse1", G2="gse2", CEC_EN="CEC_EN", VDD="VDD")),
             ("bse1", self.exchange_boost, dict(REF="VCMI", GATE="gse1", CK="P1", CKB="P1B", EN="CEC_EN",
                                                ENB="cec_enb", **clocks)),
             ("bse2", self.exchange_boost, dict(REF="VCMI", GATE="gse2", CK="P2", CKB="P2B", EN="CEC_EN",
                                                ENB="cec_enb", **clocks)),
-            ("sfp", self.feedback_switch, dict(IN="OUTP", OUT="xp", CK="P2", CKB="P2B", **clocks)),
-            ("sfn", self.feedback_switch, dict(IN="OUTN", OUT="xn", CK="P2", CKB="P2B", **clocks)),
+            ("sfp", self.feedback_switch, dict(IN="OUTP", OUT="xp", CK="P2", CKB="P2B", VPW="VPW", **clocks)),
+            ("sfn", self.feedback_switch, dict(IN="OUTN", OUT="xn", CK="P2", CKB="P2B", VPW="VPW", **clocks)),
             ("sh", self.shorts, dict(OUTP="OUTP", OUTN="OUTN", O1P="O1P", O1N="O1N", P1="P1", P1B="P1B", **clocks)),
         ]
 
@@ -389,9 +406,10 @@ class Network(Block):
         instances = [
             place("cap", self.capacitors, CSP_TOP="AP", CSP_BOT="xp", CEP_TOP="cep", CEP_BOT="VCMI",
                   CEN_TOP="cen", CEN_BOT="VCMI", CSN_TOP="AN", CSN_BOT="xn", DUM="VSS"),
-            # CEC_EN inverted for the two exchange boosts
-            place("invn", nmos(0.42, 1), D="cec_enb", G="CEC_EN", S="VSS", B="VSS"),
-            place("invp", pmos(0.84, 1), D="cec_enb", G="CEC_EN", S="VDD", B="VDD"),
+            # CEC_EN inverted for the two exchange boosts. The inverter's high level is VCMI, which turns
+            # `hold` on well, so the edge that CEC_EN couples into its output leaves it far below VDD.
+            place("invn", nmos(1.0, 1), D="cec_enb", G="CEC_EN", S="VSS", B="VSS"),
+            place("invp", pmos(0.84, 1), D="cec_enb", G="CEC_EN", S="VCMI", B="VDD"),
         ]
         for prefix, block, nets in self.parts():
             instances += inline(prefix, block, **nets)
