@@ -270,16 +270,16 @@ After the sampling-network study, the changed plan went to one more reviewer. Th
      - high
      - Sf is bootstrapped and held under 150 ohm at every corner and at the slow and cold crossing. The switches near mid-supply are checked at the same crossing.
      - The own row ``switch_sf_ohm`` of the ``switches`` bench at tt, ss_hot and ff_cold in CI, and ``make crossing-switches`` outside CI.
-     - Met on the schematic: 55.8, 94.6 and 31.6 ohm, and 64.5 ohm at the crossing. The output and first-stage shorts carry no current near 0.9 V at the crossing, and the OTA's CMFB switches are not in this branch.
+     - Met on the schematic: 48.1, 78.4 and 29.6 ohm, and 52.4 ohm at the crossing (the bench integrates with Gear, runs ``r5_CORNER`` and ``crossing``). The output and first-stage shorts read about 100 kOhm near 0.9 V at the crossing, and the OTA's CMFB switches are not in this branch.
    * - 14
      - Near Nyquist the bottom plates step by up to 0.6 V at the start of p1 and kick A and B apart, which put 2.1 V to 2.3 V on Ss, the CM switches and Se3 at ff_cold.
      - medium
      - The boost level is set for the kick, and the stress bench drives the alternating near-Nyquist input at ff_cold.
      - The stress rows of the ``network`` bench at tt, ss_hot and ff_cold, with the full-scale bin-15 tone.
-     - The boost of Ss sits at 0.71 to 0.75 VDD with Ss widened to 3 um, and Vgs, Vgd and Vds of Ss, the CM switches and Se3 stay under 1.98 V at every corner. The stress rows still miss at ff_cold (2.04 V in a bootstrap core) and Vgb without a channel misses at every corner (2.10 V to 2.12 V on a CM switch), both listed with their figures.
+     - The boost of Ss sits at 0.70 to 0.73 VDD with Ss widened to 3 um, and Vgs, Vgd and Vds of Ss, the CM switches and Se3 stay under 1.98 V at every corner. With the switches near VCMI, Si and Sf in a p-well on VPW, Vgb without a channel is met at every corner (1.80, 1.77 and 1.98 V, runs ``a4_CORNER``). Vgs, Vgd and Vds still miss at ff_cold (1.994, 1.994 and 1.991 V), where VDD equals the limit, and are listed with their figures.
    * - 15
      - With CEC_EN low the Ce plates floated, and enabling CEC again left the OTA input common mode 63 mV to 124 mV low at the first sampling instant.
      - medium
      - CEC_EN low ties the switched plates to VCMI, and the ``network`` bench toggles CEC_EN.
      - The toggle run of the ``network`` bench (``cm_after_mv``).
-     - Fixed on the schematic: +0.21 mV (tt), +0.84 mV (ss_hot) and +0.02 mV (ff_cold) at the first sampling instant after the change.
+     - Fixed on the schematic: +0.20 mV (tt), +0.86 mV (ss_hot) and +0.02 mV (ff_cold) at the first sampling instant after the change (runs ``a4_CORNER``).
