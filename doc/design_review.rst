@@ -108,27 +108,42 @@ A second review of the plan was filed as an issue. Nothing was simulated for it,
 Second round of the plan's design review
 ----------------------------------------
 
-The second round of the plan's design review is kept in the plan's design review document. Its findings 12 and 13 touch the OTA, which now exists at schematic level.
+After the sampling-network study and the first primitives, the changed plan went to one more reviewer, and the plan's design review document keeps those findings as its second round. The OTA at schematic level covers findings 12 and 13, the switches of the sampling network cover 13 to 15, and finding 16 is item 10 of the review of the measurements below. Figures come from ``signoff run signoff/sampler.toml`` and ``signoff sim signoff/sampler.toml`` on the schematic (the OTA document, and the switches document's sections on stress, on-resistance and the CEC_EN toggle).
 
 .. list-table::
    :header-rows: 1
-   :widths: 3 30 25 18 18
+   :widths: 3 30 6 25 18 18
 
    * - No.
      - Failing case
-     - Rule we adopt
+     - Severity
+     - Fix in the plan
      - Test or run
      - Status
    * - 12
      - Holding A, B and the CMFB nets at fixed values through 1 kH opens every DC loop of the OTA. The outputs then need A and B right to microvolts, a fixed CMFB net puts the common mode at a rail, and a toy hold loop with A fixed resonated at 76 Hz.
+     - high
      - A and B take their DC only through 1 TOhm from VCMI + (OUTP - OUTN)/2, and each CMFB net and level-shifter gate through 1 TOhm from a behavioural copy of its SC rule. Each resistor has 1e12 H across it to carry the leakage of the off switches. Gain and loop gain are read at 10 Hz, and the operating point is compared with a clocked transient.
      - The row ``ota_op_agreement`` of ``signoff/sampler.toml`` (at most 10 mV), and ``tests/faults/ota_fixed_ab.patch``, a deliberate test bug that holds A and B at VCMI through 1 kH, applied to a copy of the tree and run once with ``signoff sim signoff/sampler.toml ota --corner tt --schematic`` (loop gain -17.5 dB, 0.8 degrees of phase margin, 0.43 Vrms of hold-phase noise).
      - Fixed at schematic level. The operating point agrees with the transient within 3.44 mV at every corner (``signoff run signoff/sampler.toml``). With A and B fixed the same bench reads a loop gain of -17.5 dB at 10 Hz, a resonance at 27 Hz with 0.8 degrees of margin and 0.43 Vrms of hold-phase noise, against 77.0 dB and 191.5 uVrms with the loops closed (tt). The row stays pending until the OTA layout, because rows hold the extracted netlist.
    * - 13
-     - Sf lies inside the hold loop. A transmission gate there measured 1.05 kOhm at ss_hot, a pole at 141 MHz against a crossover near 100 MHz.
-     - Sf is bootstrapped and held under 150 ohm, and the OTA's hold load includes it.
-     - The ``ota`` bench, whose hold load has Sf as a 150 ohm bench resistor and the exchange switch as 200 ohm in series with Ce, and its rows ``ota_phase_margin`` and ``ota_loop_gain``.
-     - Covered for the OTA. With Sf's 150 ohm in the loop the phase margin is at least 80.3 degrees and the loop gain at least 71.9 dB at every corner (``signoff run signoff/sampler.toml``, schematic). The switch resistance table and the bootstrapped Sf come with the switches.
+     - Sf sits inside the hold loop and was not boosted. A transmission gate measured 1.05 kOhm at ss_hot and tens of kOhm at ss, -40 C, 1.62 V.
+     - high
+     - Sf is bootstrapped and held under 150 ohm at every corner and at the slow and cold crossing. The switches near mid-supply are checked at the same crossing.
+     - The ``ota`` bench, whose hold load has Sf as a 150 ohm bench resistor and the exchange switch as 200 ohm in series with Ce, and its rows ``ota_phase_margin`` and ``ota_loop_gain``. The own row ``switch_sf_ohm`` of the ``switches`` bench at tt, ss_hot and ff_cold in CI, and ``make crossing-switches`` outside CI.
+     - Covered for the OTA. With Sf's 150 ohm in the loop the phase margin is at least 80.3 degrees and the loop gain at least 71.9 dB at every corner (``signoff run signoff/sampler.toml``, schematic). Met on the schematic: 48.1, 78.4 and 29.6 ohm, and 52.4 ohm at the crossing (the bench integrates with Gear, runs ``r5_CORNER`` and ``crossing``). The output and first-stage shorts read about 100 kOhm near 0.9 V at the crossing, and the OTA's CMFB switches are not in this branch.
+   * - 14
+     - Near Nyquist the bottom plates step by up to 0.6 V at the start of p1 and kick A and B apart, which put 2.1 V to 2.3 V on Ss, the CM switches and Se3 at ff_cold.
+     - medium
+     - The boost level is set for the kick, and the stress bench drives the alternating near-Nyquist input at ff_cold.
+     - The stress rows of the ``network`` bench at tt, ss_hot and ff_cold, with the full-scale bin-15 tone.
+     - The boost of Ss sits at 0.70 to 0.73 VDD with Ss widened to 3 um, and Vgs, Vgd and Vds of Ss, the CM switches and Se3 stay under 1.98 V at every corner. With the switches near VCMI, Si and Sf in a p-well on VPW, Vgb without a channel is met at every corner (1.80, 1.77 and 1.98 V, runs ``a4_CORNER``). Vgs, Vgd and Vds still miss at ff_cold (1.994, 1.994 and 1.991 V), where VDD equals the limit, and are listed with their figures.
+   * - 15
+     - With CEC_EN low the Ce plates floated, and enabling CEC again left the OTA input common mode 63 mV to 124 mV low at the first sampling instant.
+     - medium
+     - CEC_EN low ties the switched plates to VCMI, and the ``network`` bench toggles CEC_EN.
+     - The toggle run of the ``network`` bench (``cm_after_mv``).
+     - Fixed on the schematic: +0.20 mV (tt), +0.86 mV (ss_hot) and +0.02 mV (ff_cold) at the first sampling instant after the change (runs ``a4_CORNER``).
 
 Review of the primitives
 ------------------------
@@ -249,37 +264,3 @@ A second review, filed as an issue, probed the ngspice runner, the CEC check and
      - An item of ``cec_transfer check`` compares equation (3)'s poles and zero with ngspice's pole-zero listing at Rs/Ri = 100 (0.25 % to 0.45 % off) within 1 %, and the check prints equation (3)'s error at the nominal ratio, not judged.
      - The ``equation (3)`` items of ``python -m analysis.cec_transfer check`` and ``test_equation_3_item_limits``.
      - Fixed.
-
-Second round of the design review
----------------------------------
-
-After the sampling-network study, the changed plan went to one more reviewer. The rows below are the findings that the switches of the sampling network cover. Figures come from ``signoff sim signoff/sampler.toml network`` and ``switches`` on the schematic (the switches document, sections on stress, on-resistance and the CEC_EN toggle).
-
-.. list-table::
-   :header-rows: 1
-   :widths: 3 30 6 25 18 18
-
-   * - No.
-     - Failing case
-     - Severity
-     - Fix in the plan
-     - Test or run
-     - Status
-   * - 13
-     - Sf sits inside the hold loop and was not boosted. A transmission gate measured 1.05 kOhm at ss_hot and tens of kOhm at ss, -40 C, 1.62 V.
-     - high
-     - Sf is bootstrapped and held under 150 ohm at every corner and at the slow and cold crossing. The switches near mid-supply are checked at the same crossing.
-     - The own row ``switch_sf_ohm`` of the ``switches`` bench at tt, ss_hot and ff_cold in CI, and ``make crossing-switches`` outside CI.
-     - Met on the schematic: 48.1, 78.4 and 29.6 ohm, and 52.4 ohm at the crossing (the bench integrates with Gear, runs ``r5_CORNER`` and ``crossing``). The output and first-stage shorts read about 100 kOhm near 0.9 V at the crossing, and the OTA's CMFB switches are not in this branch.
-   * - 14
-     - Near Nyquist the bottom plates step by up to 0.6 V at the start of p1 and kick A and B apart, which put 2.1 V to 2.3 V on Ss, the CM switches and Se3 at ff_cold.
-     - medium
-     - The boost level is set for the kick, and the stress bench drives the alternating near-Nyquist input at ff_cold.
-     - The stress rows of the ``network`` bench at tt, ss_hot and ff_cold, with the full-scale bin-15 tone.
-     - The boost of Ss sits at 0.70 to 0.73 VDD with Ss widened to 3 um, and Vgs, Vgd and Vds of Ss, the CM switches and Se3 stay under 1.98 V at every corner. With the switches near VCMI, Si and Sf in a p-well on VPW, Vgb without a channel is met at every corner (1.80, 1.77 and 1.98 V, runs ``a4_CORNER``). Vgs, Vgd and Vds still miss at ff_cold (1.994, 1.994 and 1.991 V), where VDD equals the limit, and are listed with their figures.
-   * - 15
-     - With CEC_EN low the Ce plates floated, and enabling CEC again left the OTA input common mode 63 mV to 124 mV low at the first sampling instant.
-     - medium
-     - CEC_EN low ties the switched plates to VCMI, and the ``network`` bench toggles CEC_EN.
-     - The toggle run of the ``network`` bench (``cm_after_mv``).
-     - Fixed on the schematic: +0.20 mV (tt), +0.86 mV (ss_hot) and +0.02 mV (ff_cold) at the first sampling instant after the change (runs ``a4_CORNER``).
