@@ -1,7 +1,8 @@
 """The primitive cells that `make` builds and signoff/primitives.toml judges."""
 
-from odegen.blocks.switches import Network
+from odegen.blocks.clocks import ClockGenerator, ClockLoad
 from odegen.blocks.ota import Ota
+from odegen.blocks.switches import Network
 from odegen.guard import GuardRing
 from odegen.mim import MimArray
 from odegen.mirror import CascodeMirror
@@ -88,8 +89,12 @@ CELLS = [
 
 # the sampler's blocks, emitted as SPICE by odegen.build and judged by signoff/sampler.toml
 NETWORK = Network()
+OTA = Ota()
+CLOCKS = ClockGenerator()
+# the OTA's clock switches, which the clock benches hang on the generator beside the network
+OTA_CLOCK_LOAD = ClockLoad(OTA)
 BLOCKS = [
-    Ota(),
+    OTA,
     NETWORK.input_switch,
     NETWORK.feedback_switch,
     NETWORK.sampling_switch,
@@ -98,4 +103,6 @@ BLOCKS = [
     NETWORK.exchange_boost,
     NETWORK.shorts,
     NETWORK,
+    CLOCKS,
+    OTA_CLOCK_LOAD,
 ]

@@ -64,3 +64,30 @@ def test_a_value_of_the_ota_that_is_no_number_is_a_design_error(tmp_path, key, v
     with pytest.raises(DesignError):
         Ota(**{key: value}).emit(tmp_path)
     assert not any(tmp_path.iterdir())
+
+
+GATES = [
+    ("Inverter", ("wn", "wp", "l", "fingers_n", "fingers_p")),
+    ("Nand2", ("wn", "wp", "l", "fingers_n", "fingers_p")),
+    ("LoadedInverter", ("wn", "wp", "l", "fingers_n", "fingers_p", "load_w", "load_l")),
+]
+
+
+@pytest.mark.parametrize("kind,key", [(kind, key) for kind, keys in GATES for key in keys])
+@pytest.mark.parametrize("value", NOT_NUMBERS)
+def test_a_size_of_a_gate_that_is_no_number_is_a_design_error(tmp_path, kind, key, value):
+    from odegen.blocks import logic
+
+    with pytest.raises(DesignError):
+        getattr(logic, kind)(**{key: value}).emit(tmp_path)
+    assert not any(tmp_path.iterdir())
+
+
+@pytest.mark.parametrize("key", ["p1d_stages", "overlap_stages"])
+@pytest.mark.parametrize("value", NOT_NUMBERS + ["2"])
+def test_a_stage_count_of_the_clock_generator_that_is_no_number_is_a_design_error(tmp_path, key, value):
+    from odegen.blocks.clocks import ClockGenerator
+
+    with pytest.raises(DesignError):
+        ClockGenerator(**{key: value}).emit(tmp_path)
+    assert not any(tmp_path.iterdir())
