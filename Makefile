@@ -53,6 +53,12 @@ study: $(VENV)/ready
 crossing-switches: build
 	signoff sim signoff/sampler.toml switches --corner ss_hot --at temp=-40 --at vdd=1.62 --schematic --out build/signoff/crossing
 
+# clock generator at the slow and cold crossing (ss, -40 C, 1.62 V) and at fast and hot with low supply
+# (ff, 125 C, 1.62 V), where its delays move the most, outside CI
+crossing-clocks: build
+	signoff sim signoff/sampler.toml clocks --corner ss_hot --at temp=-40 --at vdd=1.62 --schematic --out build/signoff/crossing_clocks_ss
+	signoff sim signoff/sampler.toml clocks --corner ff_cold --at temp=125 --at vdd=1.62 --schematic --out build/signoff/crossing_clocks_ff
+
 # Print the open items whatever signoff says, then fail with it.
 check: build rings shields test cec-check
 	status=0; signoff run signoff/primitives.toml || status=$$?; \
@@ -63,4 +69,4 @@ check: build rings shields test cec-check
 clean:
 	rm -rf build
 
-.PHONY: all build lef rings shields picture test cec-check study crossing-switches check clean
+.PHONY: all build lef rings shields picture test cec-check study crossing-switches crossing-clocks check clean

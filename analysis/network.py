@@ -1,17 +1,20 @@
-"""Figures of the network bench: sampled error, gain and phase, HD3 and SFDR with CEC_EN high and low, and the stress.
+"""Figures of the network bench: sampled error, gain and phase, HD3 and SFDR with CEC_EN high and low, the stress,
+and the clock phases at the switches with CEC_EN high.
 
 Run after the deck in its folder (SIGNOFF_DIR): reads held_on.txt and
-held_off.txt, the raw files of the three transients and the deck itself, and
-prints "name = number" lines. Any figure it can't form fails the bench,
-because the line is missing.
+held_off.txt, the raw files of the three transients, the deck itself and the
+bench's switch list, and prints "name = number" lines. Any figure it can't
+form fails the bench, because the line is missing.
 """
 
 import os
 import sys
 from pathlib import Path
 
-from analysis import stress
+from analysis import clocks, stress
 from analysis.sampling_study import StudyError, held_samples, measure
+
+SWITCHES = Path(__file__).resolve().parents[1] / "build" / "benches" / "network_switches.json"
 
 # The first period starts from an operating point with empty bootstrap capacitors and its
 # held value is not read either, so stress is taken from the end of its hold phase on.
@@ -30,7 +33,7 @@ def run_times(folder):
     return [times[1] - times[0], times[3] - times[2], times[5] - times[4]]
 
 
-def figures(folder):
+def figures(folder, switches=SWITCHES):
     folder = Path(folder)
     lines = []
     for run, seconds in zip(("on", "off", "toggle"), run_times(folder)):
@@ -44,8 +47,16 @@ def figures(folder):
     lines.append(f"cec_gain_db = {on['sfdr_db'] - off['sfdr_db']:.6g}")
 
     found = stress.devices(stress.read_netlist(folder / "run.sp"))
-    worst = stress.combine(stress.stress(found, stress.read_raw(folder / run), run, STRESS_FROM) for run in RUNS)
-    lines += stress.report(worst)
+    groups = clocks.read_groups(switches)
+    results = []
+    for run in RUNS:
+        waves = stress.read_raw(folder / run)
+        results.append(stress.stress(found, waves, run, STRESS_FROM))
+        if run == "cec_on.raw":
+            timing = clocks.report(clocks.measure(groups, found, waves, run))
+        del waves
+    lines += stress.report(stress.combine(results))
+    lines += timing
     return lines
 
 
@@ -53,7 +64,7 @@ def main(argv):
     folder = argv[1] if len(argv) > 1 else os.environ.get("SIGNOFF_DIR", ".")
     try:
         lines = figures(folder)
-    except (StudyError, stress.StressError) as error:
+    except (StudyError, stress.StressError, clocks.ClockError) as error:
         print(f"network: {error}", file=sys.stderr)
         return 1
     finally:

@@ -183,6 +183,22 @@ def threshold_name(device):
     return f"@m.{device.path}.{model}[vth]"
 
 
+def node(waves, name, source=""):
+    """The waveform of a net, ground as zeros."""
+    if name == "0":
+        return np.zeros_like(waves["time"])
+    if name not in waves:
+        raise StressError(f"{source}: no waveform of net {name}")
+    return waves[name]
+
+
+def overdrive(device, d, g, s, vth):
+    """How far the gate is beyond both source and drain, less the threshold: the device has a channel where it is positive."""
+    if device.kind == "n":
+        return g - np.minimum(s, d) - np.abs(vth)
+    return np.maximum(s, d) - g - np.abs(vth)
+
+
 @dataclass(frozen=True)
 class Worst:
     value: float
@@ -202,13 +218,6 @@ def stress(devices_found, waves, source="", start=0.0):
     time = waves["time"]
     worst = {kind: Worst(-math.inf, "", math.nan, source) for kind in KINDS}
 
-    def node(name):
-        if name == "0":
-            return np.zeros_like(time)
-        if name not in waves:
-            raise StressError(f"{source}: no waveform of net {name}")
-        return waves[name]
-
     def keep(kind, values, device, mask=None):
         if mask is not None:
             if not np.any(mask):
@@ -219,7 +228,7 @@ def stress(devices_found, waves, source="", start=0.0):
             worst[kind] = Worst(float(values[index]), device.path, float(time[index]), source)
 
     for device in devices_found:
-        d, g, s, b = (node(n) for n in (device.d, device.g, device.s, device.b))
+        d, g, s, b = (node(waves, n, source) for n in (device.d, device.g, device.s, device.b))
         keep("vgs", np.abs(g - s), device)
         keep("vgd", np.abs(g - d), device)
         keep("vds", np.abs(d - s), device)
@@ -227,10 +236,8 @@ def stress(devices_found, waves, source="", start=0.0):
         vth = waves.get(threshold_name(device))
         if vth is None:
             channel = np.zeros_like(time, dtype=bool)
-        elif device.kind == "n":
-            channel = g - np.minimum(s, d) > np.abs(vth)
         else:
-            channel = np.maximum(s, d) - g > np.abs(vth)
+            channel = overdrive(device, d, g, s, vth) > 0
         keep("vgb_off", np.abs(g - b), device, ~channel)
 
         # reverse bias of the source and drain junctions, and of the n-well to the substrate

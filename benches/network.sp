@@ -1,4 +1,4 @@
-* network: both sides of the sampling network with the real switches, and an ideal bench amplifier for the hold
+* network: both sides of the sampling network with the real switches and clocks, and an ideal bench amplifier for the hold
 * Tone at bin 15 of 32 (25 MS/s), 0.3 V peak on each side; runs with CEC_EN high, CEC_EN low, and a toggle
 * from low to high. VCMI is the OTA's input common mode (1.2 V for its telescopic input stage).
 .include $ROOT/build/benches/network_saves.sp
@@ -11,13 +11,11 @@ Vcmo vcmo 0 {vcmo}
 Vinp vinp 0 sin(0.9 {amp} {fin})
 Vinn vinn 0 sin(0.9 {-amp} {fin})
 
-* phases: Ss opens at 19.5 ns, Si 0.3 ns later, p2 from 20 ns to 39.5 ns of each 40 ns period
-Vp1 p1 0 pulse({vdd} 0 19.5n 0.1n 0.1n 20.4n 40n)
-Vp1b p1b 0 pulse(0 {vdd} 19.5n 0.1n 0.1n 20.4n 40n)
-Vp1d p1d 0 pulse({vdd} 0 19.8n 0.1n 0.1n 20.1n 40n)
-Vp1db p1db 0 pulse(0 {vdd} 19.8n 0.1n 0.1n 20.1n 40n)
-Vp2 p2 0 pulse(0 {vdd} 20n 0.1n 0.1n 19.4n 40n)
-Vp2b p2b 0 pulse({vdd} 0 20n 0.1n 0.1n 19.4n 40n)
+* CLK from an ideal pulse through the clock generator, with the OTA's clock switches on the phases beside
+* the network. CLK falls at 19.3 ns, so that Ss opens at tt where it opened on the bench clocks.
+Vclk clk 0 pulse({vdd} 0 19.3n 0.1n 0.1n 19.9n 40n)
+Xclk clk p1 p1b p1d p1db p2 p2b vdd 0 clock_generator
+Xota p1 p1b p2 p2b vcmo vdd 0 ota_clock_load
 
 * CEC_EN: steady level, plus a step at the start of period 5 in the toggle run
 Vsteady steady 0 1
@@ -26,6 +24,7 @@ Vstep step 0 pwl(0 0 199.9n 0 200n 1)
 Bcec cec_en 0 V = {vdd} * (v(steady) + v(toggle) * v(step))
 
 Xdut vinp vinn ap an outp outn o1p o1n vcmi p1 p1b p1d p1db p2 p2b cec_en vdd 0 sampling_network
+.save v(vcmo)
 
 * OTA input and wiring capacitance on A and B
 Cpa ap 0 {cpa}
