@@ -1,6 +1,6 @@
 # Switches of the sampling network
 
-The sampling network of the sample-and-hold is built from our own switches now, in place of the ideal bootstrap and boost of the sampling-network study (the CEC analysis document, section on the sampling-network study). The blocks live in `odegen/blocks/switches.py`. Each is a frozen dataclass on the block base, lists primitive instances only (`Mosfet` rows and `MimArray` units, with no ideal element and no `m=`), and refuses a bad size with `DesignError`. `python -m odegen.build` writes the SPICE of every block under `build/spice`, beside the primitive sweep. The clocks are still bench sources, and VCMI is the OTA's 1.2 V (the input common mode of its telescopic first stage), given to every bench as the parameter `vcmi`.
+The sampling network of the sample-and-hold is built from our own switches now, in place of the ideal bootstrap and boost of the sampling-network study (the CEC analysis document, section on the sampling-network study). The blocks live in `odegen/blocks/switches.py`. Each is a frozen dataclass on the block base, lists primitive instances only (`Mosfet` rows and `MimArray` units, with no ideal element and no `m=`), and refuses a bad size with `DesignError`. `python -m odegen.build` writes the SPICE of every block under `build/spice`, beside the primitive sweep. The figures here were taken with bench sources for the clocks, and VCMI is the OTA's 1.2 V (the input common mode of its telescopic first stage), given to every bench as the parameter `vcmi`.
 
 ## Circuits
 
@@ -43,7 +43,7 @@ The network places every block's devices flat, so each inner net has a name at i
 | `network` | `sampling_network` | sampled error, gain and phase error, HD3 and SFDR with CEC_EN high and low, the CEC gain, the boosted gate levels, the OTA input common mode around a CEC_EN toggle, the largest stress of each kind, and each transient's run time |
 | `switches` | the blocks one by one | the largest on-resistance of each switch over its signal range |
 
-The `network` bench follows the study. The input is the near-Nyquist tone (bin 15 of 32 at 25 MS/s, 11.72 MHz), 0.3 V peak on each side about 0.9 V, so the bottom plates step by up to 0.6 V at the start of every p1 (the alternating near-Nyquist full-scale input). The hold is done by an ideal bench amplifier with 1 GHz unity gain and a gain of 1e4, whose outputs sit at VCMO while p1 is high. A and B each carry 0.15 pF to ground for the OTA's input and the wiring. Without it the island of A, Cs and the bottom plate has almost no capacitance to ground once Sf and Se2 and Se4 open, and their charge moved its common mode by 0.5 V. The clocks are p1 of 19.5 ns, p1d falling 0.3 ns after p1, p2 from 20 ns to 39.5 ns, and edges of 0.1 ns. The bench runs 33 periods with CEC_EN high, 33 with CEC_EN low, and 7 with CEC_EN low for five periods and high from 200 ns, all with 0.1 ns steps (as the study), one thread and `reltol=1e-4`. The held differential output is read at 39.4 ns of periods 1 to 32 by the study's own code (`held_samples`, `measure`).
+The `network` bench follows the study. The input is the near-Nyquist tone (bin 15 of 32 at 25 MS/s, 11.72 MHz), 0.3 V peak on each side about 0.9 V, so the bottom plates step by up to 0.6 V at the start of every p1 (the alternating near-Nyquist full-scale input). The hold is done by an ideal bench amplifier with 1 GHz unity gain and a gain of 1e4, whose outputs sit at VCMO while p1 is high. A and B each carry 0.15 pF to ground for the OTA's input and the wiring. Without it the island of A, Cs and the bottom plate has almost no capacitance to ground once Sf and Se2 and Se4 open, and their charge moved its common mode by 0.5 V. The clocks are p1 of 19.5 ns, p1d falling 0.3 ns after p1, p2 from 20 ns to 39.5 ns, and edges of 0.1 ns. These bench clocks made every figure of this document. The bench now takes its phases from the clock generator, and the clock generator document compares the two (section on the network on real clocks). The bench runs 33 periods with CEC_EN high, 33 with CEC_EN low, and 7 with CEC_EN low for five periods and high from 200 ns, all with 0.1 ns steps (as the study), one thread and `reltol=1e-4`. The held differential output is read at 39.4 ns of periods 1 to 32 by the study's own code (`held_samples`, `measure`).
 
 The `switches` bench puts 1 mV across each switch near the end of its phase in the second period, with its own bootstrap or boost, at five levels: Si and Sf from 0.6 V to 1.2 V, Ss, the CM switches and Se1 to Se4 from VCMI - 0.1 V to VCMI + 0.1 V, the output short from 0.6 V to 1.2 V, and the first-stage short from 0.9 V to 1.5 V (an assumed range about 1.2 V until the OTA fixes it). `analysis/ron.py` takes the largest value of each switch. A switch that carries no current forward at some level gets a note and no figure, and for Sf that fails the bench.
 
