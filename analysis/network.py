@@ -1,17 +1,20 @@
-"""Figures of the network bench: sampled error, gain and phase, HD3 and SFDR with CEC_EN high and low, and the stress.
+"""Figures of the network bench: sampled error, gain and phase, HD3 and SFDR with CEC_EN high and low, the stress,
+and the clock phases at the switches with CEC_EN high.
 
 Run after the deck in its folder (SIGNOFF_DIR): reads held_on.txt and
-held_off.txt, the raw files of the three transients and the deck itself, and
-prints "name = number" lines. Any figure it can't form fails the bench,
-because the line is missing.
+held_off.txt, the raw files of the three transients, the deck itself and the
+bench's switch list, and prints "name = number" lines. Any figure it can't
+form fails the bench, because the line is missing.
 """
 
 import os
 import sys
 from pathlib import Path
 
-from analysis import stress
+from analysis import clocks, stress
 from analysis.sampling_study import PERIOD, StudyError, held_samples, measure
+
+SWITCHES = Path(__file__).resolve().parents[1] / "build" / "benches" / "network_switches.json"
 
 # The first period starts from an operating point with empty bootstrap capacitors and its
 # held value is not read either, so stress is taken from the end of its hold phase on.
@@ -31,7 +34,7 @@ def run_times(folder):
     return [times[1] - times[0], times[3] - times[2], times[5] - times[4]]
 
 
-def figures(folder):
+def figures(folder, switches=SWITCHES):
     folder = Path(folder)
     lines = []
     for run, seconds in zip(("on", "off", "toggle"), run_times(folder)):
@@ -45,10 +48,18 @@ def figures(folder):
     lines.append(f"cec_gain_db = {on['sfdr_db'] - off['sfdr_db']:.6g}")
 
     found = stress.devices(stress.read_netlist(folder / "run.sp"))
-    ranked = stress.combine_rankings(stress.ranking(found, stress.read_raw(folder / run), run, STRESS_FROM)
-                                     for run in RUNS)
+    groups = clocks.read_groups(switches)
+    rankings = []
+    for run in RUNS:
+        waves = stress.read_raw(folder / run)
+        rankings.append(stress.ranking(found, waves, run, STRESS_FROM))
+        if run == "cec_on.raw":
+            timing = clocks.report(clocks.measure(groups, found, waves, run))
+        del waves
+    ranked = stress.combine_rankings(rankings)
     lines += stress.report(stress.top(ranked))
     lines += stress.listing(ranked, LISTED, PERIOD)
+    lines += timing
     return lines
 
 
@@ -56,7 +67,7 @@ def main(argv):
     folder = argv[1] if len(argv) > 1 else os.environ.get("SIGNOFF_DIR", ".")
     try:
         lines = figures(folder)
-    except (StudyError, stress.StressError) as error:
+    except (StudyError, stress.StressError, clocks.ClockError) as error:
         print(f"network: {error}", file=sys.stderr)
         return 1
     finally:
