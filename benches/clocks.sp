@@ -2,11 +2,13 @@
 * CLK is an ideal 25 MHz pulse, high while sampling. The inputs, the outputs and the channels of the OTA's
 * switches sit at one level in each run (0.9 V, 0.6 V, 1.2 V); analysis.clocks reads the phases at the switches.
 .include $ROOT/build/benches/clocks_saves.sp
-.param vcmi=1.2 vcm1=1.2 level=0.9 cpa=0.15p
+.param vcmi=1.2 vcm1=1.2 level=0.9 cpa=0.15p vpw={vcmi / 4}
 
 Vdd vdd 0 {vdd}
 Vddc vddc 0 {vdd}
 Vcmi vcmi 0 {vcmi}
+* p-well of the switches near VCMI, as in the network bench
+Vpw vpw 0 {vpw}
 Vinp vinp 0 {level}
 Vinn vinn 0 {level}
 Voutp outp 0 {level}
@@ -18,7 +20,7 @@ Vcec cec_en 0 {vdd}
 Vclk clk 0 pulse({vdd} 0 19.3n 0.1n 0.1n 19.9n 40n)
 
 Xdut clk p1 p1b p1d p1db p2 p2b vddc 0 clock_generator
-Xnet vinp vinn ap an outp outn o1p o1n vcmi p1 p1b p1d p1db p2 p2b cec_en vdd 0 sampling_network
+Xnet vinp vinn ap an outp outn o1p o1n vcmi vpw p1 p1b p1d p1db p2 p2b cec_en vdd 0 sampling_network
 Xota p1 p1b p2 p2b level vdd 0 ota_clock_load
 
 * OTA input and wiring capacitance on A and B

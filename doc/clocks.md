@@ -182,6 +182,16 @@ Largest values over the three transients (V):
 
 At tt and ss_hot the figures move by less than 30 mV, and Vgs, Vgd and Vds stay under 1.98 V. At ff_cold the largest Vgs and Vgd are on the dummy of `ztrack` in the boost of Se1 and Se3, whose node z reaches 2.194 V in the toggle run at 199.97 ns. The generator's P1 rises through half supply at 199.94 ns at ff_cold, inside the CEC_EN step from 199.9 ns to 200.0 ns, so the edges of CK and EN couple into z through `zoff` and `zhold` at the same moment, before `zon` and `zen` conduct. The bench clocks put P1's edge just after the step. In the two runs without the toggle, ff_cold reads 2.072 V, 2.077 V and 2.084 V (a scratch copy of the deck of run `realclk_ff_cold` without the toggle run, not kept), on the same z overshoot of the bootstraps as with the bench clocks, because the generator's edges at ff_cold are faster (40 ps to 65 ps against 80 ps). Vgb without a channel is the CM switch's, as before. The misses are listed in the pending list with these figures. In the clocks bench the generator's own devices reach at most 1.875 V at tt and 2.061 V at ff_cold, on node `f2`, the delayed input of the p1 NAND, which the NAND's output edge lifts 80 mV over VDD through the gates on it. At ff_cold, where VDD is 1.98 V, any such overshoot is a miss.
 
+With the switches on VPW and the reworked bootstraps of the switches document's stress section, the same bench on the generator's clocks reads the figures below (run `signoff run signoff/sampler.toml`, schematic, after both changes). The bootstraps no longer lead. Every largest value at ff_cold now lies in the clock generator itself, on `xh1_n` (the inverter after the p1 NAND) and on a NAND nfet, whose nodes rise about 80 mV over VDD at the CLK edges.
+
+| Corner | Vgs | Vgd | Vds | Vgb without channel | Junction | Forward |
+|---|---|---|---|---|---|---|
+| tt | 1.875 | 1.875 | 1.876 | 1.875 | 2.81 | 0.50 |
+| ss_hot | 1.701 | 1.701 | 1.867 | 1.766 | 2.66 | 0.44 |
+| ff_cold | 2.061 | 2.061 | 2.061 | 2.061 | 2.95 | 0.58 |
+
+A plain chain of minimum inverters shows that this is not special to our generator. `ngspice -b analysis/inverter_overshoot.sp` drives four inverters (1 um nfet, 2 um pfet, 0.15 um) with a 0.1 ns edge at ff, -40 C and 1.98 V, and their outputs rise 182 mV over VDD without drain junctions and 154 mV with them (ad, as, pd and ps of a drawn strip), so the missing junctions of the schematic account for little of it. Wherever VDD equals the limit, a CMOS stage with fast edges puts more than 1.98 V across its devices for tens of picoseconds. Slower edges inside the generator would shrink the overshoot but widen the spread of its delays, and a logic supply a little below VDD for the generator is the next attempt. Both are left open, and the four stress rows stand on the pending list with these figures.
+
 ## Run time
 
 Wall time of each transient of the `network` bench on the generator (`tran_on_s`, `tran_off_s` and `tran_toggle_s`), with the three corners running side by side on one core each:
