@@ -3,7 +3,7 @@ Design review
 
 The plan's design review was made before any part of the project existed. Its three reviewers worked from the plan, the customer's requirements and the specification's limits, with hand calculations and small ngspice decks of their own on the PDK's models. None of our circuits or benches was run. Every finding led to a change in the plan, and we keep the findings here with the test or run that is meant to hold each one.
 
-At the time of writing the project contains the library core (``odegen/tech.py``, the ``Mosfet`` row, the common-centroid ``DiffPair``, the ``CascodeMirror``, the ``MimArray`` and the ``XhighPoString``), the primitives sign-off configuration with its ``pair`` and ``mirror`` benches, the CEC transfer analysis with its ngspice check, and the sampling-network study. Of the review's findings only number 10 touches these parts. Every other row is marked as not built yet, with the part that will bring its test. Severity is taken from the design review (high, medium, low, or open where the design has no fix).
+The project now holds the library core and its primitives (rows, pairs, mirrors, MIM arrays, resistor strings, the guard ring, the shielded route and the pnp array) with their sign-off sweep, the CEC transfer analysis with its ngspice check, the sampling-network study, and three parts of the sampler at schematic level: the OTA, the switches of the sampling network and the clock generator. No part of the sampler is drawn yet. Each row below gives the part that holds its test, or the part that will bring it. Severity is taken from the design review (high, medium, low, or open where the design has no fix).
 
 Findings
 --------
@@ -29,13 +29,13 @@ Findings
      - high
      - Each of these nodes is tied to its steady-state value from a clocked transient through a source and a 1 kH inductor. The bench prints the operating point next to the transient values, and the two must agree within 10 mV. The transient benches start the same nodes with ``.ic``.
      - The operating point against transient printout of the ``ota`` and ``noise`` benches, and its test.
-     - Not built yet. The ``ota`` bench comes with the OTA at schematic level, and the ``noise`` bench with the benches of the whole sampler.
+     - Built for the OTA. The ``ota`` bench prints the operating point against the clocked transient, and the row ``ota_op_agreement`` holds it at 10 mV: 3.09, 3.44 and 3.21 mV at tt, ss_hot and ff_cold (the OTA document, section on closing the loops at DC). The ``noise`` bench and its printout come with the whole sampler at schematic level.
    * - 3
      - The first stress rule (no pair of terminals above 1.98 V) rejects a correct bootstrap. At ff_cold the gate of Si reaches 1.2 V + 0.9 x 1.98 V = 2.98 V against its bulk, and the gate of Ss reaches 2.68 V.
      - medium
      - Vgs, Vgd and Vds are limited to 1.98 V at all times. Vgb is limited only while the device has no channel, and junctions are held to the PDK's ratings.
      - The test of the stress printout on the bootstrapped input switch and the boosted sampling switch.
-     - Not built yet. It comes with the input switch and the sampling switch.
+     - Built. The ``network`` bench prints the largest Vgs, Vgd, Vds and off-state Vgb with the devices that see them, and the rows ``stress_vgs``, ``stress_vgd``, ``stress_vds`` and ``stress_vgb_off`` hold them at 1.98 V. With the bootstrapped input switch and the boosted sampling switch all four are met at tt and ss_hot. At ff_cold the sampling network's own devices reach 1.994 V on bench clocks, and on the generator's clocks the overshoot of the generator's stages puts the largest of each kind at 2.061 V. These are listed misses in the pending list (the switches document, section on stress, and the clock generator document, section on stress on real clocks).
    * - 4
      - The trnoise cross-check allowed 30 % in rms on 200 samples. Leaving out the kT/C term moves the total by only 7 % to 19 %, and a factor of 2 in power moves it by 29 %. Both errors pass that window.
      - high
@@ -53,7 +53,7 @@ Findings
      - high
      - The phase margin must be at least 70 degrees at ss_hot on the real load. Settling gets 14 ns plus 1 ns of margin, and A times beta must be at least 1000 because the static error now counts.
      - The loop-gain printout of the ``ota`` bench at every corner, and the settling row.
-     - Not built yet. The printout comes with the OTA at schematic level, and the settling row waits for the settling bench.
+     - Partly built. The ``ota`` bench prints the loop gain and the phase margin on the real load at every corner: A beta 77.0, 71.9 and 78.1 dB and 82.2, 82.3 and 80.3 degrees at tt, ss_hot and ff_cold (rows ``ota_loop_gain`` and ``ota_phase_margin``). The settling row waits for the settling bench of the whole sampler.
    * - 7
      - The PDK's current-density limits are given for a junction at 90 C, while the specification's range goes to 125 C. A met1 strap 1.1 um wide passes at 3.0 mA but is about three times over at 125 C by Black's equation.
      - medium
@@ -65,7 +65,7 @@ Findings
      - high
      - VCMI is set by the OTA design (about 0.95 V for an nfet_01v8 pair). The OTA bench prints a headroom table with the Vds of the tail at every corner.
      - The OTA headroom table at the three corners.
-     - Not built yet. It comes with the OTA at schematic level.
+     - Built. VCMI is 1.25 V for the OTA's nfet_01v8 pair, and the ``ota`` bench prints the least Vds - Vdsat with its device at every corner: 86.1, 63.9 and 68.9 mV at tt, ss_hot and ff_cold (row ``ota_headroom``, at least 50 mV).
    * - 9
      - Shorting only the outputs leaves the first stage open-loop with its inputs shorted. A few millivolts of offset integrate onto Cc (about 0.2 V for 5 mV), and the stage enters every hold phase saturated. Corner runs without mismatch never show this.
      - medium

@@ -8,6 +8,7 @@ differ. The SPICE view holds every primitive's subcircuit once, then the
 block's own.
 """
 
+import numbers
 from dataclasses import dataclass
 
 from odegen import tech
@@ -30,6 +31,12 @@ class Instance:
 
 def place(name, cell, **nets):
     return Instance(name, cell, tuple(nets.items()))
+
+
+def check_fingers(owner, name, value):
+    """Refuse a finger count that is not a whole number from 1 (a bool is refused too)."""
+    if isinstance(value, bool) or not isinstance(value, numbers.Integral) or value < 1:
+        raise DesignError(f"{owner}: {name} must be a whole number of fingers from 1, not {value!r}")
 
 
 def _check_name(owner, kind, name):

@@ -1,17 +1,11 @@
 """Static CMOS gates as blocks of Mosfet rows: the inverter and the two-input NAND."""
 
-import numbers
 from dataclasses import dataclass
 
-from odegen.blocks.block import Block, place
+from odegen.blocks.block import Block, check_fingers, place
 from odegen.errors import DesignError
 from odegen.mosfet import Mosfet
 from odegen.views import size_text
-
-
-def _check_fingers(owner, name, value):
-    if isinstance(value, bool) or not isinstance(value, numbers.Integral) or value < 1:
-        raise DesignError(f"{owner}: {name} must be a whole number of fingers from 1, not {value!r}")
 
 
 @dataclass(frozen=True)
@@ -26,8 +20,8 @@ class Gate(Block):
 
     def __post_init__(self):
         owner = type(self).__name__
-        _check_fingers(owner, "fingers_n", self.fingers_n)
-        _check_fingers(owner, "fingers_p", self.fingers_p)
+        check_fingers(owner, "fingers_n", self.fingers_n)
+        check_fingers(owner, "fingers_p", self.fingers_p)
         self.nmos(), self.pmos()
 
     def nmos(self):

@@ -9,21 +9,15 @@ lists primitives only; the network places every block's devices flat, so the
 nets a bench probes are named at its top level.
 """
 
-import numbers
 from dataclasses import dataclass
 
-from odegen.blocks.block import Block, Instance, place
+from odegen.blocks.block import Block, Instance, check_fingers, place
 from odegen.errors import DesignError
 from odegen.mim import MimArray
 from odegen.mosfet import Mosfet
 from odegen.views import size_text
 
 L = 0.15
-
-
-def _fingers(owner, name, value):
-    if isinstance(value, bool) or not isinstance(value, numbers.Integral) or value < 1:
-        raise DesignError(f"{owner}: {name} must be a whole number of fingers from 1, not {value!r}")
 
 
 def nmos(w, fingers, l=L):
@@ -89,7 +83,7 @@ class Bootstrap(Block):
     def __post_init__(self):
         owner = type(self).__name__
         for name in ("f_charge", "f_pass", "f_bottom", "f_reset", "f_off", "f_cascode"):
-            _fingers(owner, name, getattr(self, name))
+            check_fingers(owner, name, getattr(self, name))
         if not isinstance(self.enable, bool):
             raise DesignError(f"{owner}: enable must be True or False, not {self.enable!r}")
         self.core()
@@ -165,7 +159,7 @@ class BootstrappedSwitch(Block):
 
     def __post_init__(self):
         owner = type(self).__name__
-        _fingers(owner, "fingers", self.fingers)
+        check_fingers(owner, "fingers", self.fingers)
         if not isinstance(self.core, Bootstrap) or self.core.enable:
             raise DesignError(f"{owner}: core must be a Bootstrap without enable, not {self.core!r}")
         nmos(self.w, self.fingers)
@@ -241,7 +235,7 @@ class SamplingSwitch(Block):
     def __post_init__(self):
         owner = type(self).__name__
         for name in ("fingers", "fingers_p", "fingers_cm"):
-            _fingers(owner, name, getattr(self, name))
+            check_fingers(owner, name, getattr(self, name))
         nmos(self.w, self.fingers), pmos(self.w_p, self.fingers_p), nmos(self.w_cm, self.fingers_cm)
 
     ports = ("A", "B", "VCMI", "VPW", "GATE", "P1B", "VDD")
@@ -281,7 +275,7 @@ class ExchangeSwitches(Block):
     def __post_init__(self):
         owner = type(self).__name__
         for name in ("fingers", "fingers_tie"):
-            _fingers(owner, name, getattr(self, name))
+            check_fingers(owner, name, getattr(self, name))
         nmos(self.w, self.fingers), pmos(self.w_tie, self.fingers_tie)
 
     ports = ("A", "B", "CEP", "CEN", "VCMI", "VPW", "G1", "G2", "CEC_EN", "VDD")
@@ -318,7 +312,7 @@ class Shorts(Block):
     def __post_init__(self):
         owner = type(self).__name__
         for name in ("fingers_n", "fingers_p"):
-            _fingers(owner, name, getattr(self, name))
+            check_fingers(owner, name, getattr(self, name))
         nmos(self.w_n, self.fingers_n), pmos(self.w_p, self.fingers_p)
 
     ports = ("OUTP", "OUTN", "O1P", "O1N", "P1", "P1B", "VDD", "VSS")

@@ -17,7 +17,7 @@ Every block is drawn from our own primitives in `odegen`. A primitive is a froze
 
 Any value that the kit or the library does not allow raises `DesignError` before anything is drawn. doc/primitives.md describes the layouts and their measured figures.
 
-The first block is the sampler's two-stage OTA, `odegen.blocks.ota.Ota`, built from the primitives through a small block base that checks its netlist (doc/ota.md).
+The sampler's blocks are built from the primitives through a small block base that checks each netlist. Three exist so far, at schematic level only: the two-stage OTA `odegen.blocks.ota.Ota` (doc/ota.md), the switches of the sampling network in `odegen.blocks.switches` (doc/switches.md), and the non-overlapping clock generator `odegen.blocks.clocks.ClockGenerator` with its logic gates (doc/clocks.md).
 
 The sample-and-hold's sizes come from analysis first. doc/cec_analysis.md derives the compensated transfer of the CEC network with lcapy, checks it against ngspice, and reports the sampling-network study that chose Cs = 2 pF, k = 1 and a 2 um sampling switch.
 
