@@ -41,6 +41,7 @@ class Device:
     g: str
     s: str
     b: str
+    model: str                 # the kit subcircuit, sky130_fd_pr__nfet_01v8_lvt
 
 
 def _logical_lines(text):
@@ -127,7 +128,7 @@ def devices(lines):
             if transistor:
                 if len(mapped) != 4:
                     raise StressError(f"{path}: a transistor with {len(mapped)} nets")
-                found.append(Device(path, transistor.group(1), *mapped))
+                found.append(Device(path, transistor.group(1), *mapped, model))
                 continue
             if model not in subckts:
                 continue
@@ -181,8 +182,8 @@ def read_raw(path):
 
 
 def threshold_name(device):
-    model = f"msky130_fd_pr__{'n' if device.kind == 'n' else 'p'}fet_01v8"
-    return f"@m.{device.path}.{model}[vth]"
+    """The name of the saved threshold of the device: the kit's subcircuit holds one model of its own name."""
+    return f"@m.{device.path}.m{device.model}[vth]"
 
 
 def node(waves, name, source=""):

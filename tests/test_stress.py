@@ -51,8 +51,8 @@ def found(tmp_path):
 def test_devices_are_flattened_with_their_nets(tmp_path):
     devices = found(tmp_path)
     assert [d.path for d in devices] == ["xdut.xn.x1", "xdut.xn.x2", "xdut.xp"]
-    assert devices[1] == stress.Device("xdut.xn.x2", "n", "xdut.y1", "in", "0", "0")
-    assert devices[2] == stress.Device("xdut.xp", "p", "out", "xdut.y1", "vdd", "vdd")
+    assert devices[1] == stress.Device("xdut.xn.x2", "n", "xdut.y1", "in", "0", "0", "sky130_fd_pr__nfet_01v8")
+    assert devices[2] == stress.Device("xdut.xp", "p", "out", "xdut.y1", "vdd", "vdd", "sky130_fd_pr__pfet_01v8")
 
 
 def test_includes_are_read_and_kit_files_left_out(tmp_path):
@@ -174,7 +174,7 @@ def test_report_prints_every_kind_and_refuses_a_missing_one(tmp_path):
 @pytest.mark.parametrize("drain,source", [(-0.3, 0.5), (0.5, -0.3)])
 def test_a_pfet_junction_takes_the_lower_of_its_source_and_drain(drain, source):
     # n-well on vdd: the terminal farther below it sets the reverse bias, past the n-well's own 1.8 V
-    devices = [stress.Device("xdut.xp", "p", "out", "xdut.y1", "in", "vdd")]
+    devices = [stress.Device("xdut.xp", "p", "out", "xdut.y1", "in", "vdd", "sky130_fd_pr__pfet_01v8")]
     w = waves(**{"out": [drain] * 11, "in": [source] * 11})
     assert stress.stress(devices, w)["junction"].value == pytest.approx(1.8 - min(drain, source))
 
@@ -232,3 +232,19 @@ def test_command_line_lists_and_fails_on_a_garbled_raw_file(tmp_path, capsys):
     assert "* vgs: 1 of 3 devices over 1.98 V" in out
     write_raw(tmp_path / "r.raw", waves(), cut=8)
     assert stress.main(["stress", "0", str(tmp_path / "deck.sp"), str(tmp_path / "r.raw")]) == 1
+
+
+def test_the_threshold_name_carries_the_devices_own_model(tmp_path):
+    (tmp_path / "deck.sp").write_text("Xq d g 0 0 sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15\n.end\n")
+    (device,) = stress.devices(stress.read_netlist(tmp_path / "deck.sp"))
+    assert stress.threshold_name(device) == "@m.xq.msky130_fd_pr__nfet_01v8_lvt[vth]"
+
+
+def test_the_thresholds_that_the_network_saves_are_the_ones_read(tmp_path):
+    from odegen.blocks.switches import Network, probes
+
+    network = Network()
+    (tmp_path / "deck.sp").write_text(network.spice() + f"Xdut {' '.join(network.ports)} {network.name}\n.end\n")
+    read = {stress.threshold_name(d) for d in stress.devices(stress.read_netlist(tmp_path / "deck.sp"))}
+    saved = {line.split()[1] for line in probes(network) if line.endswith("[vth]")}
+    assert saved and saved <= read

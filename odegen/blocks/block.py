@@ -165,6 +165,12 @@ def kit_devices(block):
     return devices
 
 
+def threshold_saves(block, top, keep):
+    """.save lines for the threshold of every active finger of block under top for which keep(device) holds."""
+    return [f".save @{device.path(top)}[vth]" for device in kit_devices(block)
+            if not device.dummy and keep(device)]
+
+
 def device_groups(block):
     """One finger for each set of fingers that share terminals, named INSTANCE.DRAIN (dummies
     INSTANCE.dummy.NET), with whether it must be saturated at the operating point."""

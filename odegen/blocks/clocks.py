@@ -10,7 +10,7 @@ with p1 and falls a chain delay after it.
 import numbers
 from dataclasses import dataclass, fields
 
-from odegen.blocks.block import Block, place
+from odegen.blocks.block import Block, place, threshold_saves
 from odegen.blocks.logic import Inverter, LoadedInverter, Nand2
 from odegen.blocks.switches import inline, inlined_nets, probes
 from odegen.errors import DesignError
@@ -206,19 +206,6 @@ def switch_groups(network, load, network_path, load_path):
     return groups
 
 
-def thresholds(block, path, names):
-    """.save lines for the threshold of every active finger of the named transistor rows of block under path."""
-    lines = []
-    for placed in block.netlist()[0]:
-        if placed.name not in names or not isinstance(placed.cell, Mosfet):
-            continue
-        for line in placed.cell.spice().splitlines():
-            words = line.split()
-            if words and words[0].startswith("X") and words[2] != "B":
-                lines.append(f".save @m.{path}.x{placed.name.lower()}.{words[0].lower()}.m{placed.cell.model}[vth]")
-    return lines
-
-
 def bench_saves(network, generator, load, paths):
     """.save lines of a bench that places the network, the generator and the clock load under
     paths["network"], paths["generator"] and paths["load"]: every net of the network (probes) and of the
@@ -229,6 +216,6 @@ def bench_saves(network, generator, load, paths):
     lines = probes(network, paths["network"])
     lines += [f".save v({port.lower()})" for port in generator.ports if port not in ("VDD", "VSS")]
     lines += [f".save v({paths['generator']}.{net.lower()})" for net in generator.nets()]
-    lines += thresholds(network, paths["network"], switches)
-    lines += thresholds(load, paths["load"], {instance.name for instance in load.instances()})
+    lines += threshold_saves(network, paths["network"], lambda device: device.instance in switches)
+    lines += threshold_saves(load, paths["load"], lambda device: True)
     return list(dict.fromkeys(lines))

@@ -252,7 +252,6 @@ class Ota(Block):
         out.append(place("nc1", self._mos("nfet_01v8_lvt", self.nc_w, self.nc_l, 1), D="nc", G="nc", S="ncm", B="VSS"))
         out.append(place("nc2", self._mos(n, self.nc_w, self.nc_l, 1), D="ncm", G="ncm", S="VSS", B="VSS"))
 
-
         # replica of the pMOS load and its cascode, the reference of the first-stage CMFB
         out.append(place("npb", nfinger, D="npb", G="nb", S="VSS", B="VSS"))
         out.append(place("npbc", ncasc, D="pb", G="nbc", S="npb", B="VSS"))

@@ -11,7 +11,7 @@ nets a bench probes are named at its top level.
 
 from dataclasses import dataclass
 
-from odegen.blocks.block import Block, Instance, check_fingers, place
+from odegen.blocks.block import Block, Instance, check_fingers, place, threshold_saves
 from odegen.errors import DesignError
 from odegen.mim import MimArray
 from odegen.mosfet import Mosfet
@@ -424,13 +424,5 @@ def probes(network, instance="xdut"):
     lines = [f".save v({port.lower()})" for port in network.ports if port != "VSS"]
     lines += [f".save v({instance}.{net.lower()})" for net in network.nets()]
     lifted = boosted_nets(network)
-    instances, _ = network.netlist()
-    for placed in instances:
-        if not isinstance(placed.cell, Mosfet) or placed.net("G") not in lifted:
-            continue
-        model = placed.cell.model.split("__")[-1]
-        for line in placed.cell.spice().splitlines():
-            words = line.split()
-            if words and words[0].startswith("X") and words[2] != "B":
-                lines.append(f".save @m.{instance}.x{placed.name.lower()}.{words[0].lower()}.msky130_fd_pr__{model}[vth]")
+    lines += threshold_saves(network, instance, lambda device: device.g in lifted)
     return lines

@@ -28,7 +28,7 @@ On a fresh machine with the kit under `PDK_ROOT` and the EDA tools on `PATH`:
     make          # builds the SPICE, GDS and LEF of every cell in the sweep (build/)
     make check    # unit tests, then sign-off of the primitive sweep and of the sampler
 
-`make check` also runs our own layout checks, `make rings` (every guard ring one closed, contacted loop) and `make shields` (every shielded route whole over its plane), and `make picture` redraws the guard-ring picture of the primitives document. `make` creates a Python environment in `.venv` from the pinned `requirements.txt` (klayout for geometry, lcapy, numpy and matplotlib for the analysis, pytest). `make check` also runs the CEC transfer check against ngspice (`make cec-check`, seconds). `make crossing-switches` and `make crossing-clocks` run the switches and the clock generator at the crossing corners, outside CI. `make study` runs the sampling-network study (about 6 minutes on 5 cores) and redraws its plots. `make lef` copies freshly built LEFs over the committed ones in `lef/` after a layout change. `.ci/run` installs what is missing and calls `make check`.
+`make` creates a Python environment in `.venv` from the pinned `requirements.txt` (klayout for geometry, lcapy, numpy and matplotlib for the analysis, pytest). Before the sign-off, `make check` runs our own layout checks, `make rings` (every guard ring one closed, contacted loop) and `make shields` (every shielded route whole over its plane), and the CEC transfer check against ngspice (`make cec-check`, seconds). `make picture` redraws the guard-ring picture of the primitives document. `make crossing-switches` and `make crossing-clocks` run the switches and the clock generator at the crossing corners, outside CI. `make study` runs the sampling-network study (about 6 minutes on 5 cores) and redraws its plots. `make lef` copies freshly built LEFs over the committed ones in `lef/` after a layout change. `.ci/run` installs what is missing and calls `make check`.
 
 ## Sign-off
 
