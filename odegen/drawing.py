@@ -10,6 +10,7 @@ from pathlib import Path
 import klayout.db as db
 
 from odegen import tech
+from odegen.tech import nm
 
 
 class Drawing:
@@ -19,6 +20,7 @@ class Drawing:
         self.pins = []             # (net, layer, x0, y0, x1, y1)
         self.blocks = []           # (x0, y0, x1, y1) of device areas
         self.obstructions = []     # (layer, x0, y0, x1, y1) closed on one layer only
+        self.outlines = []         # (x0, y0, x1, y1) of placed cells, inside the outline
 
     def rect(self, layer, x0, y0, x1, y1):
         if layer not in tech.LAYERS:
@@ -74,6 +76,7 @@ class Drawing:
         for name, x0, y0, x1, y1 in self.rects:
             layer = layout.layer(*tech.LAYERS[name])
             cell.shapes(layer).insert(db.Box(x0, y0, x1, y1))
+        cell.shapes(layout.layer(*tech.LAYERS["prbndry"])).insert(db.Box(*self.boundary()))
         for net, name, x0, y0, x1, y1 in self.pins:
             pin_layer = layout.layer(*tech.LAYERS[name + "_pin"])
             label_layer = layout.layer(*tech.LAYERS[name + "_label"])
@@ -126,9 +129,40 @@ class Drawing:
         Path(path).write_text("\n".join(lines))
 
     def boundary(self):
-        """The cell's outline: every drawn shape, wells and implants included."""
-        return self.bbox()
+        """The cell's outline: every shape with its layer's margin (tech.OUTLINE_MARGIN), and the outline of every placed cell."""
+        boxes = list(self.outlines)
+        for layer, x0, y0, x1, y1 in self.rects:
+            if layer in tech.EDGE_LAYERS:
+                margin = 0
+            elif layer in tech.OUTLINE_MARGIN:
+                margin = nm(tech.OUTLINE_MARGIN[layer])
+            else:
+                raise KeyError(f"{self.name}: {layer} has no outline margin")
+            boxes.append((x0 - margin, y0 - margin, x1 + margin, y1 + margin))
+        return (min(b[0] for b in boxes), min(b[1] for b in boxes), max(b[2] for b in boxes), max(b[3] for b in boxes))
 
+    def outline_problems(self):
+        """Wells and implants that end between the outline and a whole spacing inside it, where a neighbour's would be too near."""
+        x0, y0, x1, y1 = self.boundary()
+        problems = []
+        for layer, spacing in tech.EDGE_LAYERS.items():
+            limit = nm(spacing)
+            for edge in self.region(layer).edges().each():
+                # A merged polygon's inside lies on the right of its edges, so
+                # each edge faces the outline side that its outside points to.
+                dx, dy = edge.dx(), edge.dy()
+                if dy > 0:
+                    gap, side = edge.p1.x - x0, "left"
+                elif dy < 0:
+                    gap, side = x1 - edge.p1.x, "right"
+                elif dx > 0:
+                    gap, side = y1 - edge.p1.y, "top"
+                else:
+                    gap, side = edge.p1.y - y0, "bottom"
+                if 0 < gap < limit:
+                    problems.append(f"{layer} ends {gap / 1000:g} um inside the {side} of the outline, "
+                                    f"neither on it nor {spacing:g} um in")
+        return problems
 
 def _um(value_nm):
     return f"{value_nm / 1000:.3f}"

@@ -241,13 +241,11 @@ def draw_ring(drawing, box, tap_type, body_net):
         (x0, y0, x0 + RING, y1),
         (x1 - RING, y0, x1, y1),
     ]
-    implant = "nsdm" if tap_type == "n" else "psdm"
-    enclosure = nm(tech.nsdm_enc)
     for a, b, c, d in sides:
         drawing.rect("tap", a, b, c, d)
         drawing.rect("li", a, b, c, d)
         drawing.pin(body_net, "met1", a, b, c, d)
-        drawing.rect(implant, a - enclosure, b - enclosure, c + enclosure, d + enclosure)
+    ring_implant(drawing, (x0, y0, x1, y1), RING, tap_type)
 
     # contacts, horizontal sides over the full length, vertical ones between
     edge = (RING - LICON) // 2 // 5 * 5
@@ -262,6 +260,17 @@ def draw_ring(drawing, box, tap_type, body_net):
         for y in spread(y0 + RING + MCON, y1 - RING - MCON, MCON, MCON_PITCH):
             drawing.rect("mcon", a + edge, y, a + edge + MCON, y + MCON)
     return (x0, y0, x1, y1)
+
+
+def ring_implant(drawing, outer, width, tap_type):
+    """The implant of a tap ring: out to the cell's outline on the outer side, nsd.8 on the inner one."""
+    x0, y0, x1, y1 = outer
+    out, inside = nm(tech.ring_implant[tap_type]), nm(tech.nsdm_enc)
+    implant = "nsdm" if tap_type == "n" else "psdm"
+    a0, b0, a1, b1 = x0 - out, y0 - out, x1 + out, y1 + out
+    c0, d0, c1, d1 = x0 + width + inside, y0 + width + inside, x1 - width - inside, y1 - width - inside
+    for box in ((a0, b0, a1, d0), (a0, d1, a1, b1), (a0, b0, c0, b1), (c1, b0, a1, b1)):
+        drawing.rect(implant, *box)
 
 
 def tap_strip(drawing, x0, y0, x1, tap_type):

@@ -16,7 +16,7 @@ from pathlib import Path
 from odegen import tech
 from odegen.drawing import Drawing
 from odegen.errors import DesignError
-from odegen.fingers import LICON, LICON_PITCH, MCON, MCON_PITCH, VIA, VIA_SPACE, cut_pair, spread
+from odegen.fingers import LICON, LICON_PITCH, MCON, MCON_PITCH, VIA, VIA_SPACE, cut_pair, ring_implant, spread
 from odegen.mim import MimArray
 from odegen.mirror import CascodeMirror
 from odegen.mosfet import DiffPair, Mosfet
@@ -111,7 +111,7 @@ class GuardRing:
 
         width = nm(self.width)
         gap = nm(tech.guard_gap)
-        box = inner.boundary()
+        box = inner.bbox()
         well = body_well(self.inner)
         held = {}
 
@@ -224,6 +224,7 @@ def _ring(drawing, net, outer, width, tap_type, record):
     ]
     for box, along in sides:
         _side(drawing, net, box, width, tap_type, along)
+    ring_implant(drawing, outer, width, tap_type)
 
     inner = _grow(outer, -width)
     for layer in RING_LAYERS:
@@ -237,8 +238,6 @@ def _side(drawing, net, box, width, tap_type, along):
     drawing.rect("tap", a, b, c, d)
     drawing.rect("li", a, b, c, d)
     drawing.pin(net, "met1", a, b, c, d)
-    enclosure = nm(tech.nsdm_enc)
-    drawing.rect("nsdm" if tap_type == "n" else "psdm", a - enclosure, b - enclosure, c + enclosure, d + enclosure)
 
     for layer, size, pitch, margin in (("licon", LICON, LICON_PITCH, nm(tech.licon_7)),
                                        ("mcon", MCON, MCON_PITCH, nm(tech.m1_5))):

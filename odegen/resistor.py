@@ -150,7 +150,7 @@ class XhighPoString:
         # Body ring. Its gap from the urpm keeps the tap 0.6 um from the poly
         # (poly.9), and one psdm over the whole cell covers resistor and tap.
         ring = draw_ring(drawing, drawing.bbox(["poly", "li", "met1", "met2", "npc", "urpm"]), "p", "B")
-        grow = nm(tech.nsdm_enc)
+        grow = nm(tech.ring_implant["p"])
         drawing.rect("psdm", ring[0] - grow, ring[1] - grow, ring[2] + grow, ring[3] + grow)
 
         # dummy heads to the ring's li

@@ -1,5 +1,6 @@
 """The primitive cells that `make` builds and signoff/primitives.toml judges."""
 
+from odegen.abutment import Abutment
 from odegen.blocks.clocks import ClockGenerator, ClockLoad
 from odegen.blocks.ota import Ota
 from odegen.blocks.switches import Network
@@ -15,6 +16,13 @@ from odegen.route import ShieldedRoute
 REFERENCE_PAIR = DiffPair("nfet_01v8", 4.0, 1.0, 8, rows=2)
 REFERENCE_MIRROR = CascodeMirror("nfet_01v8", 10.0, 10.0, 1.0, 8)
 MIRROR_BIAS = Mosfet("nfet_01v8", 2.8, 1.0, 1)
+
+
+
+def abutments(first, second):
+    """first and second side by side and stacked, in both orders."""
+    return [Abutment(cells, along) for along in ("x", "y") for cells in ((first, second), (second, first))]
+
 
 # Cs and Ce of both sides of the sampler, 2.0 pF each at k = 1
 SAMPLER_CAPACITORS = MimArray(7.75, 7.75, 8, 8, (("CSP", 16), ("CEP", 16), ("CEN", 16), ("CSN", 16)))
@@ -85,6 +93,25 @@ CELLS = [
     ShieldedRoute("met4", ((0, 0), (0, 40.0), (25.0, 40.0)), 0.4, 1.2, 0.4, 4.0, plane_above=True),
     ShieldedRoute("met2", ((0, 0), (0, 15.0), (-20.0, 15.0), (-20.0, 5.0)), 0.2, 0.4, 0.2, 1.5, plane_above=True),
     ShieldedRoute("met2", ((0, 0), (20.0, 0), (20.0, 20.0)), 2.0, 2.0, 2.0, 5.0),
+]
+
+# Two cells of each kind outline to outline, so that sign-off's DRC judges the
+# edges that cells share in a block, and deep n-well cells beside n-well cells.
+DEEP_PAIR = GuardRing(REFERENCE_PAIR, width=0.41)
+CELLS += [
+    *abutments(Mosfet("nfet_01v8", 2.0, 0.5, 8, dummies=2, rows=2), Mosfet("pfet_01v8", 1.0, 0.15, 4)),
+    *abutments(DiffPair("nfet_01v8", 1.0, 0.15, 4), DiffPair("nfet_01v8_lvt", 4.0, 0.5, 8, rows=2)),
+    *abutments(CascodeMirror("pfet_01v8", 2.0, 1.0, 0.5, 8, ratio=2, dummies=2),
+               CascodeMirror("pfet_01v8", 10.0, 4.0, 4.0, 4)),
+    *abutments(XhighPoString(0.35, 0.51, 1, 1), XhighPoString(2.85, 2.0, 2, 1)),
+    *abutments(MimArray(2.0, 2.0, 1, 1, (("C", 1),), dummies=0), MimArray(2.0, 2.0, 2, 2, (("CP", 2), ("CN", 2)))),
+    *abutments(PnpArray(0.68), PnpArray(3.40)),
+    *abutments(DEEP_PAIR, GuardRing(Mosfet("nfet_01v8", 2.0, 0.5, 8, dummies=2, rows=2), deep_nwell=False)),
+    *abutments(ShieldedRoute("met1", ((0, 0), (12.0, 0), (12.0, -8.0)), 0.14, 0.3, 0.14, 1.0),
+               ShieldedRoute("met2", ((0, 0), (20.0, 0), (20.0, 20.0)), 2.0, 2.0, 2.0, 5.0)),
+    Abutment((DEEP_PAIR, DEEP_PAIR, Mosfet("pfet_01v8", 4.0, 1.0, 16, dummies=2, rows=2))),
+    Abutment((Mosfet("pfet_01v8", 4.0, 1.0, 16, dummies=2, rows=2),
+              GuardRing(CascodeMirror("pfet_01v8", 2.0, 1.0, 0.5, 8, ratio=2, dummies=2))), "y"),
 ]
 
 # the sampler's blocks, emitted as SPICE by odegen.build and judged by signoff/sampler.toml

@@ -66,6 +66,9 @@ nwell_5a = 0.40           # overlap of the deep nwell's edge, outside it
 nwell_6 = 1.03            # overlap of the deep nwell's edge, inside it (enclosure of the nwell hole)
 difftap_11 = 0.13         # p+ tap to nwell spacing
 
+dnwell_3 = 6.3            # deep nwell spacing (KLayout's dnwell.2)
+nwell_7 = 4.5             # deep nwell to nwell spacing
+
 # Guard rings stand this far from the cell they hold and from each other. It is
 # the library's own and covers psdm.1 between the implants of two p+ rings
 # (0.38 um beyond 0.125 um of enclosure on each), difftap.3, diff/tap.11, and
@@ -94,6 +97,8 @@ npc_1 = 0.27              # width
 npc_4 = 0.10              # enclosure of a poly contact
 lvtn_1a = 0.38            # width
 lvtn_4b = 0.18            # enclosure of a gate
+lvtn_2 = 0.38             # spacing
+urpm_2 = 0.84             # spacing
 
 # precision poly resistor (the kit's decks check urpm with the rpm rules)
 rpm_3 = 0.20              # enclosure of the resistor poly
@@ -255,3 +260,46 @@ def nm(value_um):
 def on_grid(value_um):
     count = value_um * 1000 / (grid * 1000)
     return abs(count - round(count)) < 1e-6
+
+
+# How far each layer stays inside a cell's outline (prBoundary and LEF size),
+# so that any two cells placed outline to outline keep every spacing between
+# them. A layer keeps half its own spacing. Where a rule spaces it from a layer
+# that may lie on a neighbour's outline (an n-well) or at that layer's own
+# margin (met3), it keeps the whole rule less that margin. Wells and implants
+# lie on the outline, where they merge with a neighbour's, or a whole spacing
+# inside it (EDGE_LAYERS).
+OUTLINE_MARGIN = {
+    "dnwell": nwell_7,                          # to a neighbour's n-well; 9 um between two, over dnwell.3
+    "diff": difftap_9,                          # n+ diffusion to a neighbour's n-well
+    "tap": difftap_3 / 2,                       # 0.135, over diff/tap.11 to a neighbour's n-well
+    "poly": poly_2 / 2,
+    "poly_res": poly_2 / 2,
+    "urpm": urpm_2 / 2,
+    "npc": npc_1 / 2,
+    "li": li_3 / 2,
+    "met1": m1_3ab / 2,                         # metals keep half the spacing of wide metal
+    "met2": m2_3ab / 2,
+    "met3": m3_3cd / 2,
+    "met4": m4_5ab / 2,
+    "met5": m5_2 / 2,
+    "capm": capm_11 - m3_3cd / 2,               # 1.14, to a neighbour's met3 (Magic's capm rule)
+    "licon": licon_2 / 2,
+    "mcon": ct_2 / 2,
+    "via": via_2 / 2,
+    "via2": via2_2 / 2,
+    "via3": via3_2 / 2,
+    "via4": via4_2 / 2,
+    "pnp": 0.0,                                 # a marker with no spacing of its own
+}
+EDGE_LAYERS = {
+    "nwell": nwell_2a,
+    "nsdm": nsdm_1,
+    "psdm": nsdm_1,
+    "lvtn": lvtn_2,
+}
+
+# The outer tap ring's implant reaches the outline: a p+ ring's tap, li and
+# met1 share its edge and lie their largest margin inside the outline, and an
+# n+ ring's implant meets the n-well's edge.
+ring_implant = {"p": max(OUTLINE_MARGIN[layer] for layer in ("tap", "li", "met1")), "n": nwell_5}

@@ -53,10 +53,17 @@ def size_text(value):
     return f"{value:.3f}".rstrip("0").rstrip(".").replace(".", "p")
 
 
-def emit_views(primitive, out, uses=None):
-    """Write out/spice, out/gds and out/lef of one primitive and return the three paths."""
+def emit_views(primitive, out, uses=None, outline=True):
+    """Write out/spice, out/gds and out/lef of one primitive and return the three paths.
+
+    With outline, a well or implant that ends just inside the outline, where a
+    neighbour's would come too near, raises DesignError.
+    """
     out = Path(out)
     drawing = primitive.drawing()
+    problems = drawing.outline_problems() if outline else []
+    if problems:
+        raise DesignError(f"{primitive.name}: " + "; ".join(problems))
     paths = (out / "spice" / f"{primitive.name}.spice", out / "gds" / f"{primitive.name}.gds",
              out / "lef" / f"{primitive.name}.lef")
     paths[0].parent.mkdir(parents=True, exist_ok=True)

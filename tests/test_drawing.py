@@ -30,7 +30,8 @@ def test_lef_keeps_every_metal_under_pin_or_obs(tmp_path):
     assert "LAYER met1 ;\n      RECT 0.000 0.000 0.300 0.300" in obs
     assert "LAYER met2 ;\n      RECT 0.500 0.000 0.800 0.300" in obs
     assert "poly" not in text
-    assert "SIZE 0.800 BY 1.000" in text
+    # the outline keeps met3 0.2 um and met2 0.14 um inside it
+    assert "SIZE 1.140 BY 1.400" in text
 
 
 def offset_probe():
