@@ -4,7 +4,9 @@ The signal, the shields and the planes that a route must have are derived from t
 and widths with KLayout paths, and the list's own boxes must agree with them. The signal must be
 drawn over its whole path, both shields over every segment and round every bend, each plane under
 (or over) the signal and its shields, and no stretch of shield may be farther than the via pitch
-from a cut to each plane. Run it as `python -m odegen.shields [--build DIR] [CELL ...]`.
+from a cut to each plane. The cell's nets are then traced over li to met5 and their cuts, as LVS
+would, so that no metal or cut may join the signal to a shield or a plane and every end label must
+sit on its own wire. Run it as `python -m odegen.shields [--build DIR] [CELL ...]`.
 """
 
 import sys
@@ -19,6 +21,12 @@ ROUTE_LAYERS = ("met1", "met2", "met3", "met4")
 PLANE_LAYERS = ("li", "met1", "met2", "met3", "met4", "met5")
 CUT_LAYERS = ("mcon", "via", "via2", "via3", "via4")
 SIDES = ("left", "right")
+
+# what the nets are traced over
+METALS = ("li", "met1", "met2", "met3", "met4", "met5")
+JOINS = {"mcon": ("li", "met1"), "via": ("met1", "met2"), "via2": ("met2", "met3"),
+         "via3": ("met3", "met4"), "via4": ("met4", "met5")}
+PURPOSES = ("", "_pin", "_label")
 
 
 class RouteListError(Exception):
@@ -277,12 +285,232 @@ def cut_problems(route, cell):
     return problems
 
 
+# nets
+class Nets:
+    """The cell's metal on li to met5, in pieces, joined into nets by the cuts between the layers.
+
+    Pin shapes count as metal. Unlike the checks above, which need metal to prove the route whole,
+    shapes that touch at a single point are joined here, and so is a cut that touches a metal at a
+    point: a route must never owe its isolation to a gap of zero width.
+    """
+
+    def __init__(self, cell):
+        self.pieces = {}
+        for metal in METALS:
+            shapes = _shapes(cell, metal) + _shapes(cell, metal + "_pin")
+            self.pieces[metal] = [db.Region(polygon) for polygon in shapes.merged().each()]
+        self.parent = {(metal, i): (metal, i) for metal in METALS for i in range(len(self.pieces[metal]))}
+        self.cuts = {}
+        for cut, (lower, upper) in JOINS.items():
+            cuts = _shapes(cell, cut).merged()
+            self.cuts[cut] = cuts
+            if cuts.is_empty():
+                continue
+            for i, below in enumerate(self.pieces[lower]):
+                landing = cuts.interacting(below)
+                if landing.is_empty():
+                    continue
+                for j, above in enumerate(self.pieces[upper]):
+                    if not landing.interacting(above).is_empty():
+                        self._join((lower, i), (upper, j))
+
+    def _join(self, a, b):
+        self.parent[self.net(a)] = self.net(b)
+
+    def net(self, piece):
+        while self.parent[piece] != piece:
+            self.parent[piece] = self.parent[self.parent[piece]]
+            piece = self.parent[piece]
+        return piece
+
+    def on(self, metal, region):
+        """Pieces of one metal that overlap region."""
+        return [(metal, i) for i, piece in enumerate(self.pieces[metal]) if not piece.overlapping(region).is_empty()]
+
+    def touching(self, metal, region):
+        """Pieces of one metal that region overlaps or touches, at a point or more."""
+        return [(metal, i) for i, piece in enumerate(self.pieces[metal]) if not piece.interacting(region).is_empty()]
+
+    def under(self, metal, x, y):
+        """The piece of one metal under a point, edge included, or None."""
+        point = db.Point(x, y)
+        for i, piece in enumerate(self.pieces[metal]):
+            if any(polygon.inside(point) for polygon in piece.each()):
+                return (metal, i)
+        return None
+
+    def region(self, piece):
+        return self.pieces[piece[0]][piece[1]]
+
+
+def _shapes(cell, name):
+    index = cell.layout().find_layer(*tech.LAYERS[name])
+    return db.Region() if index is None else db.Region(cell.begin_shapes_rec(index))
+
+
+def _texts(cell, index):
+    shapes = cell.begin_shapes_rec(index)
+    shapes.shape_flags = db.Shapes.STexts
+    while not shapes.at_end():
+        yield shapes.shape().text.transformed(shapes.trans())
+        shapes.next()
+
+
+def layer_problems(cell):
+    """Shapes that the nets leave out, so that the check can't tell what they join."""
+    layout = cell.layout()
+    names = {number: name for name, number in tech.LAYERS.items()}
+    metals = {tech.LAYERS[metal + purpose] for metal in METALS for purpose in PURPOSES}
+    cuts = {tech.LAYERS[cut] for cut in JOINS}
+    problems = []
+    numbered = sorted(((layout.get_info(i).layer, layout.get_info(i).datatype), i) for i in layout.layer_indexes())
+    for number, index in numbered:
+        if number in metals or cell.begin_shapes_rec(index).at_end():
+            continue
+        name = f"{number[0]}/{number[1]}"
+        if number in names:
+            name = f"{names[number]} ({name})"
+        if number not in cuts:
+            problems.append(f"nets: shapes on {name}, a layer they are not traced over, so what they join is unknown")
+        elif next(_texts(cell, index), None) is not None:
+            problems.append(f"nets: a text on {name}, which names no metal, so what it labels is unknown")
+    return problems
+
+
+def shield_names(route, region):
+    """The shield and corner boxes of the list that region touches."""
+    names = [f"the segment {k} {side} shield" for (k, side), box in sorted(route["shields"].items())
+             if not region.interacting(db.Region(db.Box(*box))).is_empty()]
+    names += [f"the bend {k} {side} shield" for (k, side), box in sorted(route["corners"].items())
+              if not region.interacting(db.Region(db.Box(*box))).is_empty()]
+    return names
+
+
+def net_problems(route, nets):
+    """Metal or cuts that join the signal to a shield or a plane."""
+    layer = route["layer"]
+    path, shields = signal_region(route), shield_region(route)
+    signal = nets.on(layer, path)
+    shield = set(nets.on(layer, shields))
+    planes = {piece: plane for plane in route["planes"]
+              for piece in nets.on(plane["layer"], _union(plane["boxes"]))}
+    problems, seen = [], set()
+    for piece in signal:
+        metal = nets.region(piece)
+        own = metal
+        if piece in shield:
+            own = metal - shields
+            extra = own - path
+            joined = shield_names(route, extra) or shield_names(route, metal)
+            problems.append(f"signal: {layer} at {_where(extra if not extra.is_empty() else metal)} joins it to "
+                            f"{' and '.join(joined)}")
+
+        # No cut may touch the signal: the route list never places one there.
+        for cut, (lower, upper) in JOINS.items():
+            if layer not in (lower, upper):
+                continue
+            other = upper if layer == lower else lower
+            for polygon in nets.cuts[cut].interacting(own).each():
+                box = polygon.bbox()
+                if (cut, box) in seen:
+                    continue
+                seen.add((cut, box))
+                touched = db.Region(polygon)
+                joining = _joining(nets, nets.touching(other, touched), planes, shield)
+                problems.append(f"signal: {cut} at {_where(touched)} touches it{joining}")
+    return problems
+
+
+def _joining(nets, beyond, planes, shield):
+    """What the metal beyond a cut on the signal is, as the end of its problem line."""
+    for piece in beyond:
+        if piece in planes:
+            plane = planes[piece]
+            return f", joining it to the {plane['layer']} plane {plane['place']}"
+    shield_nets = {nets.net(p) for p in list(shield) + list(planes)}
+    for piece in beyond:
+        if nets.net(piece) in shield_nets:
+            return f", joining it to the shield through {piece[0]} at {_where(nets.region(piece))}"
+    return ""
+
+
+# labels
+def read_labels(cell):
+    """(text, metal, x, y) of every text on a metal's drawing, pin or label layer."""
+    layout = cell.layout()
+    labels = []
+    for metal in METALS:
+        for purpose in PURPOSES:
+            index = layout.find_layer(*tech.LAYERS[metal + purpose])
+            if index is not None:
+                labels += [(text.string, metal, text.x, text.y) for text in _texts(cell, index)]
+    return labels
+
+
+def end_stretches(route):
+    """The half of the first and of the last segment next to the route's two ends, signal and shields."""
+    points, half = route["points"], route["width"] // 2 + route["spacing"] + route["shield_width"]
+    stretches = {}
+    for end, (tip, inner) in (("start", points[:2]), ("end", points[:-3:-1])):
+        middle = ((tip[0] + inner[0]) // 2, (tip[1] + inner[1]) // 2)
+        stretches[end] = _path_region([tip, middle], 2 * half)
+    return stretches
+
+
+def _inside(region, x, y):
+    return any(polygon.inside(db.Point(x, y)) for polygon in region.each())
+
+
+def label_problems(route, nets, labels):
+    """Every label must name the signal or the shield and sit on that wire at the end nearest it."""
+    layer, sig, shield = route["layer"], route["signal_net"], route["shield_net"]
+    path = signal_region(route)
+    stretches = end_stretches(route)
+    signal_nets = {nets.net(p) for p in nets.on(layer, path)}
+    shield_nets = {nets.net(p) for p in nets.on(layer, shield_region(route))}
+    tips = {"start": route["points"][0], "end": route["points"][-1]}
+    named = set()
+    problems = []
+    for text, metal, x, y in labels:
+        where = f"at ({x}, {y}) on {metal}"
+        if text not in (sig, shield):
+            problems.append(f"labels: {text} {where} names neither the signal {sig} nor the shield {shield}")
+            continue
+        end = min(tips, key=lambda e: (tips[e][0] - x) ** 2 + (tips[e][1] - y) ** 2)
+        named.add((end, text))
+        piece = nets.under(metal, x, y)
+        if piece is None:
+            problems.append(f"labels: {text} label {where} sits on no metal")
+            continue
+        net = nets.net(piece)
+        if text == sig:
+            if net not in signal_nets:
+                wire = "the shield" if net in shield_nets else "metal off the signal"
+                problems.append(f"labels: {sig} label {where} sits on {wire}, not on the signal")
+            elif metal != layer or not _inside(path, x, y):
+                problems.append(f"labels: {sig} label {where} is on the signal's net but off its path")
+            elif not _inside(stretches[end], x, y):
+                problems.append(f"labels: {sig} label {where} is on the signal but away from its {end}")
+        else:
+            if net not in shield_nets:
+                wire = "the signal" if net in signal_nets else "metal off the shields"
+                problems.append(f"labels: {shield} label {where} sits on {wire}, not on a shield")
+            elif not _inside(stretches[end], x, y):
+                problems.append(f"labels: {shield} label {where} is on a shield but away from the route's {end}")
+    for end in ("start", "end"):
+        for text, wire in ((sig, path & stretches[end]), (shield, stretches[end] - path)):
+            if (end, text) not in named:
+                problems.append(f"labels: no {text} label at the {end} of the route, {_where(wire)}")
+    return problems
+
+
 def check_route(name, gds, route_list):
     """Print a line for each part of the route; return the count of segments and of problems."""
     # Hold the layout as long as the cell: a cell dies with its layout.
     layout, cell = read_gds(gds, name)
     route = read_list(route_list, name)
     metal = region(cell, route["layer"])
+    nets = Nets(cell)
     segments = len(route["points"]) - 1
     parts = (
         ("signal", signal_problems(route, metal), f"whole over {segments} segments and clear of the shields"),
@@ -292,6 +520,10 @@ def check_route(name, gds, route_list):
          ", ".join(f"{p['layer']} {p['place']}" for p in route["planes"]) + ", under the whole route"),
         ("cuts", cut_problems(route, cell), f"a cut to every plane within {_um(route['via_pitch'])} "
                                             f"along both shields"),
+        ("nets", layer_problems(cell) + net_problems(route, nets),
+         "the signal joined to no shield or plane and touched by no cut, over li to met5"),
+        ("labels", label_problems(route, nets, read_labels(cell)),
+         f"{route['signal_net']} and {route['shield_net']} labelled at both ends, each on its own wire"),
     )
     failures = 0
     for part, problems, summary in parts:

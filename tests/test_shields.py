@@ -6,8 +6,10 @@ import klayout.db as db
 import pytest
 
 from odegen import ShieldedRoute, shields, tech
+from odegen.route import CUTS
 from odegen.shields import main
 from odegen.sweep import CELLS
+from odegen.tech import nm
 
 NAME = "shield_case"
 CASES = Path(__file__).parent / "cases"
@@ -32,12 +34,29 @@ def inside(point, box):
     return box[0] <= point[0] <= box[2] and box[1] <= point[1] <= box[3]
 
 
-def write_case(folder, cuts=(), extra=(), drop=(), centres=None, edit=None, cell_name=NAME):
+def _sign(value):
+    return (value > 0) - (value < 0)
+
+
+def end_labels(listing):
+    """(net, x, y) of the signal and of one shield, 250 nm in from each end of a route list's path."""
+    points = listing["path"]
+    offset = listing["signal"]["width"] // 2 + listing["shield"]["spacing"] + listing["shield"]["width"] // 2
+    labels = []
+    for tip, inner in ((points[0], points[1]), (points[-1], points[-2])):
+        ux, uy = _sign(inner[0] - tip[0]), _sign(inner[1] - tip[1])
+        x, y = tip[0] + 250 * ux, tip[1] + 250 * uy
+        labels += [(listing["signal"]["net"], x, y), (listing["shield"]["net"], x - uy * offset, y + ux * offset)]
+    return labels
+
+
+def write_case(folder, cuts=(), extra=(), drop=(), centres=None, edit=None, cell_name=NAME, labels=None):
     """Write gds/NAME.gds and routes/NAME.json of the test route into folder.
 
     cuts: (layer, box) taken out of a drawn layer; extra: (layer, box) drawn as well; drop: layers
     not drawn; centres: via2 centres that replace those in the left band of segment 0; edit: a
-    function that may change the route list before it is written.
+    function that may change the route list before it is written; labels: (net, x, y) on met3
+    in place of the signal and shield labels at each end.
     """
     layout = db.Layout()
     layout.dbu = 0.001
@@ -64,6 +83,8 @@ def write_case(folder, cuts=(), extra=(), drop=(), centres=None, edit=None, cell
     for layer, region in regions.items():
         if layer not in drop:
             cell.shapes(layout.layer(*tech.LAYERS[layer])).insert(region)
+    for net, x, y in end_labels(ROUTE) if labels is None else labels:
+        cell.shapes(layout.layer(*tech.LAYERS["met3_label"])).insert(db.Text(net, db.Trans(db.Vector(x, y))))
 
     (folder / "gds").mkdir(parents=True, exist_ok=True)
     (folder / "routes").mkdir(parents=True, exist_ok=True)
@@ -163,10 +184,18 @@ def test_a_signal_bent_short_of_its_corner_fails_in_both_segments(tmp_path, caps
         f"FAIL {NAME} signal: broken in segment 0", f"FAIL {NAME} signal: broken in segment 1"]
 
 
-def test_metal_between_the_signal_and_a_shield_fails(tmp_path, capsys):
+def test_metal_across_the_spacing_fails_as_metal_there_and_as_a_join(tmp_path, capsys):
     status, out = run(write_case(tmp_path, extra=[("met3", (3000, 150, 3200, 450))]), capsys)
     assert status == 1
-    assert failures(out) == [f"FAIL {NAME} signal: metal in its spacing to the shields at [3000, 150, 3200, 450]"]
+    assert failures(out) == [
+        f"FAIL {NAME} signal: metal in its spacing to the shields at [3000, 150, 3200, 450]",
+        f"FAIL {NAME} signal: met3 at [3000, 150, 3200, 450] joins it to the segment 0 left shield"]
+
+
+def test_metal_in_the_spacing_that_reaches_only_the_signal_fails_once(tmp_path, capsys):
+    status, out = run(write_case(tmp_path, extra=[("met3", (3000, 150, 3200, 445))]), capsys)
+    assert status == 1
+    assert failures(out) == [f"FAIL {NAME} signal: metal in its spacing to the shields at [3000, 150, 3200, 445]"]
 
 
 @pytest.mark.parametrize("centres,gap", [
@@ -283,3 +312,284 @@ def test_every_drawn_route_passes(tmp_path, capsys, route):
     route.emit(tmp_path)
     status, out = run(tmp_path, capsys, names=(route.name,))
     assert status == 0, out
+
+
+# nets and labels, on a built route
+MET3 = next(cell for cell in CELLS if getattr(cell, "name", "") == "route_met3_w0p3_s0p3_sh0p4_v2_e30_n20_e30")
+LISTING = MET3.route_list()
+POINTS = [tuple(point) for point in LISTING["path"]]
+HALF_WIDTH = LISTING["signal"]["width"] // 2
+VIA2 = nm(CUTS["via2"].size)
+GRID = nm(tech.grid)
+DRAWING = MET3.drawing()
+VIA2_CENTRES = [((x0 + x1) // 2, (y0 + y1) // 2) for layer, x0, y0, x1, y1 in DRAWING.rects if layer == "via2"]
+START_PIN = next(pin[2:] for pin in DRAWING.pins if pin[0] == "SIG")
+START_LABEL = ((START_PIN[0] + START_PIN[2]) // 2, (START_PIN[1] + START_PIN[3]) // 2)
+
+
+def shield_box(segment, side):
+    return next(s["box"] for s in LISTING["shields"] if (s["segment"], s["side"]) == (segment, side))
+
+
+def square(x, y, size):
+    return (x - size // 2, y - size // 2, x + size // 2, y + size // 2)
+
+
+def built(folder, extra=(), relabel=None, route=MET3):
+    """Emit route into folder, then draw (layer, box or text) of extra into its GDS and apply relabel.
+
+    relabel gets the route's labels as [net, x, y] lists, ordered as drawn, and may change them.
+    """
+    route.emit(folder)
+    path = folder / "gds" / f"{route.name}.gds"
+    layout = db.Layout()
+    layout.read(str(path))
+    cell = layout.cell(route.name)
+    for layer, shape in extra:
+        target = cell.shapes(layout.layer(*tech.LAYERS[layer]))
+        target.insert(shape if isinstance(shape, db.Text) else db.Box(*shape))
+    if relabel:
+        shapes = cell.shapes(layout.layer(*tech.LAYERS[route.layer + "_label"]))
+        texts = list(shapes.each(db.Shapes.STexts))
+        labels = [[t.text_string, t.text_pos.x, t.text_pos.y] for t in texts]
+        relabel(labels)
+        for text in texts:
+            shapes.erase(text)
+        for net, x, y in labels:
+            shapes.insert(db.Text(net, db.Trans(db.Vector(x, y))))
+    layout.write(str(path))
+    return folder
+
+
+def label_at(labels, net, end):
+    """The first label of net nearest one end of the route."""
+    tip = POINTS[0] if end == "start" else POINTS[-1]
+    return min((label for label in labels if label[0] == net),
+               key=lambda label: (label[1] - tip[0]) ** 2 + (label[2] - tip[1]) ** 2)
+
+
+def check_built(folder, capsys, route=MET3):
+    status, out = run(folder, capsys, names=(route.name,))
+    return status, failures(out)
+
+
+def test_the_met3_route_runs_along_x_and_turns_left_first():
+    assert POINTS[0][1] == POINTS[1][1] and POINTS[1][0] > POINTS[0][0]
+    assert POINTS[2][0] == POINTS[1][0] and POINTS[2][1] > POINTS[1][1]
+    assert POINTS[-1][1] == POINTS[-2][1] and POINTS[-1][0] > POINTS[-2][0]
+    assert POINTS[0][0] < START_LABEL[0] < POINTS[1][0] and START_LABEL[1] == POINTS[0][1]
+
+
+def test_a_via2_under_the_signal_joining_it_to_the_plane_fails(tmp_path, capsys):
+    (x0, y0), (x1, _) = POINTS[0], POINTS[1]
+    via = square((x0 + x1) // 2 // GRID * GRID, y0, VIA2)
+    status, lines = check_built(built(tmp_path, extra=[("via2", via)]), capsys)
+    assert status == 1
+    assert lines == [f"FAIL {MET3.name} signal: via2 at {list(via)} touches it, joining it to the met2 plane below"]
+
+
+def test_a_shield_end_label_changed_to_the_signal_fails(tmp_path, capsys):
+    changed = []
+
+    def relabel(labels):
+        label = label_at(labels, "SHIELD", "start")
+        label[0] = "SIG"
+        changed.append(tuple(label[1:]))
+
+    status, lines = check_built(built(tmp_path, relabel=relabel), capsys)
+    x, y = changed[0]
+    assert status == 1
+    assert lines == [f"FAIL {MET3.name} labels: SIG label at ({x}, {y}) on met3 sits on the shield, not on the signal"]
+
+
+def test_a_met3_jumper_before_the_start_joining_the_signal_to_a_shield_fails(tmp_path, capsys):
+    x0, y0 = POINTS[0]
+    right = shield_box(0, "right")
+    jumper = (x0 - (right[3] - right[1]), right[1], x0, y0 + HALF_WIDTH)
+    status, lines = check_built(built(tmp_path, extra=[("met3", jumper)]), capsys)
+    assert status == 1
+    assert lines == [f"FAIL {MET3.name} signal: met3 at {list(jumper)} joins it to the segment 0 right shield"]
+
+
+def test_a_met3_stub_before_the_start_one_grid_step_short_of_the_shield_passes(tmp_path, capsys):
+    x0, y0 = POINTS[0]
+    right = shield_box(0, "right")
+    stub = (x0 - (right[3] - right[1]), right[3] + GRID, x0, y0 + HALF_WIDTH)
+    status, lines = check_built(built(tmp_path, extra=[("met3", stub)]), capsys)
+    assert status == 0, lines
+
+
+@pytest.mark.parametrize("step,joined", [(0, True), (1, False)], ids=["at_the_corner_point", "one_step_off"])
+def test_a_via2_at_the_signals_outer_corner_joins_it_when_it_touches_at_one_point(tmp_path, capsys, step, joined):
+    # Segment 0 runs along +x and segment 1 along +y, so the outer corner of the signal is below and right of the bend.
+    x, y = POINTS[1][0] + HALF_WIDTH + step * GRID, POINTS[1][1] - HALF_WIDTH - step * GRID
+    via = (x, y - VIA2, x + VIA2, y)
+    status, lines = check_built(built(tmp_path, extra=[("via2", via)]), capsys)
+    if not joined:
+        assert status == 0, lines
+        return
+    assert status == 1
+    assert lines == [f"FAIL {MET3.name} signal: via2 at {list(via)} touches it, joining it to the met2 plane below"]
+
+
+def test_a_jumper_from_the_signal_to_the_plane_fails(tmp_path, capsys):
+    x0, y0 = POINTS[0]
+    stub = (x0 - 3 * VIA2, y0 - HALF_WIDTH, x0, y0 + HALF_WIDTH)
+    via = square(x0 - 3 * VIA2 // 2, y0, VIA2)
+    status, lines = check_built(built(tmp_path, extra=[("met3", stub), ("met2", stub), ("via2", via)]), capsys)
+    assert status == 1
+    assert lines == [f"FAIL {MET3.name} signal: via2 at {list(via)} touches it, joining it to the met2 plane below"]
+
+
+def test_a_via3_on_the_signal_joining_nothing_else_fails(tmp_path, capsys):
+    (x0, y0), (x1, _) = POINTS[0], POINTS[1]
+    via = square((x0 + x1) // 2 // GRID * GRID, y0, nm(CUTS["via3"].size))
+    status, lines = check_built(built(tmp_path, extra=[("via3", via)]), capsys)
+    assert status == 1
+    assert lines == [f"FAIL {MET3.name} signal: via3 at {list(via)} touches it"]
+
+
+def test_a_via3_and_met4_jumper_from_the_signal_to_a_shield_fails(tmp_path, capsys):
+    (x0, y0), (x1, _) = POINTS[0], POINTS[1]
+    x = (x0 + x1) // 2 // GRID * GRID
+    left = shield_box(0, "left")
+    size = nm(CUTS["via3"].size)
+    on_signal, on_shield = square(x, y0, size), square(x, (left[1] + left[3]) // 2, size)
+    strap = (x - size, y0 - size, x + size, left[3])
+    status, lines = check_built(built(tmp_path, extra=[("via3", on_signal), ("via3", on_shield), ("met4", strap)]),
+                                capsys)
+    assert status == 1
+    assert lines == [f"FAIL {MET3.name} signal: via3 at {list(on_signal)} touches it, joining it to the shield "
+                     f"through met4 at {list(strap)}"]
+
+
+@pytest.mark.parametrize("step", [0, 1], ids=["on_the_edge", "one_step_off"])
+def test_a_signal_label_moved_one_grid_step_off_its_wire_fails(tmp_path, capsys, step):
+    moved = []
+
+    def relabel(labels):
+        label = label_at(labels, "SIG", "start")
+        label[2] = POINTS[0][1] + HALF_WIDTH + step * GRID
+        moved.append(tuple(label[1:]))
+
+    status, lines = check_built(built(tmp_path, relabel=relabel), capsys)
+    if step == 0:
+        assert status == 0, lines
+        return
+    x, y = moved[0]
+    assert status == 1
+    assert lines == [f"FAIL {MET3.name} labels: SIG label at ({x}, {y}) on met3 sits on no metal"]
+
+
+@pytest.mark.parametrize("moved,left", [("end", "start"), ("start", "end")])
+def test_a_signal_label_on_its_wire_at_the_other_end_fails(tmp_path, capsys, moved, left):
+    def relabel(labels):
+        label = label_at(labels, "SIG", moved)
+        other = label_at(labels, "SIG", left)
+        label[1:] = [other[1] + VIA2 * _sign(label[1] - other[1]), other[2]]
+
+    status, lines = check_built(built(tmp_path, relabel=relabel), capsys)
+    tip, inner = (POINTS[0], POINTS[1]) if moved == "start" else (POINTS[-1], POINTS[-2])
+    middle = ((tip[0] + inner[0]) // 2, (tip[1] + inner[1]) // 2)
+    stretch = [min(tip[0], middle[0]), tip[1] - HALF_WIDTH, max(tip[0], middle[0]), tip[1] + HALF_WIDTH]
+    assert status == 1
+    assert lines == [f"FAIL {MET3.name} labels: no SIG label at the {moved} of the route, {stretch}"]
+
+
+@pytest.mark.parametrize("step", [0, 1], ids=["at_the_middle", "one_step_past"])
+def test_a_signal_label_past_the_middle_of_the_first_segment_is_away_from_the_start(tmp_path, capsys, step):
+    x, y = (POINTS[0][0] + POINTS[1][0]) // 2 + step * GRID, POINTS[0][1]
+    status, lines = check_built(built(tmp_path, extra=[("met3_label", db.Text("SIG", db.Trans(db.Vector(x, y))))]),
+                                capsys)
+    if step == 0:
+        assert status == 0, lines
+        return
+    assert status == 1
+    assert lines == [f"FAIL {MET3.name} labels: SIG label at ({x}, {y}) on met3 is on the signal but away from its "
+                     f"start"]
+
+
+def test_a_shield_label_on_the_signal_fails(tmp_path, capsys):
+    changed = []
+
+    def relabel(labels):
+        label = label_at(labels, "SIG", "end")
+        label[0] = "SHIELD"
+        changed.append(tuple(label[1:]))
+
+    status, lines = check_built(built(tmp_path, relabel=relabel), capsys)
+    x, y = changed[0]
+    assert status == 1
+    assert lines == [f"FAIL {MET3.name} labels: SHIELD label at ({x}, {y}) on met3 sits on the signal, not on a shield",
+                     f"FAIL {MET3.name} labels: no SIG label at the end of the route, "
+                     f"[{(POINTS[-2][0] + POINTS[-1][0]) // 2}, {POINTS[-1][1] - HALF_WIDTH}, {POINTS[-1][0]}, "
+                     f"{POINTS[-1][1] + HALF_WIDTH}]"]
+
+
+def test_a_signal_label_on_the_plane_under_the_signal_fails(tmp_path, capsys):
+    x, y = START_LABEL
+    status, lines = check_built(built(tmp_path, extra=[("met2_label", db.Text("SIG", db.Trans(db.Vector(x, y))))]),
+                                capsys)
+    assert status == 1
+    assert lines == [f"FAIL {MET3.name} labels: SIG label at ({x}, {y}) on met2 sits on the shield, not on the signal"]
+
+
+def test_a_label_of_another_net_fails(tmp_path, capsys):
+    x, y = START_LABEL
+    status, lines = check_built(built(tmp_path, extra=[("met3_label", db.Text("CLK", db.Trans(db.Vector(x, y))))]),
+                                capsys)
+    assert status == 1
+    assert lines == [f"FAIL {MET3.name} labels: CLK at ({x}, {y}) on met3 names neither the signal SIG nor the "
+                     f"shield SHIELD"]
+
+
+def test_an_extra_cut_from_the_plane_to_a_shield_passes(tmp_path, capsys):
+    left = shield_box(0, "left")
+    y = (left[1] + left[3]) // 2
+    first, second = sorted(x for x, y_ in VIA2_CENTRES if y_ == y and left[0] <= x <= left[2])[:2]
+    via = square((first + second) // 2 // GRID * GRID, y, VIA2)
+    status, lines = check_built(built(tmp_path, extra=[("via2", via)]), capsys)
+    assert status == 0, lines
+
+
+@pytest.mark.parametrize("layer,shape,expected", [
+    ("poly", square(*START_LABEL, 2 * VIA2), "shapes on poly (66/20), a layer they are not traced over"),
+    ("prbndry", square(*START_LABEL, 2 * VIA2), "shapes on prbndry (235/4), a layer they are not traced over"),
+    ("via2", db.Text("SIG", db.Trans(db.Vector(*START_LABEL))), "a text on via2 (69/44), which names no metal"),
+], ids=["poly", "boundary", "text_on_a_cut"])
+def test_a_shape_the_nets_are_not_traced_over_fails(tmp_path, capsys, layer, shape, expected):
+    status, lines = check_built(built(tmp_path, extra=[(layer, shape)]), capsys)
+    assert status == 1
+    assert len(lines) == 1 and lines[0].startswith(f"FAIL {MET3.name} nets: {expected}")
+
+
+def test_a_shape_on_a_layer_without_a_name_fails(tmp_path, capsys):
+    folder = built(tmp_path)
+    path = folder / "gds" / f"{MET3.name}.gds"
+    layout = db.Layout()
+    layout.read(str(path))
+    layout.cell(MET3.name).shapes(layout.layer(250, 7)).insert(db.Box(*square(*START_LABEL, 2 * VIA2)))
+    layout.write(str(path))
+    status, lines = check_built(folder, capsys)
+    assert status == 1
+    assert lines == [f"FAIL {MET3.name} nets: shapes on 250/7, a layer they are not traced over, so what they join "
+                     f"is unknown"]
+
+
+def test_a_route_without_labels_fails_at_both_ends(tmp_path, capsys):
+    status, lines = check_built(built(tmp_path, relabel=lambda labels: labels.clear()), capsys)
+    assert status == 1
+    assert [line.split(" of the route")[0] for line in lines] == [
+        f"FAIL {MET3.name} labels: no {net} label at the {end}" for end in ("start", "end") for net in ("SIG", "SHIELD")]
+
+
+@pytest.mark.parametrize("route,plane", [(route, plane) for route in CELLS if isinstance(route, ShieldedRoute)
+                                         for plane in route.planes()],
+                         ids=lambda value: value.name if isinstance(value, ShieldedRoute) else value[1])
+def test_a_cut_from_the_signal_to_each_plane_of_every_swept_route_fails(tmp_path, capsys, route, plane):
+    layer, place, cut = plane
+    (x0, y0), (x1, y1) = route.route_list()["path"][:2]
+    box = square((x0 + x1) // 2 // GRID * GRID, (y0 + y1) // 2 // GRID * GRID, nm(CUTS[cut].size))
+    status, lines = check_built(built(tmp_path, extra=[(cut, box)], route=route), capsys, route=route)
+    assert status == 1
+    assert lines == [f"FAIL {route.name} signal: {cut} at {list(box)} touches it, joining it to the {layer} plane {place}"]
