@@ -27,6 +27,8 @@ METALS = ("li", "met1", "met2", "met3", "met4", "met5")
 JOINS = {"mcon": ("li", "met1"), "via": ("met1", "met2"), "via2": ("met2", "met3"),
          "via3": ("met3", "met4"), "via4": ("met4", "met5")}
 PURPOSES = ("", "_pin", "_label")
+# the cell's outline, which joins nothing
+MARKERS = ("prbndry",)
 
 
 class RouteListError(Exception):
@@ -362,6 +364,7 @@ def layer_problems(cell):
     names = {number: name for name, number in tech.LAYERS.items()}
     metals = {tech.LAYERS[metal + purpose] for metal in METALS for purpose in PURPOSES}
     cuts = {tech.LAYERS[cut] for cut in JOINS}
+    metals |= {tech.LAYERS[marker] for marker in MARKERS}
     problems = []
     numbered = sorted(((layout.get_info(i).layer, layout.get_info(i).datatype), i) for i in layout.layer_indexes())
     for number, index in numbered:

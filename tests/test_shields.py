@@ -554,9 +554,9 @@ def test_an_extra_cut_from_the_plane_to_a_shield_passes(tmp_path, capsys):
 
 @pytest.mark.parametrize("layer,shape,expected", [
     ("poly", square(*START_LABEL, 2 * VIA2), "shapes on poly (66/20), a layer they are not traced over"),
-    ("prbndry", square(*START_LABEL, 2 * VIA2), "shapes on prbndry (235/4), a layer they are not traced over"),
+    ("nwell", square(*START_LABEL, 2 * VIA2), "shapes on nwell (64/20), a layer they are not traced over"),
     ("via2", db.Text("SIG", db.Trans(db.Vector(*START_LABEL))), "a text on via2 (69/44), which names no metal"),
-], ids=["poly", "boundary", "text_on_a_cut"])
+], ids=["poly", "nwell", "text_on_a_cut"])
 def test_a_shape_the_nets_are_not_traced_over_fails(tmp_path, capsys, layer, shape, expected):
     status, lines = check_built(built(tmp_path, extra=[(layer, shape)]), capsys)
     assert status == 1
