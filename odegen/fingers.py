@@ -275,7 +275,11 @@ def tap_strip(drawing, x0, y0, x1, tap_type):
     edge = (RING - LICON) // 2 // 5 * 5
     for x in spread(x0 + nm(tech.licon_7), x1 - nm(tech.licon_7), LICON, LICON_PITCH):
         drawing.rect("licon", x, y0 + edge, x + LICON, y0 + edge + LICON)
-    for x in spread(x0 + nm(tech.m1_5), x1 - nm(tech.m1_5), MCON, MCON_PITCH):
+
+    # Keep the end cuts ct.2 from the mcon of the ring's sides, which stand RING - edge - MCON
+    # (120 nm) beyond the strip's ends. The m1_5 margin alone left 180 nm at some lengths.
+    margin = max(nm(tech.m1_5), nm(tech.ct_2) - (RING - edge - MCON))
+    for x in spread(x0 + margin, x1 - margin, MCON, MCON_PITCH):
         drawing.rect("mcon", x, y0 + edge, x + MCON, y0 + edge + MCON)
 
 

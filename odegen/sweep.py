@@ -43,6 +43,7 @@ CELLS = [
     DiffPair("nfet_01v8", 13.0, 1.0, 32, rows=2),
     DiffPair("pfet_01v8", 20.0, 1.0, 32, rows=2),
     DiffPair("nfet_01v8_lvt", 20.0, 1.0, 16),
+    DiffPair("pfet_01v8", 8.645, 14.475, 24, rows=2),
     # cascoded mirrors
     CascodeMirror("nfet_01v8", 0.42, 0.15, 0.15, 4),
     REFERENCE_MIRROR,

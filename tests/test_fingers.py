@@ -1,8 +1,10 @@
 import klayout.db as db
 import pytest
 
-from odegen import CascodeMirror, DiffPair, Mosfet
-from odegen.fingers import RING, strip_x
+from odegen import CascodeMirror, DiffPair, Mosfet, tech
+from odegen.drawing import Drawing
+from odegen.fingers import MCON, MCON_PITCH, RING, draw_ring, strip_x, tap_strip
+from odegen.tech import nm
 from odegen.resistor import XhighPoString
 from odegen.sweep import CELLS
 from views import covered, lef_shapes, overlap
@@ -124,3 +126,90 @@ def test_every_via_and_via2_comes_with_a_second_cut(cell):
     assert groups
     for key, cuts in groups.items():
         assert len(cuts) >= 2, (key[0], cuts)
+
+
+# cut spacing
+
+CUT_SPACE = {
+    "licon": nm(tech.licon_2),
+    "mcon": nm(tech.ct_2),
+    "via": nm(tech.via_2),
+    "via2": nm(tech.via2_2),
+}
+
+# Sizes whose tap strips between rows leave less than 20 nm over the mcon
+# pitch, so the strip's end cuts came within 185 nm of the ring's side
+# columns, and the same sizes in one row.
+ROW_END_SCAN = [
+    DiffPair("pfet_01v8", 8.645, 14.475, 24, rows=2),
+    DiffPair("nfet_01v8", 1.0, 0.175, 8, rows=2),
+    DiffPair("nfet_01v8_lvt", 1.0, 0.235, 16, dummies=2, rows=2),
+    Mosfet("pfet_01v8", 1.0, 0.225, 2, rows=2),
+    Mosfet("nfet_01v8", 1.0, 0.24, 3, dummies=2, rows=3),
+    Mosfet("nfet_01v8_lvt", 1.0, 0.225, 4, rows=4),
+    Mosfet("pfet_01v8_lvt", 1.0, 0.385, 2, dummies=2, rows=2),
+    DiffPair("pfet_01v8", 8.645, 14.475, 24),
+    DiffPair("nfet_01v8", 1.0, 0.175, 8),
+    Mosfet("pfet_01v8", 1.0, 0.225, 2),
+]
+
+
+def close_cuts(cuts, space):
+    """Pairs of distinct cuts whose corner-to-corner or edge-to-edge distance is under space."""
+    cuts = sorted(set(cuts))
+    close = []
+    for i, a in enumerate(cuts):
+        for b in cuts[i + 1:]:
+            if b[0] - a[2] >= space:
+                break
+            dx = max(b[0] - a[2], a[0] - b[2], 0)
+            dy = max(b[1] - a[3], a[1] - b[3], 0)
+            if dx * dx + dy * dy < space * space:
+                close.append((a, b))
+    return close
+
+
+def cuts_of(drawing, layer):
+    return [tuple(r[1:]) for r in drawing.rects if r[0] == layer]
+
+
+@pytest.mark.parametrize("second, close", [
+    ((355, 0, 525, 170), True),            # 185 nm beside
+    ((360, 0, 530, 170), False),           # 190 nm beside
+    ((355, 210, 525, 380), True),          # 185 by 40 nm, corner to corner
+    ((355, 215, 525, 385), False),         # 185 by 45 nm
+    ((100, 100, 270, 270), True),          # overlapping
+    ((0, 355, 170, 525), True),            # 185 nm above
+])
+def test_close_cuts_finds_pairs_under_the_spacing_in_either_order(second, close):
+    first = (0, 0, 170, 170)
+    assert bool(close_cuts([first, second], 190)) == close
+    assert bool(close_cuts([second, first], 190)) == close
+
+
+@pytest.mark.parametrize("cell", FINGER_CELLS + [c for c in ROW_END_SCAN if c not in FINGER_CELLS],
+                         ids=lambda c: c.name)
+def test_every_cut_keeps_its_spacing(cell):
+    drawing = cell.drawing()
+    for layer, space in CUT_SPACE.items():
+        cuts = cuts_of(drawing, layer)
+        assert cuts or layer == "via2", layer
+        assert not close_cuts(cuts, space), layer
+
+
+@pytest.mark.parametrize("cell", [c for c in ROW_END_SCAN if c.rows > 1], ids=lambda c: c.name)
+def test_the_row_end_scan_holds_strips_that_end_near_the_ring(cell):
+    drawing = cell.drawing()
+    ring = drawing.bbox(["tap"])
+    length = ring[2] - ring[0] - 2 * RING - 2 * nm(tech.m1_5)
+    assert (length - MCON) % MCON_PITCH < 20
+
+
+@pytest.mark.parametrize("extra", range(0, MCON_PITCH, 5))
+def test_tap_strip_cuts_keep_clear_of_the_ring_at_any_length(extra):
+    drawing = Drawing("strip")
+    ring = draw_ring(drawing, (0, 0, 4000 + extra, 3000), "p", "B")
+    tap_strip(drawing, ring[0] + RING, 1000, ring[2] - RING, "p")
+    strip = [c for c in cuts_of(drawing, "mcon") if ring[0] + RING <= c[0] and c[2] <= ring[2] - RING and c[1] > 1000]
+    assert len(strip) >= 10
+    assert not close_cuts(cuts_of(drawing, "mcon"), nm(tech.ct_2))

@@ -18,6 +18,8 @@ A row is one diffusion strip with vertical poly fingers. Source and drain strips
 
 Rows are stacked with a contacted tap strip between every two of them, joined to the ring at both ends. The ring alone left the middle of a tall cell too far from a tap. `Mosfet("nfet_01v8_lvt", 17.73, 13.72, 22, dummies=3, rows=2)` failed Magic's LU.2 (32 markers, n-diffusion more than 15 um from a p-tap) and `Mosfet("pfet_01v8_lvt", 19.53, 2.76, 21, dummies=4, rows=3)` failed LU.3 (18 markers). With the strips, no diffusion point is more than about 13 um from a tap contact at any accepted size, because a single row is at most 20 um wide. Each row has its own implant and, for the lvt devices, its own lvtn, so that the strips between rows keep the tap implant. Both cells, `mos_nfet_01v8_w20_l2_f64_d1_r4` (the widest finger in the most rows, 37 um long) and two 2-row pairs of 13 um and 20 um fingers are in the sweep.
 
+The strip's mcon keep 0.07 um from its ends, not the usual 0.06 um, because the mcon of the ring's sides stand 0.12 um beyond those ends. With 0.06 um, a strip whose row of cuts left less than 20 nm over the 0.36 um pitch put its end cuts 0.18 to 0.185 um from the ring's, under the 0.19 um of ct.2. The strip's length follows from the row's length alone (the fingers and dummies in a row and l, not w), so about one multi-row size in eighteen was hit. `DiffPair("pfet_01v8", 8.645, 14.475, 24, rows=2)` is one of them. It failed ct.2 at both row ends (mcon.2 in Magic, 4 markers) and is in the sweep. The wider margin moves no other swept cell.
+
 Pins are vertical met3 strips beside the rows, outside the device area, so no pin runs over a gate. D and G stand on the left and S on the right. The buses and the metal of the gate bars run out to the pins, and each bus or bar meets each pin of its net through two via2 side by side. The body is the met1 ring, pin B.
 
 The LEF closes li1 to met5 over the device area (diffusion, gates and dummy bars, between the two pin columns), so a block router can't run a wire over a gate. The pins stay open, and a unit test holds both on every swept cell.
@@ -554,7 +556,7 @@ The hand figures are 16% and 17% above Magic's. The plate and the shield plates 
 
 ## Sweep and sign-off
 
-`odegen/sweep.py` lists the 57 cells that `make` builds, and `signoff/primitives.toml` lists the same cells (a unit test holds the two lists equal). They hold twelve transistor rows (one of them the mirror bench's bias), nine pairs, seven mirrors, seven resistor strings, nine MIM arrays (one of them the sampler's Cs and Ce), six cells in guard rings, both pnp arrays and five shielded routes, each primitive with its smallest and largest accepted sizes among them. The one exception is the mirrors' cascode length, which may go to 10 um while the longest swept cascode is 4 um. The routes cover the four routing layers, the least widths and spacing (met1) and the greatest (2 um, met2), one and two bends, a U-turn, and routes with and without the plane above. `signoff run signoff/primitives.toml` of 2026-12-22, with all seven primitives in the sweep, passed drc, pex and lef on every cell and lvs on every cell but the five routes, held the committed LEFs to the rebuilt ones, met every specification row (the three stretch rows included) and caught all four faults. It ended SIGNOFF OPEN on the routes' LVS row alone, a tool finding (see Shielded route). doc/sweep_table.md lists every cell's area and wiring capacitance from that run.
+`odegen/sweep.py` lists the 58 cells that `make` builds, and `signoff/primitives.toml` lists the same cells (a unit test holds the two lists equal). They hold twelve transistor rows (one of them the mirror bench's bias), ten pairs, seven mirrors, seven resistor strings, nine MIM arrays (one of them the sampler's Cs and Ce), six cells in guard rings, both pnp arrays and five shielded routes, each primitive with its smallest and largest accepted sizes among them. The one exception is the mirrors' cascode length, which may go to 10 um while the longest swept cascode is 4 um. The routes cover the four routing layers, the least widths and spacing (met1) and the greatest (2 um, met2), one and two bends, a U-turn, and routes with and without the plane above. `signoff run signoff/primitives.toml` of 2026-12-22, with all seven primitives in the sweep, passed drc, pex and lef on every cell and lvs on every cell but the five routes, held the committed LEFs to the rebuilt ones, met every specification row (the three stretch rows included) and caught all four faults. It ended SIGNOFF OPEN on the routes' LVS row alone, a tool finding (see Shielded route). doc/sweep_table.md lists every cell's area and wiring capacitance from that run. The tenth pair, `pair_pfet_01v8_w8p645_l14p475_f24_d1_r2`, joined the sweep after that run. A run of 2026-12-23 limited to drc, lvs, lef and the LEF comparison passed it on all four, and the table does not list it yet.
 
 
 ## Pair offset
