@@ -1,9 +1,11 @@
 """The rings check: every ring of a wrapped cell's ring list is one closed loop in its GDS.
 
 Each listed band (outer box less inner box) is cut out of the merged layer and must leave one
-polygon with one hole around the inner box. The tap and met1 bands also need licon and mcon on
-all four sides and a met1 label of the ring's net, and a deep n-well must be one box whose edges
-lie under its n-well ring. Run it as `python -m odegen.rings [--build DIR] [CELL ...]`.
+polygon with one hole around the inner box. Along every side of a tap ring no stretch longer than
+two contact pitches may lack a licon or an mcon centre, and the met1 band needs a label of the
+ring's net. A deep n-well must be one box whose every edge lies under its n-well ring, which must
+overlap it by the kit's nwell.6 inside and nwell.5a outside.
+Run it as `python -m odegen.rings [--build DIR] [CELL ...]`.
 """
 
 import sys
@@ -12,11 +14,13 @@ from pathlib import Path
 import klayout.db as db
 
 from odegen import layoutcheck, tech
+from odegen.fingers import LICON_PITCH, MCON_PITCH
 from odegen.layoutcheck import box, count, read_json, region, run, swept
 
 RING_LAYERS = ("tap", "li", "met1", "nwell")
 TAP_LAYERS = ("tap", "li", "met1")
-CONTACTS = {"tap": "licon", "met1": "mcon"}
+# the cut layer that each band is checked for, and the longest stretch of a side without one
+CONTACTS = {"tap": ("licon", 2 * LICON_PITCH), "met1": ("mcon", 2 * MCON_PITCH)}
 
 
 class RingListError(Exception):
@@ -110,14 +114,32 @@ def loop_problem(region, outer, inner):
     return None
 
 
-def contact_problem(cell, contact, outer, inner):
-    """The sides of the band that hold no cut of the contact layer, or None."""
+def _um(value_nm):
+    return f"{value_nm / 1000:g} um"
+
+
+def largest_gap(side, along_x, centres):
+    """The longest stretch of a side, along it and from both of its ends, with no cut centre in it (nm),
+    and the count of cut centres on the side."""
+    start, stop = (side.left, side.right) if along_x else (side.bottom, side.top)
+    inside = sorted(x if along_x else y for x, y in centres if side.contains(db.Point(x, y)))
+    marks = [start] + inside + [stop]
+    return max(b - a for a, b in zip(marks, marks[1:])), len(inside)
+
+
+def contact_problems(cell, contact, limit, outer, inner):
+    """A line for each side of the band with a stretch longer than limit without a cut centre."""
     index = cell.layout().find_layer(*tech.LAYERS[contact])
-    cuts = db.Region() if index is None else db.Region(cell.begin_shapes_rec(index))
-    bare = [side for side, box in _sides(outer, inner).items() if cuts.inside(db.Region(box)).is_empty()]
-    if bare:
-        return f"no {contact} on the {', '.join(bare)} side{'' if len(bare) == 1 else 's'}"
-    return None
+    shapes = [] if index is None else db.Region(cell.begin_shapes_rec(index)).each()
+    centres = [(p.bbox().center().x, p.bbox().center().y) for p in shapes]
+    problems = []
+    for name, side in _sides(outer, inner).items():
+        gap, cuts = largest_gap(side, name in ("bottom", "top"), centres)
+        if not cuts:
+            problems.append(f"no {contact} on the {name} side ({_um(gap)} without one, at most {_um(limit)})")
+        elif gap > limit:
+            problems.append(f"{name} side {_um(gap)} without {contact} (at most {_um(limit)})")
+    return problems
 
 
 def has_label(cell, net, outer, inner):
@@ -135,27 +157,94 @@ def has_label(cell, net, outer, inner):
     return False
 
 
-def dnwell_problem(cell, ring_list):
-    """What is wrong with the cell's deep n-well against its list, or None."""
+def _edges(box, inside, outside):
+    """Each edge of a box as (side, the edge, the strip inside it, the strip outside it), in nm."""
+    x0, y0, x1, y1 = box
+    return [
+        ("left", (x0, y0, x0, y1), (x0, y0, x0 + inside, y1), (x0 - outside, y0, x0, y1)),
+        ("bottom", (x0, y0, x1, y0), (x0, y0, x1, y0 + inside), (x0, y0 - outside, x1, y0)),
+        ("right", (x1, y0, x1, y1), (x1 - inside, y0, x1, y1), (x1, y0, x1 + outside, y1)),
+        ("top", (x0, y1, x1, y1), (x0, y1 - inside, x1, y1), (x0, y1, x1, y1 + outside)),
+    ]
+
+
+def _corners(box, outside):
+    """Each outer corner of a box as (name, its two sides, the corner point, the square beyond it)."""
+    x0, y0, x1, y1 = box
+    return [
+        ("bottom left", ("bottom", "left"), (x0, y0), (x0 - outside, y0 - outside, x0, y0)),
+        ("bottom right", ("bottom", "right"), (x1, y0), (x1, y0 - outside, x1 + outside, y0)),
+        ("top left", ("top", "left"), (x0, y1), (x0 - outside, y1, x0, y1 + outside)),
+        ("top right", ("top", "right"), (x1, y1), (x1, y1, x1 + outside, y1 + outside)),
+    ]
+
+
+def _reach(missing, side, edge, inward):
+    """How far the cover reaches from the edge before the first missing piece, in nm."""
+    hole = missing.bbox()
+    x, y = edge[0], edge[1]
+    if side in ("left", "right"):
+        near = hole.left if (side == "left") == inward else hole.right
+        return abs(near - x)
+    near = hole.bottom if (side == "bottom") == inward else hole.top
+    return abs(near - y)
+
+
+def _corner_reach(missing, point):
+    """How far the cover reaches from a corner, along x and y alike, before the first missing piece, in nm."""
+    x, y = point
+    reach = []
+    for piece in missing.decompose_trapezoids_to_region().each():
+        box = piece.bbox()
+        dx = max(box.left - x, x - box.right, 0)
+        dy = max(box.bottom - y, y - box.top, 0)
+        reach.append(max(dx, dy))
+    return min(reach)
+
+
+def dnwell_problems(cell, ring_list):
+    """What is wrong with the cell's deep n-well against its list, one line each."""
     drawn = region(cell, "dnwell")
     listed = ring_list["dnwell"]
     if listed is None:
-        return None if drawn.is_empty() else "dnwell is drawn but the list has none"
+        return [] if drawn.is_empty() else ["dnwell is drawn but the list has none"]
     if drawn.is_empty():
-        return f"the listed dnwell {list(listed)} is not drawn"
+        return [f"the listed dnwell {list(listed)} is not drawn"]
     polygons = list(drawn.each())
     if len(polygons) != 1 or not polygons[0].is_box():
-        return f"dnwell is {count(len(polygons), 'polygon')}, not one box"
+        return [f"dnwell is {count(len(polygons), 'polygon')}, not one box"]
     box = polygons[0].bbox()
     if (box.left, box.bottom, box.right, box.top) != listed:
-        return f"dnwell is {[box.left, box.bottom, box.right, box.top]}, not the listed {list(listed)}"
+        return [f"dnwell is {[box.left, box.bottom, box.right, box.top]}, not the listed {list(listed)}"]
+
+    # Only the n-well inside the listed band counts, so an edge under another n-well fails.
     ring = next(r for r in ring_list["rings"] if r["layer"] == "nwell")
     under = region(cell, "nwell") & _band(ring["outer"], ring["inner"])
-    edges = drawn.edges()
-    outside = edges - edges.inside_part(under)
-    if not outside.is_empty():
-        return f"dnwell edge {outside.bbox()} is not under the {ring['net']} n-well ring"
-    return None
+    inside, outside = tech.nm(tech.nwell_6), tech.nm(tech.nwell_5a)
+    problems, failed = [], set()
+    for side, edge, strip_in, strip_out in _edges(listed, inside, outside):
+        bare = db.Edges(db.Edge(*edge)) - db.Edges(db.Edge(*edge)).inside_part(under)
+        if not bare.is_empty():
+            problems.append(f"dnwell edge {bare.bbox()} is not under the {ring['net']} n-well ring")
+            failed.add(side)
+            continue
+        for strip, inward, limit, rule in ((strip_in, True, inside, "nwell.6"),
+                                           (strip_out, False, outside, "nwell.5a")):
+            missing = db.Region(db.Box(*strip)) - under
+            if not missing.is_empty():
+                reach = _reach(missing, side, edge, inward)
+                problems.append(f"the {ring['net']} n-well ring overlaps the dnwell's {side} edge by "
+                                f"{_um(reach)} {'inside' if inward else 'outside'} it "
+                                f"(at least {_um(limit)}, {rule})")
+                failed.add(side)
+
+    # A corner is judged only where both edges beside it pass, so one short edge gives one line.
+    for corner, beside, point, square in _corners(listed, outside):
+        missing = db.Region(db.Box(*square)) - under
+        if not missing.is_empty() and not failed & set(beside):
+            problems.append(f"the {ring['net']} n-well ring overlaps the dnwell's {corner} corner by "
+                            f"{_um(_corner_reach(missing, point))} outside it (at least {_um(outside)}, nwell.5a)")
+    return problems
 
 
 def check_cell(name, gds, ring_list):
@@ -173,13 +262,12 @@ def check_cell(name, gds, ring_list):
         else:
             closed += 1
         notes = ["closed"] if not loop else []
-        contact = CONTACTS.get(layer)
-        if contact:
-            bare = contact_problem(cell, contact, outer, inner)
-            if bare:
-                problems.append(bare)
-            else:
-                notes.append(f"{contact} on 4 sides")
+        if layer in CONTACTS:
+            contact, limit = CONTACTS[layer]
+            gaps = contact_problems(cell, contact, limit, outer, inner)
+            problems += gaps
+            if not gaps:
+                notes.append(f"{contact} gaps at most {_um(limit)} on 4 sides")
         if layer == "met1":
             if has_label(cell, net, outer, inner):
                 notes.append(f"label {net}")
@@ -191,12 +279,13 @@ def check_cell(name, gds, ring_list):
             print(f"ok   {name} {net} {layer}: {', '.join(notes)}")
         failures += len(problems)
 
-    problem = dnwell_problem(cell, rings)
-    if problem:
+    problems = dnwell_problems(cell, rings)
+    for problem in problems:
         print(f"FAIL {name} dnwell: {problem}")
-        failures += 1
-    elif rings["dnwell"] is not None:
-        print(f"ok   {name} dnwell: one box, its edges under the n-well ring")
+    failures += len(problems)
+    if not problems and rings["dnwell"] is not None:
+        print(f"ok   {name} dnwell: one box, its edges under the n-well ring "
+              f"{_um(tech.nm(tech.nwell_6))} inside and {_um(tech.nm(tech.nwell_5a))} outside")
     return closed, failures
 
 

@@ -1,26 +1,36 @@
 import json
+import shutil
 from pathlib import Path
 
 import klayout.db as db
 import pytest
 
-from odegen import GuardRing, Mosfet, tech
+from odegen import CascodeMirror, GuardRing, Mosfet, tech
+from odegen.fingers import LICON_PITCH, MCON_PITCH
 from odegen.rings import main
+from odegen.sweep import REFERENCE_PAIR
+from odegen.tech import nm
 
 NAME = "ring_case"
 CASES = Path(__file__).parent / "cases"
+PITCHES = {"licon": LICON_PITCH, "mcon": MCON_PITCH}
+BANDS = {"licon": "tap", "mcon": "met1"}
+INSIDE, OUTSIDE = nm(tech.nwell_6), nm(tech.nwell_5a)
+
+
+def grow(box, amount):
+    return (box[0] - amount, box[1] - amount, box[2] + amount, box[3] + amount)
+
 
 # a p+ ring (VSUB) round a deep n-well, whose edge lies under an n-well ring (VNW)
 WIDTH = 500
 VNW = (0, 0, 6000, 5000)
 WELL = (-400, -400, 6400, 5400)
-WELL_INNER = (1100, 1100, 4900, 3900)
-DNWELL = (600, 600, 5800, 4400)
+WELL_BAND = 1500
+WELL_INNER = grow(WELL, -WELL_BAND)
+# the deep n-well's edge in the middle of what the two overlaps leave of the band
+DNWELL = grow(WELL, -(OUTSIDE + (WELL_BAND - INSIDE - OUTSIDE) // 2))
 VSUB = (-1500, -1500, 7500, 6500)
-
-
-def grow(box, amount):
-    return (box[0] - amount, box[1] - amount, box[2] + amount, box[3] + amount)
 
 
 def band(outer, inner):
@@ -35,12 +45,40 @@ def middles(outer, width):
     return {"bottom": (cx, y0 + half), "top": (cx, y1 - half), "left": (x0 + half, cy), "right": (x1 - half, cy)}
 
 
+def sides(outer, inner):
+    """Each side of a band without its corners, as x0 y0 x1 y1."""
+    return {"bottom": (inner[0], outer[1], inner[2], inner[1]), "top": (inner[0], inner[3], inner[2], outer[3]),
+            "left": (outer[0], inner[1], inner[0], inner[3]), "right": (inner[2], inner[1], outer[2], inner[3])}
+
+
+def along(side):
+    return side in ("bottom", "top")
+
+
+def ends(side, box):
+    """Where a side starts and stops along its axis."""
+    return (box[0], box[2]) if along(side) else (box[1], box[3])
+
+
+def um(value_nm):
+    return f"{value_nm / 1000:g} um"
+
+
+def row(side, box, pitch):
+    """Centres of cuts at pitch down the middle of one side, as far from both of its ends."""
+    start, stop = ends(side, box)
+    middle = (box[1] + box[3]) // 2 if along(side) else (box[0] + box[2]) // 2
+    number = (stop - start) // pitch
+    first = start + (stop - start - (number - 1) * pitch) // 2 // 5 * 5
+    return [(first + k * pitch, middle) if along(side) else (middle, first + k * pitch) for k in range(number)]
+
+
 def write_case(folder, cuts=(), drop=(), bare=(), labels=None, dnwell=DNWELL, listed_dnwell=DNWELL,
                extra=(), edit=None):
     """Write gds/NAME.gds and rings/NAME.json of the test cell into folder.
 
     cuts: (layer, box) pairs taken out of the drawn layers; drop: layers not drawn;
-    bare: (contact, net, side) cuts left out; labels: (net, x, y) met1 labels, by default
+    bare: (contact, net, side) rows of cuts left out; labels: (net, x, y) met1 labels, by default
     one in the middle of each ring's left side; extra: more ring list entries; edit: a function
     that may change the list before it is written.
     """
@@ -61,12 +99,14 @@ def write_case(folder, cuts=(), drop=(), bare=(), labels=None, dnwell=DNWELL, li
         for layer in ("tap", "li", "met1"):
             draw(layer, band(outer, inner))
             rings.append({"net": net, "layer": layer, "outer": list(outer), "inner": list(inner)})
-        for side, (x, y) in middles(outer, WIDTH).items():
-            for contact in ("licon", "mcon"):
-                if (contact, net, side) not in bare:
-                    size = 170
-                    cell.shapes(layout.layer(*tech.LAYERS[contact])).insert(
-                        db.Box(x - size // 2, y - size // 2, x + size // 2, y + size // 2))
+        for side, box in sides(outer, inner).items():
+            for contact, pitch in PITCHES.items():
+                if (contact, net, side) in bare:
+                    continue
+                half = 170 // 2
+                shapes = cell.shapes(layout.layer(*tech.LAYERS[contact]))
+                for x, y in row(side, box, pitch):
+                    shapes.insert(db.Box(x - half, y - half, x + half, y + half))
     draw("nwell", band(WELL, WELL_INNER))
     rings.append({"net": "VNW", "layer": "nwell", "outer": list(WELL), "inner": list(WELL_INNER)})
     if dnwell:
@@ -93,12 +133,17 @@ def run(folder, capsys, names=(NAME,)):
     return status, capsys.readouterr().out
 
 
+def failures(out):
+    return [line for line in out.splitlines() if line.startswith("FAIL ")]
+
+
 def test_closed_rings_pass(tmp_path, capsys):
     status, out = run(write_case(tmp_path), capsys)
     assert status == 0, out
     assert out.splitlines()[-1] == "rings: 1 cell, 7 bands closed"
-    assert f"ok   {NAME} VSUB met1: closed, mcon on 4 sides, label VSUB" in out
-    assert f"ok   {NAME} dnwell: one box, its edges under the n-well ring" in out
+    assert f"ok   {NAME} VSUB tap: closed, licon gaps at most 0.68 um on 4 sides" in out
+    assert f"ok   {NAME} VSUB met1: closed, mcon gaps at most 0.72 um on 4 sides, label VSUB" in out
+    assert f"ok   {NAME} dnwell: one box, its edges under the n-well ring 1.03 um inside and 0.4 um outside" in out
 
 
 # a gap of one grid step across the top side, on each layer of each ring
@@ -112,9 +157,8 @@ def test_gap_of_one_grid_step_fails(tmp_path, capsys, net, layer):
     status, out = run(write_case(tmp_path, cuts=[(layer, gap)]), capsys)
     assert status == 1
     assert f"FAIL {NAME} {net} {layer}: not one closed loop: 1 polygon with 0 holes in the band" in out
-    failed = [line for line in out.splitlines() if line.startswith("FAIL ")]
     # the deep n-well's edge runs under the gap in the n-well
-    assert len(failed) == (2 if layer == "nwell" else 1)
+    assert len(failures(out)) == (2 if layer == "nwell" else 1)
 
 
 def test_gap_beside_a_corner_fails(tmp_path, capsys):
@@ -167,13 +211,42 @@ def test_listed_ring_that_is_not_drawn_fails(tmp_path, capsys):
 def test_side_without_licon_fails(tmp_path, capsys, side):
     status, out = run(write_case(tmp_path, bare=[("licon", "VSUB", side)]), capsys)
     assert status == 1
-    assert f"FAIL {NAME} VSUB tap: no licon on the {side} side" in out
+    start, stop = ends(side, sides(VSUB, grow(VSUB, -WIDTH))[side])
+    assert f"FAIL {NAME} VSUB tap: no licon on the {side} side ({um(stop - start)} without one, at most 0.68 um)" in out
+    assert len(failures(out)) == 1
 
 
 def test_side_without_mcon_fails(tmp_path, capsys):
     status, out = run(write_case(tmp_path, bare=[("mcon", "VNW", "right")]), capsys)
     assert status == 1
-    assert f"FAIL {NAME} VNW met1: no mcon on the right side" in out
+    start, stop = ends("right", sides(VNW, grow(VNW, -WIDTH))["right"])
+    assert f"FAIL {NAME} VNW met1: no mcon on the right side ({um(stop - start)} without one, at most 0.72 um)" in out
+    assert len(failures(out)) == 1
+
+
+def test_short_side_without_a_cut_fails(tmp_path, capsys):
+    # a ring whose sides are shorter than two pitches, with no cut at all
+    outer = (VSUB[2] + 2000, 0, VSUB[2] + 2000 + 2 * WIDTH + 400, 2 * WIDTH + 400)
+    inner = grow(outer, -WIDTH)
+    extra = [{"net": "VDD", "layer": layer, "outer": list(outer), "inner": list(inner)}
+             for layer in ("tap", "li", "met1")]
+    folder = write_case(tmp_path, extra=extra)
+    path = folder / "gds" / f"{NAME}.gds"
+    layout = db.Layout()
+    layout.read(str(path))
+    cell = layout.cell(NAME)
+    for layer in ("tap", "li", "met1"):
+        cell.shapes(layout.layer(*tech.LAYERS[layer])).insert(band(outer, inner))
+    x, y = middles(outer, WIDTH)["left"]
+    cell.shapes(layout.layer(*tech.LAYERS["met1_label"])).insert(db.Text("VDD", db.Trans(db.Vector(x, y))))
+    layout.write(str(path))
+
+    status, out = run(folder, capsys)
+    assert status == 1
+    for side in ("bottom", "top", "left", "right"):
+        assert f"FAIL {NAME} VDD tap: no licon on the {side} side (0.4 um without one, at most 0.68 um)" in out
+        assert f"FAIL {NAME} VDD met1: no mcon on the {side} side (0.4 um without one, at most 0.72 um)" in out
+    assert len(failures(out)) == 8
 
 
 def test_contact_in_a_corner_alone_does_not_count(tmp_path, capsys):
@@ -201,28 +274,42 @@ def test_ring_without_its_label_fails(tmp_path, capsys, labels):
     assert "VNW met1: no met1 label" not in out
 
 
-@pytest.mark.parametrize("dnwell,good", [
-    ((600, 600, 5800, 4400), True),
-    ((-395, 600, 5800, 4400), True),                      # 5 nm inside the n-well's outer edge
-    ((-400, 600, 5800, 4400), False),                     # on the n-well's outer edge
-    ((-600, 600, 5800, 4400), False),                     # beyond it
-    ((600, 600, 5800, 3900), False),                      # on the n-well's inner edge
-    ((600, 600, 5800, 3895), False),                      # inside the n-well's hole
+def _moved(side, to):
+    """DNWELL with one edge moved to the coordinate `to`."""
+    index = {"left": 0, "bottom": 1, "right": 2, "top": 3}[side]
+    return tuple(to if k == index else v for k, v in enumerate(DNWELL))
+
+
+# the deep n-well with one edge moved, what the check says, and on how many edges
+@pytest.mark.parametrize("dnwell,says,lines", [
+    (DNWELL, None, 0),
+    (_moved("left", WELL[0] + OUTSIDE), None, 0),               # exactly the outside overlap
+    (_moved("left", WELL[0] + OUTSIDE - 5), "overlaps the dnwell's left edge by 0.395 um outside it "
+                                            "(at least 0.4 um, nwell.5a)", 1),
+    (_moved("left", WELL_INNER[0] - INSIDE), None, 0),          # exactly the inside overlap
+    (_moved("left", WELL_INNER[0] - INSIDE + 5), "overlaps the dnwell's left edge by 1.025 um inside it "
+                                                 "(at least 1.03 um, nwell.6)", 1),
+    (_moved("left", WELL[0]), "is not under the VNW n-well ring", 1),        # on the n-well's outer edge
+    (_moved("left", WELL[0] - 200), "is not under the VNW n-well ring", 3),  # beyond it, with the ends of two more
+    (_moved("top", WELL_INNER[3]), "is not under the VNW n-well ring", 1),   # on the n-well's inner edge
+    (_moved("top", WELL_INNER[3] - 5), "is not under the VNW n-well ring", 1),  # inside the n-well's hole
 ])
-def test_dnwell_edge_under_the_nwell_ring(tmp_path, capsys, dnwell, good):
+def test_dnwell_edge_under_the_nwell_ring(tmp_path, capsys, dnwell, says, lines):
     status, out = run(write_case(tmp_path, dnwell=dnwell, listed_dnwell=dnwell), capsys)
-    if good:
+    if says is None:
         assert status == 0, out
     else:
         assert status == 1
-        assert f"FAIL {NAME} dnwell: dnwell edge" in out
-        assert "is not under the VNW n-well ring" in out
+        assert f"FAIL {NAME} dnwell: " in out
+        assert says in out
+    assert len(failures(out)) == lines
+    assert all(line.startswith(f"FAIL {NAME} dnwell: ") for line in failures(out))
 
 
 def test_listed_dnwell_that_is_not_drawn_fails(tmp_path, capsys):
     status, out = run(write_case(tmp_path, dnwell=None), capsys)
     assert status == 1
-    assert f"FAIL {NAME} dnwell: the listed dnwell [600, 600, 5800, 4400] is not drawn" in out
+    assert f"FAIL {NAME} dnwell: the listed dnwell {list(DNWELL)} is not drawn" in out
 
 
 def test_dnwell_drawn_but_listed_as_none_fails(tmp_path, capsys):
@@ -232,13 +319,13 @@ def test_dnwell_drawn_but_listed_as_none_fails(tmp_path, capsys):
 
 
 def test_dnwell_other_than_listed_fails(tmp_path, capsys):
-    status, out = run(write_case(tmp_path, dnwell=(600, 600, 5805, 4400)), capsys)
+    status, out = run(write_case(tmp_path, dnwell=_moved("right", DNWELL[2] + 5)), capsys)
     assert status == 1
-    assert "not the listed [600, 600, 5800, 4400]" in out
+    assert f"not the listed {list(DNWELL)}" in out
 
 
 def test_dnwell_of_two_boxes_fails(tmp_path, capsys):
-    status, out = run(write_case(tmp_path, cuts=[("dnwell", (3000, 0, 3005, 5000))]), capsys)
+    status, out = run(write_case(tmp_path, cuts=[("dnwell", (3000, DNWELL[1], 3005, DNWELL[3]))]), capsys)
     assert status == 1
     assert f"FAIL {NAME} dnwell: dnwell is 2 polygons, not one box" in out
 
@@ -364,3 +451,341 @@ def test_real_guard_ring(tmp_path, capsys):
     status, out = run(tmp_path, capsys, names=(cell.name,))
     assert status == 1
     assert f"FAIL {cell.name} VSUB met1: not one closed loop" in out
+
+
+# cells of the sweep, edited in their built GDS
+ISSUE_CELL = GuardRing(REFERENCE_PAIR, width=0.41)
+MIRROR_CELL = GuardRing(CascodeMirror("pfet_01v8", 2.0, 1.0, 0.5, 8, ratio=2, dummies=2))
+
+
+@pytest.fixture(scope="module")
+def built(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("built")
+    for cell in (ISSUE_CELL, MIRROR_CELL):
+        cell.emit(folder)
+    return folder
+
+
+def copy_of(built, tmp_path):
+    return Path(shutil.copytree(built, tmp_path / "build"))
+
+
+def ring_of(cell, net, layer):
+    return next(r for r in cell.ring_list()["rings"] if (r["net"], r["layer"]) == (net, layer))
+
+
+def side_of(cell, net, side):
+    ring = ring_of(cell, net, "tap")
+    return sides(ring["outer"], ring["inner"])[side]
+
+
+def open_gds(folder, cell):
+    path = folder / "gds" / f"{cell.name}.gds"
+    layout = db.Layout()
+    layout.read(str(path))
+    return path, layout, layout.cell(cell.name)
+
+
+def move_cuts(folder, cell, contact, side, box, change):
+    """Redraw the cuts of one side of a ring at change(centres) along it, and return the old centres.
+
+    The cuts whose centres lie in box (in the top cell) are taken out, and cuts of the same size
+    are drawn at the new places in each row that there was.
+    """
+    path, layout, top = open_gds(folder, cell)
+    shapes = top.shapes(layout.layer(*tech.LAYERS[contact]))
+    found = [shape for shape in shapes.each() if db.Box(*box).contains(shape.bbox().center())]
+    assert found, f"no {contact} in the {side} side {box} of {cell.name}"
+    size = found[0].bbox().width()
+    rows = sorted({shape.bbox().center().y if along(side) else shape.bbox().center().x for shape in found})
+    centres = sorted({shape.bbox().center().x if along(side) else shape.bbox().center().y for shape in found})
+    for shape in found:
+        shapes.erase(shape)
+    for c in change(centres):
+        for r in rows:
+            x, y = (c, r) if along(side) else (r, c)
+            shapes.insert(db.Box(x - size // 2, y - size // 2, x + size // 2, y + size // 2))
+    layout.write(str(path))
+    return centres
+
+
+def test_issue_case_one_cut_of_each_left(built, tmp_path, capsys):
+    # the VSUB ring's left side cut down to one licon and one mcon, which DRC and LVS both pass
+    folder = copy_of(built, tmp_path)
+    box = side_of(ISSUE_CELL, "VSUB", "left")
+    start, stop = ends("left", box)
+    kept = {}
+    for contact in PITCHES:
+        centres = move_cuts(folder, ISSUE_CELL, contact, "left", box, lambda c: [c[len(c) // 2]])
+        kept[contact] = centres[len(centres) // 2]
+    status, out = run(folder, capsys, names=(ISSUE_CELL.name,))
+    assert status == 1
+    for contact, pitch in PITCHES.items():
+        gap = max(kept[contact] - start, stop - kept[contact])
+        assert (f"FAIL {ISSUE_CELL.name} VSUB {BANDS[contact]}: left side {um(gap)} without {contact} "
+                f"(at most {um(2 * pitch)})") in out
+    assert len(failures(out)) == 2
+
+
+@pytest.mark.parametrize("contact", ["licon", "mcon"])
+def test_side_stripped_of_every_cut_fails(built, tmp_path, capsys, contact):
+    folder = copy_of(built, tmp_path)
+    box = side_of(ISSUE_CELL, "VSUB", "left")
+    start, stop = ends("left", box)
+    move_cuts(folder, ISSUE_CELL, contact, "left", box, lambda c: [])
+    status, out = run(folder, capsys, names=(ISSUE_CELL.name,))
+    assert status == 1
+    assert (f"FAIL {ISSUE_CELL.name} VSUB {BANDS[contact]}: no {contact} on the left side "
+            f"({um(stop - start)} without one, at most {um(2 * PITCHES[contact])})") in out
+    assert len(failures(out)) == 1
+
+
+def gap_at(place, centres, start, stop, gap):
+    """Centres along a side with one stretch of exactly gap nm without a cut: at its start, middle or end."""
+    if place == "start":
+        at = start + gap
+        return [at] + [c for c in centres if c > at]
+    if place == "end":
+        at = stop - gap
+        return [c for c in centres if c < at] + [at]
+    before = centres[len(centres) // 2]
+    at = before + gap
+    return [c for c in centres if c <= before] + [at] + [c for c in centres if c > at]
+
+
+@pytest.mark.parametrize("contact", ["licon", "mcon"])
+@pytest.mark.parametrize("place,side", [("start", "bottom"), ("middle", "left"), ("end", "right"), ("end", "top")])
+@pytest.mark.parametrize("excess", [0, 5])
+def test_gap_just_past_two_pitches_fails(built, tmp_path, capsys, contact, place, side, excess):
+    folder = copy_of(built, tmp_path)
+    box = side_of(ISSUE_CELL, "VSUB", side)
+    start, stop = ends(side, box)
+    limit = 2 * PITCHES[contact]
+    move_cuts(folder, ISSUE_CELL, contact, side, box, lambda c: gap_at(place, c, start, stop, limit + excess))
+    status, out = run(folder, capsys, names=(ISSUE_CELL.name,))
+    if excess == 0:
+        assert status == 0, out
+    else:
+        assert status == 1
+        assert (f"FAIL {ISSUE_CELL.name} VSUB {BANDS[contact]}: {side} side {um(limit + excess)} without "
+                f"{contact} (at most {um(limit)})") in out
+        assert len(failures(out)) == 1
+
+
+def two_gaps(centres, start, first, second):
+    """Centres with a stretch of `first` nm without a cut, then one of `second` nm.
+
+    The first stretch runs from start, or with a start of None from a cut a third of the way along.
+    """
+    if start is None:
+        before = centres[len(centres) // 3]
+        keep = [c for c in centres if c <= before]
+        a = before + first
+    else:
+        keep, a = [], start + first
+    b = a + second
+    return keep + [a, b] + [c for c in centres if c > b]
+
+
+# stretches in pitches, the first one from the side's start or from a cut in the middle
+@pytest.mark.parametrize("contact", ["licon", "mcon"])
+@pytest.mark.parametrize("from_start,first,second", [
+    (False, 3, 5), (False, 5, 3),        # both too long
+    (False, 2, 3), (False, 3, 2),        # one too long
+    (True, 4, 3), (True, 3, 4),          # the side's start against the middle
+])
+def test_longest_stretch_is_named(built, tmp_path, capsys, contact, from_start, first, second):
+    folder = copy_of(built, tmp_path)
+    box = side_of(ISSUE_CELL, "VNW", "top")
+    start, stop = ends("top", box)
+    pitch = PITCHES[contact]
+    move_cuts(folder, ISSUE_CELL, contact, "top", box,
+              lambda c: two_gaps(c, start if from_start else None, first * pitch, second * pitch))
+    status, out = run(folder, capsys, names=(ISSUE_CELL.name,))
+    assert status == 1
+    longest = max(first, second) * pitch
+    assert (f"FAIL {ISSUE_CELL.name} VNW {BANDS[contact]}: top side {um(longest)} without {contact} "
+            f"(at most {um(2 * pitch)})") in out
+    assert len(failures(out)) == 1
+
+
+# deep n-well
+EDGE = {"left": 0, "bottom": 1, "right": 2, "top": 3}
+
+
+def set_dnwell(folder, cell, dnwell):
+    """Draw the cell's deep n-well as dnwell and list it so."""
+    path, layout, top = open_gds(folder, cell)
+    shapes = top.shapes(layout.layer(*tech.LAYERS["dnwell"]))
+    shapes.clear()
+    shapes.insert(db.Box(*dnwell))
+    layout.write(str(path))
+    list_path = folder / "rings" / f"{cell.name}.json"
+    ring_list = json.loads(list_path.read_text())
+    ring_list["dnwell"] = list(dnwell)
+    list_path.write_text(json.dumps(ring_list))
+
+
+def cut_nwell(folder, cell, box):
+    path, layout, top = open_gds(folder, cell)
+    shapes = top.shapes(layout.layer(*tech.LAYERS["nwell"]))
+    region = db.Region(shapes) - db.Region(db.Box(*box))
+    shapes.clear()
+    shapes.insert(region)
+    layout.write(str(path))
+
+
+def at_limit(cell, side, where):
+    """The cell's deep n-well with one edge placed where the n-well band overlaps it by exactly the kit's rule."""
+    ring = ring_of(cell, "VNW", "nwell")
+    k = EDGE[side]
+    sign = -1 if side in ("left", "bottom") else 1
+    if where == "inside":
+        edge = ring["inner"][k] + sign * INSIDE
+    else:
+        edge = ring["outer"][k] - sign * OUTSIDE
+    dnwell = list(cell.ring_list()["dnwell"])
+    dnwell[k] = edge
+    return tuple(dnwell)
+
+
+def trim(cell, side, where, depth=5, half=None):
+    """depth nm of the n-well band along one side, at its inner or its outer edge, corners left whole.
+
+    half: 0 or 1 for the first or the second half of the side only.
+    """
+    ring = ring_of(cell, "VNW", "nwell")
+    outer, inner = ring["outer"], ring["inner"]
+    k = EDGE[side]
+    edge = inner[k] if where == "inside" else outer[k]
+    inward = (side in ("left", "bottom")) == (where == "outside")
+    a, b = (edge, edge + depth) if inward else (edge - depth, edge)
+    start, stop = (inner[1], inner[3]) if side in ("left", "right") else (inner[0], inner[2])
+    if half is not None:
+        middle = (start + stop) // 2
+        start, stop = (start, middle) if half == 0 else (middle, stop)
+    return (a, start, b, stop) if side in ("left", "right") else (start, a, stop, b)
+
+
+@pytest.mark.parametrize("side", ["left", "bottom", "right", "top"])
+@pytest.mark.parametrize("where", ["inside", "outside"])
+@pytest.mark.parametrize("fault", [None, "dnwell moved", "nwell trimmed"])
+def test_dnwell_overlap_just_short_fails(built, tmp_path, capsys, side, where, fault):
+    folder = copy_of(built, tmp_path)
+    dnwell = list(at_limit(ISSUE_CELL, side, where))
+    if fault == "dnwell moved":
+        shift = 5 if (side in ("left", "bottom")) == (where == "inside") else -5
+        dnwell[EDGE[side]] += shift
+    set_dnwell(folder, ISSUE_CELL, tuple(dnwell))
+    if fault == "nwell trimmed":
+        cut_nwell(folder, ISSUE_CELL, trim(ISSUE_CELL, side, where))
+    status, out = run(folder, capsys, names=(ISSUE_CELL.name,))
+    if fault is None:
+        assert status == 0, out
+        return
+    limit, rule = (INSIDE, "nwell.6") if where == "inside" else (OUTSIDE, "nwell.5a")
+    assert status == 1
+    assert (f"FAIL {ISSUE_CELL.name} dnwell: the VNW n-well ring overlaps the dnwell's {side} edge by "
+            f"{um(limit - 5)} {where} it (at least {um(limit)}, {rule})") in out
+    assert len(failures(out)) == 1
+
+
+def inner_nwell(folder, cell):
+    """The largest n-well of the cell's GDS that lies inside its n-well band's hole."""
+    path, layout, top = open_gds(folder, cell)
+    ring = ring_of(cell, "VNW", "nwell")
+    region = db.Region(top.begin_shapes_rec(layout.layer(*tech.LAYERS["nwell"]))).merged()
+    inside = region & db.Region(db.Box(*ring["inner"]))
+    return max(inside.each(), key=lambda p: p.area()).bbox()
+
+
+def test_dnwell_edge_under_the_inner_cells_nwell_fails(built, tmp_path, capsys):
+    # the right edge moved in under the pfet mirror's own n-well, with the kit's overlaps on both sides of it
+    folder = copy_of(built, tmp_path)
+    well = inner_nwell(folder, MIRROR_CELL)
+    dnwell = list(MIRROR_CELL.ring_list()["dnwell"])
+    dnwell[2] = well.right - OUTSIDE
+    assert dnwell[2] - INSIDE >= well.left
+    set_dnwell(folder, MIRROR_CELL, tuple(dnwell))
+    status, out = run(folder, capsys, names=(MIRROR_CELL.name,))
+    assert status == 1
+    # the part of the edge in the band's hole
+    hole = ring_of(MIRROR_CELL, "VNW", "nwell")["inner"]
+    edge = db.Box(dnwell[2], hole[1], dnwell[2], hole[3])
+    assert f"FAIL {MIRROR_CELL.name} dnwell: dnwell edge {edge} is not under the VNW n-well ring" in out
+    assert len(failures(out)) == 1
+
+
+def test_dnwell_edge_under_an_extra_nwell_fails(built, tmp_path, capsys):
+    # the left edge moved 5 nm out of the band, with n-well added under it that joins the band
+    folder = copy_of(built, tmp_path)
+    ring = ring_of(ISSUE_CELL, "VNW", "nwell")
+    dnwell = list(ISSUE_CELL.ring_list()["dnwell"])
+    dnwell[0] = ring["outer"][0] - 5
+    set_dnwell(folder, ISSUE_CELL, tuple(dnwell))
+    path, layout, top = open_gds(folder, ISSUE_CELL)
+    top.shapes(layout.layer(*tech.LAYERS["nwell"])).insert(
+        db.Box(dnwell[0] - OUTSIDE, dnwell[1] - OUTSIDE, ring["outer"][0], dnwell[3] + OUTSIDE))
+    layout.write(str(path))
+    status, out = run(folder, capsys, names=(ISSUE_CELL.name,))
+    assert status == 1
+    edge = db.Box(dnwell[0], dnwell[1], dnwell[0], dnwell[3])
+    assert f"FAIL {ISSUE_CELL.name} dnwell: dnwell edge {edge} is not under the VNW n-well ring" in out
+
+
+@pytest.mark.parametrize("where", ["inside", "outside"])
+@pytest.mark.parametrize("depths", [(5, 10), (10, 5)])
+def test_least_overlap_along_an_edge_is_named(built, tmp_path, capsys, where, depths):
+    folder = copy_of(built, tmp_path)
+    set_dnwell(folder, ISSUE_CELL, at_limit(ISSUE_CELL, "left", where))
+    for half, depth in enumerate(depths):
+        cut_nwell(folder, ISSUE_CELL, trim(ISSUE_CELL, "left", where, depth, half))
+    status, out = run(folder, capsys, names=(ISSUE_CELL.name,))
+    limit, rule = (INSIDE, "nwell.6") if where == "inside" else (OUTSIDE, "nwell.5a")
+    assert status == 1
+    assert (f"FAIL {ISSUE_CELL.name} dnwell: the VNW n-well ring overlaps the dnwell's left edge by "
+            f"{um(limit - 10)} {where} it (at least {um(limit)}, {rule})") in out
+    assert len(failures(out)) == 1
+
+
+CORNERS = {"bottom left": ("left", "bottom"), "bottom right": ("right", "bottom"),
+           "top left": ("left", "top"), "top right": ("right", "top")}
+
+
+def corner_notches(cell, corner, across, along):
+    """Two slivers out of the n-well band's outer corner.
+
+    One is `across` nm deep from the band's vertical edge, the other `along` nm from its horizontal one.
+    """
+    outer = ring_of(cell, "VNW", "nwell")["outer"]
+    vertical, horizontal = CORNERS[corner]
+    x = outer[EDGE[vertical]]
+    y = outer[EDGE[horizontal]]
+    sx = 1 if vertical == "left" else -1
+    sy = 1 if horizontal == "bottom" else -1
+
+    def box(x0, y0, x1, y1):
+        return (min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1))
+
+    return [box(x, y, x + sx * across, y + sy * 100), box(x, y, x + sx * 100, y + sy * along)]
+
+
+@pytest.mark.parametrize("corner", list(CORNERS))
+@pytest.mark.parametrize("across,along", [(0, 0), (5, 0), (0, 5), (5, 10), (10, 5)])
+def test_dnwell_corner_just_short_fails(built, tmp_path, capsys, corner, across, along):
+    folder = copy_of(built, tmp_path)
+    vertical, horizontal = CORNERS[corner]
+    dnwell = list(at_limit(ISSUE_CELL, vertical, "outside"))
+    dnwell[EDGE[horizontal]] = at_limit(ISSUE_CELL, horizontal, "outside")[EDGE[horizontal]]
+    set_dnwell(folder, ISSUE_CELL, tuple(dnwell))
+    for notch in corner_notches(ISSUE_CELL, corner, across, along):
+        if notch[0] < notch[2] and notch[1] < notch[3]:
+            cut_nwell(folder, ISSUE_CELL, notch)
+    status, out = run(folder, capsys, names=(ISSUE_CELL.name,))
+    if not across and not along:
+        assert status == 0, out
+        return
+    assert status == 1
+    assert (f"FAIL {ISSUE_CELL.name} dnwell: the VNW n-well ring overlaps the dnwell's {corner} corner by "
+            f"{um(OUTSIDE - max(across, along))} outside it (at least {um(OUTSIDE)}, nwell.5a)") in out
+    assert len(failures(out)) == 1
