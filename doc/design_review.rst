@@ -264,3 +264,94 @@ A second review, filed as an issue, probed the ngspice runner, the CEC check and
      - An item of ``cec_transfer check`` compares equation (3)'s poles and zero with ngspice's pole-zero listing at Rs/Ri = 100 (0.25 % to 0.45 % off) within 1 %, and the check prints equation (3)'s error at the nominal ratio, not judged.
      - The ``equation (3)`` items of ``python -m analysis.cec_transfer check`` and ``test_equation_3_item_limits``.
      - Fixed.
+
+Third round of the plan's design review
+---------------------------------------
+
+With the OTA, the switches and the clock generator built at schematic level, the plan for the whole sampler went to one reviewer, and the plan's design review document keeps those findings as its third round. Its layout review and its mutation probe of the measurement code handed over repairs, not plan faults. The layout repairs are in the next table, and the measurement repairs are not made yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 30 6 25 18 18
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix in the plan
+     - Test or run
+     - Status
+   * - 17
+     - One 33-period transient of the whole sampler takes about 195 s of one core on the schematic, so the spec table's 81 transients take about 39 minutes on 8 cores and over 2 hours on 2 cores before any parasitics.
+     - high
+     - A ceiling of 150 s of one core per extracted short-form transient, measured at schematic level and after extraction in the CI budget document. Capacitance-only extraction. The network bench leaves CI once the sampler's SFDR transients carry the stress rows.
+     - The CI budget document and CI's wall time on a clean clone.
+     - Not built yet. The whole sampler's benches come next.
+   * - 18
+     - The drawn primitives of the schematic-level blocks already cover 44,801 um2, and the arrays reach only 0.31 to 0.79 fF/um2 against the 60,000 um2 of the area row on the bounding box.
+     - high
+     - Denser arrays where the ratio precision allows, the VPW decoupling as a MOS capacitor, and an area estimate with rings, halos and routing before any block layout, with a target of 50,000 um2.
+     - ``make area``, then the sampler's ``area_um2``.
+     - Not built yet. Note that the outline margins of the layout repairs below add 2.9 um around every deep n-well cell and 1.0 um on each side of a MIM array along x, which the estimate must count.
+   * - 19
+     - The noise budget left out the hold-phase switches (about 70 uVrms), so ss_hot comes to about 246 uVrms, and 256 uVrms with the nulling resistors' full noise.
+     - medium
+     - The ``noise`` bench runs .noise through the real hold switches, and the design target is 225 uVrms at every corner.
+     - The ``noise`` bench at three corners and ``make noise-check``.
+     - Not built yet.
+   * - 20
+     - The output short and the first-stage short read 100.6 kOhm at ss, -40 C, 1.62 V, and the OTA's SC switches were never run there.
+     - medium
+     - An own row holds both shorts under 2 kOhm at every corner and at that crossing, with a gate drive that works at mid-supply.
+     - The shorts' own row and the crossing run of the switches bench.
+     - Not built yet.
+   * - 21
+     - ``psrr_mc`` and ``sfdr_mc`` sampled mismatch at tt, where a symmetric circuit's differential PSRR shows only numerical scatter, so those rows could not fail.
+     - medium
+     - The locked limits run both sampled rows at ss_hot.
+     - ``signoff/sampler.limits.toml``, copied in from the lock, and ``signoff lock``.
+     - Fixed in the limits. ``signoff lock`` passes with the new copy. Both rows are still pending, because their benches are not built.
+
+Layout repairs before block layout
+----------------------------------
+
+The layout review of the third round found that cells which pass sign-off alone fail DRC side by side, that our two layout checks passed three kinds of broken layout, and that a random draw of 100 cells over all eight primitives (seed 20261225) left one DRC failure. Each repair is held by a test or a cell of the primitive sweep. Figures come from ``signoff run signoff/primitives.toml`` of 2026-12-23 (the primitives document, sections on outlines and abutment, the rings check and the shields check).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 30 25 18 18
+
+   * - No.
+     - Failing case
+     - Fix
+     - Test or run
+     - Status
+   * - 1
+     - Two copies of ``guard_dnw_w0p41_pair_nfet_01v8_w4_l1_f8_d1_r2`` side by side with ``mos_pfet_01v8_w4_l1_f16_d2_r2`` failed DRC: KLayout's dnwell.2, nwell.2a and difftap.3 (1, 2 and 1 markers) and Magic's dnwell.3, nwell.7, nwell.2a, diff/tap.3 and diff/tap.10 (1, 9, 3, 175 and 210). Every tap ring sat 0.125 um inside its outline, and the deep n-well 1.585 um or 1.675 um.
+     - Every layer keeps half its spacing inside the outline (taps 0.135 um, metals half the wide-metal spacing), a deep n-well 4.5 um, and wells and implants lie on the outline or a whole spacing in. The outline is the GDS's prBoundary and the LEF's size.
+     - The 34 abutment cells of the primitive sweep through sign-off's DRC and LVS, and ``tests/test_outline.py`` (every swept cell's margins, the halo, the review's case, and a well or implant 5 nm off the outline or short of a whole spacing).
+     - Fixed. All 92 cells pass DRC. On the old outlines 31 tap tests, 3 halo tests and the review's case fail.
+   * - 2
+     - ``DiffPair("pfet_01v8", 8.645, 14.475, 24, dummies=1, rows=2)`` failed ct.2 (KLayout, 2 markers) and mcon.2 (Magic, 4 markers) at both row ends, where the last mcon of the tap strip between the rows stood 0.185 um from the ring's.
+     - The strip's mcon keep 0.07 um from its ends. The condition on the sizes (the strip's row of cuts leaving under 20 nm over the 0.36 um pitch) hit about one multi-row size in eighteen.
+     - The cell in the sweep, and ``test_every_cut_keeps_its_spacing`` over the sweep and seven sizes that met the condition, which fail on the old drawing.
+     - Fixed. The cell passes DRC, LVS and LEF.
+   * - 3
+     - The VSUB ring's 28.98 um left side of ``guard_dnw_w0p41_pair_nfet_01v8_w4_l1_f8_d1_r2``, cut down to one licon and one mcon, passed the rings check, DRC and LVS.
+     - The rings check fails a side of a tap ring with a stretch of more than two contact pitches without a licon or mcon centre.
+     - ``test_issue_case_one_cut_of_each_left``, ``test_gap_just_past_two_pitches_fails`` and ``test_longest_stretch_is_named`` in ``tests/test_rings.py``.
+     - Fixed. Sign-off's DRC still passes the case, so our check alone catches it.
+   * - 4
+     - A deep n-well that its n-well band overlaps by less than the kit's rule, and a deep n-well edge under some other n-well than its own band.
+     - The rings check holds the listed band's overlap of every edge and outer corner at 1.03 um inside and 0.4 um outside.
+     - ``test_dnwell_overlap_just_short_fails``, ``test_dnwell_corner_just_short_fails`` and ``test_dnwell_edge_under_the_inner_cells_nwell_fails``.
+     - Fixed. Our check catches every case. Sign-off's DRC catches the inside overlap in both decks, the outside overlap in Magic's alone, and misses an edge under an extra n-well joined to the band.
+   * - 5
+     - A via2 under a met3 signal, a SHIELD end label changed to SIG, and a met3 jumper just before the route's start passed the shields check. Only sign-off's extraction caught the short.
+     - The shields check traces the route's nets over li to met5 and their cuts, and fails on any cut or metal that joins the signal to a shield or a plane and on an end label that is not on its own wire.
+     - ``test_a_via2_under_the_signal_joining_it_to_the_plane_fails``, ``test_a_shield_end_label_changed_to_the_signal_fails`` and ``test_a_met3_jumper_before_the_start_joining_the_signal_to_a_shield_fails`` in ``tests/test_shields.py``, with close cases.
+     - Fixed. 27 of the new tests fail on the old check.
+   * - 6
+     - The locked files changed: the sampled rows run at ss_hot, the pending list lost the primitive rows that are done, and ``primitives:lvs:route_*`` became a 'tool:' row.
+     - The locked files are copied in.
+     - ``signoff lock``.
+     - Fixed. ``signoff lock`` passes. The route pairs of the abutment cells carry their own 'tool:' row, ``primitives:lvs:abut_*_route_*``, because sign-off's LVS refuses a cell without a device.

@@ -61,6 +61,15 @@ def region(cell, layer):
     return shapes.merged()
 
 
+def largest_gap(band, along_x, centres):
+    """The longest stretch of a box along its axis, from both of its ends, with no cut centre in it (nm),
+    and the count of cut centres in the box."""
+    start, stop = (band.left, band.right) if along_x else (band.bottom, band.top)
+    inside = sorted(x if along_x else y for x, y in centres if band.contains(db.Point(x, y)))
+    marks = [start] + inside + [stop]
+    return max(b - a for a, b in zip(marks, marks[1:])), len(inside)
+
+
 def swept(kind):
     """Names of the swept cells of one primitive class."""
     from odegen.sweep import CELLS

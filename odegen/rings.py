@@ -15,7 +15,7 @@ import klayout.db as db
 
 from odegen import layoutcheck, tech
 from odegen.fingers import LICON_PITCH, MCON_PITCH
-from odegen.layoutcheck import box, count, read_json, region, run, swept
+from odegen.layoutcheck import box, count, largest_gap, read_json, region, run, swept
 
 RING_LAYERS = ("tap", "li", "met1", "nwell")
 TAP_LAYERS = ("tap", "li", "met1")
@@ -116,15 +116,6 @@ def loop_problem(region, outer, inner):
 
 def _um(value_nm):
     return f"{value_nm / 1000:g} um"
-
-
-def largest_gap(side, along_x, centres):
-    """The longest stretch of a side, along it and from both of its ends, with no cut centre in it (nm),
-    and the count of cut centres on the side."""
-    start, stop = (side.left, side.right) if along_x else (side.bottom, side.top)
-    inside = sorted(x if along_x else y for x, y in centres if side.contains(db.Point(x, y)))
-    marks = [start] + inside + [stop]
-    return max(b - a for a, b in zip(marks, marks[1:])), len(inside)
 
 
 def contact_problems(cell, contact, limit, outer, inner):

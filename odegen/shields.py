@@ -15,7 +15,7 @@ from pathlib import Path
 import klayout.db as db
 
 from odegen import layoutcheck, tech
-from odegen.layoutcheck import box, count, read_json, region, run, swept
+from odegen.layoutcheck import box, count, largest_gap, read_json, region, run, swept
 
 ROUTE_LAYERS = ("met1", "met2", "met3", "met4")
 PLANE_LAYERS = ("li", "met1", "met2", "met3", "met4", "met5")
@@ -265,14 +265,6 @@ def stretch(route, k, side):
     return band, a[1] == b[1]
 
 
-def largest_gap(band, along_x, centres):
-    """The longest stretch of band, along its axis, with no cut centre in it, in nm."""
-    start, stop = (band.left, band.right) if along_x else (band.bottom, band.top)
-    inside = sorted(x if along_x else y for x, y in centres if band.contains(db.Point(x, y)))
-    marks = [start] + inside + [stop]
-    return max(b - a for a, b in zip(marks, marks[1:]))
-
-
 def cut_problems(route, cell):
     problems = []
     for plane in route["planes"]:
@@ -280,7 +272,7 @@ def cut_problems(route, cell):
         centres = [(p.bbox().center().x, p.bbox().center().y) for p in cuts.each()]
         for (k, side) in sorted(route["shields"]):
             band, along_x = stretch(route, k, side)
-            gap = largest_gap(band, along_x, centres)
+            gap, _ = largest_gap(band, along_x, centres)
             if gap > route["via_pitch"]:
                 problems.append(f"segment {k} {side} shield: {_um(gap)} without a {plane['cut']} to the "
                                 f"{plane['layer']} plane (at most {_um(route['via_pitch'])})")

@@ -15,7 +15,7 @@ Every block is drawn from our own primitives in `odegen`. A primitive is a froze
 | `GuardRing` | any of the cells above in closed tap rings, in deep n-well (VPW, VNW and VSUB rings) or not (VSUB, and VNW around an n-well cell), the cell's body tied to the ring that holds it | the cell's own pins, and each ring on met1 |
 | `ShieldedRoute` | a signal wire along a Manhattan path on met1 to met4 between two shield wires, over a plane (and optionally under one), stitched by cuts | the signal's two ends on its layer, the shield net |
 
-Any value that the kit or the library does not allow raises `DesignError` before anything is drawn. doc/primitives.md describes the layouts and their measured figures.
+Any value that the kit or the library does not allow raises `DesignError` before anything is drawn. Every cell's outline (the prBoundary of its GDS and the size of its LEF) keeps each layer half its spacing inside, and a deep n-well 4.5 um, so any two cells placed outline to outline are clean. `Abutment` places cells that way, and the sweep holds two cells of every kind side by side and stacked for sign-off's DRC. doc/primitives.md describes the layouts and their measured figures.
 
 The sampler's blocks are built from the primitives through a small block base that checks each netlist. Three exist so far, at schematic level only: the two-stage OTA `odegen.blocks.ota.Ota` (doc/ota.md), the switches of the sampling network in `odegen.blocks.switches` (doc/switches.md), and the non-overlapping clock generator `odegen.blocks.clocks.ClockGenerator` with its logic gates (doc/clocks.md).
 
@@ -28,7 +28,7 @@ On a fresh machine with the kit under `PDK_ROOT` and the EDA tools on `PATH`:
     make          # builds the SPICE, GDS and LEF of every cell in the sweep (build/)
     make check    # unit tests, then sign-off of the primitive sweep and of the sampler
 
-`make` creates a Python environment in `.venv` from the pinned `requirements.txt` (klayout for geometry, lcapy, numpy and matplotlib for the analysis, pytest). Before the sign-off, `make check` runs our own layout checks, `make rings` (every guard ring one closed, contacted loop) and `make shields` (every shielded route whole over its plane), and the CEC transfer check against ngspice (`make cec-check`, seconds). `make picture` redraws the guard-ring picture of the primitives document. `make crossing-switches` and `make crossing-clocks` run the switches and the clock generator at the crossing corners, outside CI. `make study` runs the sampling-network study (about 6 minutes on 5 cores) and redraws its plots. `make lef` copies freshly built LEFs over the committed ones in `lef/` after a layout change. `.ci/run` installs what is missing and calls `make check`.
+`make` creates a Python environment in `.venv` from the pinned `requirements.txt` (klayout for geometry, lcapy, numpy and matplotlib for the analysis, pytest). Before the sign-off, `make check` runs our own layout checks, `make rings` (every guard ring one closed loop with contacts all along each side, round a deep n-well it overlaps by the kit's rules) and `make shields` (every shielded route whole over its plane, its signal joined to no shield or plane, and each end label on its own wire), and the CEC transfer check against ngspice (`make cec-check`, seconds). `make picture` redraws the guard-ring picture of the primitives document. `make crossing-switches` and `make crossing-clocks` run the switches and the clock generator at the crossing corners, outside CI. `make study` runs the sampling-network study (about 6 minutes on 5 cores) and redraws its plots. `make lef` copies freshly built LEFs over the committed ones in `lef/` after a layout change. `.ci/run` installs what is missing and calls `make check`.
 
 ## Sign-off
 
@@ -36,7 +36,7 @@ The project needs the machine's `signoff` command. It runs the kit's DRC decks, 
 
 | Configuration | What it judges |
 |---|---|
-| `signoff/primitives.toml` | every swept primitive cell (drc, lvs, pex, lef, committed LEFs against rebuilt ones), the `pair`, `mirror` and `pnp` benches, the two mirror faults, and the ring and shield faults that our own checks must catch |
+| `signoff/primitives.toml` | every swept primitive cell and the abutment cells (drc, lvs, pex, lef, committed LEFs against rebuilt ones), the `pair`, `mirror` and `pnp` benches, the two mirror faults, and the ring and shield faults that our own checks must catch |
 | `signoff/sampler.toml` | the sample-and-hold's parts at schematic level: the OTA with its `ota` bench (doc/ota.md), the sampling network's switches with the `network` and `switches` benches (doc/switches.md), and the clock generator with its `clocks` bench (doc/clocks.md) |
 
 The specification's limits are in the locked `signoff/*.limits.toml` files, which are never edited here.

@@ -2,6 +2,46 @@
 
 Every primitive is a frozen dataclass in `odegen`. It checks its parameters when it is made and raises `DesignError` for any value that the kit or the library does not allow, so no geometry exists for a bad object. `emit(out)` then writes `out/spice/NAME.spice`, `out/gds/NAME.gds` and `out/lef/NAME.lef` from the same object. The cell name carries every parameter, for example `pair_nfet_01v8_w4_l1_f8_d1_r2` is a pair of nfet_01v8 devices with 4 um by 1 um fingers, 8 fingers per device, one dummy at each row end and two rows.
 
+## Outlines and abutment
+
+Blocks place our cells side by side, so every cell must be clean beside any other. The outline of a cell (the prBoundary shape on 235/4 in its GDS, and the SIZE of its LEF) is the bounding box of its shapes, each grown by its layer's margin in `tech.OUTLINE_MARGIN`. A layer keeps half its own spacing rule inside the outline, so two cells placed outline to outline keep the whole spacing between them. Where a rule spaces a layer from one that may lie on a neighbour's outline, the layer keeps the whole rule.
+
+| Layer | Margin (um) | Reason |
+|---|---|---|
+| tap | 0.135 | half of difftap.3 (0.27), and over diff/tap.11 (0.13) to a neighbour's n-well |
+| diff | 0.34 | n+ diffusion to a neighbour's n-well (difftap.9) |
+| poly, npc, li, cuts | half their spacing | |
+| met1, met2 | 0.14 | half the spacing of metal wider than 3 um (m1.3ab, m2.3ab) |
+| met3, met4 | 0.2 | half the wide-metal spacing (m3.3cd, m4.5ab) |
+| met5 | 0.8 | half of m5.2 |
+| capm | 1.14 | Magic's 1.34 um from capm to another plate's met3, less a neighbour's met3 margin (KLayout's capm.2b_a gives the same) |
+| dnwell | 4.5 | deep n-well to a neighbour's n-well (nwell.7); two such cells then stand 9 um apart against the 6.3 um of dnwell.3 |
+
+Wells and implants lie either on the outline, where they merge with a neighbour's, or a whole spacing inside it (n-well 1.27 um, nsdm, psdm and lvtn 0.38 um). The implant of a cell's outer tap ring therefore reaches the outline: a p+ ring's tap, li and met1 share its edge and stand 0.14 um inside, and an n+ ring's implant meets the n-well's edge, which is the outline of a pfet cell. `emit()` raises `DesignError` for a well or implant that ends between the outline and a whole spacing inside it, naming the layer and the side. A `GuardRing` places its rings around its inner cell's bounding box, not its outline, so wrapping costs no more area than before.
+
+Two cells side by side therefore keep at least 0.28 um between their taps, their metals at the wide-metal spacing, and a deep n-well 4.5 um from any n-well of the other cell. Two pfet cells share an n-well where they meet, so their bodies join. A block that places two n-well cells with different bodies side by side must keep them 1.27 um apart. Taps in the substrate are one net in any case.
+
+The margins cost area in three places. A deep n-well cell's outline grows by 2.9 um on each side, because its VSUB ring stood only 1.46 um to 1.55 um outside the deep n-well (`guard_dnw_w0p41_pair_nfet_01v8_w4_l1_f8_d1_r2` went from 31.59 um by 30.05 um to 37.45 um by 35.91 um). A MIM array grows by 1.0 um on each side along x, where its plates stood 0.14 um inside, and by 0.2 um along y. The other cells grow by at most 0.2 um on a side, but for a route with a met5 plane, whose outline keeps the plane 0.8 um in.
+
+### Abutment cells
+
+`Abutment(cells, along)` places two to four cells of ours outline to outline along x or y, with their outlines' lower (along x) or left (along y) edges in line, and flattens their drawings into one cell. Its netlist instantiates each cell with its ports renamed by its place (`D_1`, `B_2`). Every tap in the substrate becomes the one port VSUB, and two pfet cells whose n-wells meet share the first one's body. The sweep holds, for each of the eight primitives, two different cells side by side and stacked, in both orders (32 cells), the case below, and a pfet row stacked under a pfet mirror in deep n-well. So sign-off's DRC judges abutment on every run, and LVS holds the joins that the placement makes. A unit test holds that no metal or cut of one cell touches another cell's, so the placement joins no nets of the cells' own.
+
+The case that showed the problem is `abut_x_guard_dnw_w0p41_pair_nfet_01v8_w4_l1_f8_d1_r2_guard_dnw_w0p41_pair_nfet_01v8_w4_l1_f8_d1_r2_mos_pfet_01v8_w4_l1_f16_d2_r2`, two copies of the pair in deep n-well with a pfet row beside them. With the outlines as they were (the bounding box of the shapes), sign-off's DRC gave these markers (`signoff run --only drc,lvs` on a scratch configuration of that cell, built from the same `Abutment` on the older primitives). LVS matched.
+
+| Deck | Rule | Markers |
+|---|---|---|
+| KLayout | dnwell.2 (deep n-well spacing, 6.3 um) | 1 |
+| KLayout | nwell.2a (n-well spacing, 1.27 um) | 2 |
+| KLayout | difftap.3 (0.27 um) | 1 |
+| Magic | dnwell.3 | 1 |
+| Magic | nwell.7 (deep n-well to n-well, 4.5 um) | 9 |
+| Magic | nwell.2a | 3 |
+| Magic | diff/tap.3 | 175 |
+| Magic | diff/tap.10 (n-well overlap of n-tap) | 210 |
+
+With the outline margins the same cell, and every other cell of the sweep, passes DRC (`signoff run signoff/primitives.toml`, 92 cells, run for the layout repairs of 2026-12-23). A first version of the margins, with half the narrow-metal spacing for met1 and met2, failed the route pairs on m1.3ab and Magic's met1.3a and met1.3b, because a route's met1 plane is wider than 3 um. The margins now use the wide-metal spacing.
+
 ## Transistor row (`Mosfet`)
 
 | Parameter | Allowed values |
@@ -352,16 +392,16 @@ The picture is made by `make picture`, which runs `python -m odegen.picture buil
 | capm | 89/44 | pink | sparse dots |
 | met4 | 71/20 | olive | light left hatch |
 
-The sweep holds six wrapped cells, three in deep n-well and three without. The outline is the cell's bounding box, implants included, and the areas are the `CELL.area_um2` figures of `signoff run signoff/primitives.toml` of 2026-12-22 that first ran the ring fault (SIGNOFF PASS). A 0.5 um ring set in deep n-well roughly doubles a small cell's area, because the n-well band alone is 1.43 um wide and every ring keeps 0.65 um to the next.
+The sweep holds six wrapped cells, three in deep n-well and three without. The outline keeps 4.5 um around a deep n-well (see Outlines and abutment), and the areas are the `CELL.area_um2` figures of `signoff run signoff/primitives.toml` of 2026-12-23, run for the layout repairs (SIGNOFF OPEN on the routes' LVS rows only). A ring set in deep n-well about triples a small cell's area, because the n-well band alone is 1.43 um wide, every ring keeps 0.65 um to the next, and the halo adds 2.9 um on each side.
 
 | Cell | Rings, inside out | Ring width (um) | Outline (um) | Area (um2) | Inner cell's area (um2) |
 |---|---|---|---|---|---|
-| `guard_dnw_w0p41_pair_nfet_01v8_w4_l1_f8_d1_r2` | VPW, VNW, VSUB | 0.41 | 31.59 x 30.05 | 949.3 | 490.9 |
-| `guard_dnw_w0p5_mim_w8_l8_r4_c4_cpx8_cnx8_d1` | VPW, VNW, VSUB | 0.5 | 64.69 x 76.74 | 4964.3 | 3771.2 |
-| `guard_dnw_w0p5_mirror_pfet_01v8_w2_l1_lc0p5_f8_x2_d2` | VPW, VNW, VSUB | 0.5 | 73.82 x 19.05 | 1406.3 | 650.7 |
-| `guard_sub_w0p5_pair_pfet_01v8_w2_l0p15_f16_d2_r2` | VNW, VSUB | 0.5 | 24.06 x 22.72 | 546.6 | 330.1 |
-| `guard_sub_w2_res_xhigh_po_w0p69_l10_s4_d1` | VSUB | 2 | 13.01 x 21.98 | 286.0 | 122.6 |
-| `guard_sub_w0p5_mos_nfet_01v8_w2_l0p5_f8_d2_r2` | VSUB | 0.5 | 15.84 x 16.09 | 254.9 | 179.9 |
+| `guard_dnw_w0p41_pair_nfet_01v8_w4_l1_f8_d1_r2` | VPW, VNW, VSUB | 0.41 | 37.45 x 35.91 | 1344.8 | 492.2 |
+| `guard_dnw_w0p5_mim_w8_l8_r4_c4_cpx8_cnx8_d1` | VPW, VNW, VSUB | 0.5 | 70.34 x 82.39 | 5795.3 | 3929.7 |
+| `guard_dnw_w0p5_mirror_pfet_01v8_w2_l1_lc0p5_f8_x2_d2` | VPW, VNW, VSUB | 0.5 | 79.47 x 24.70 | 1962.9 | 650.7 |
+| `guard_sub_w0p5_pair_pfet_01v8_w2_l0p15_f16_d2_r2` | VNW, VSUB | 0.5 | 24.09 x 22.75 | 548.0 | 330.1 |
+| `guard_sub_w2_res_xhigh_po_w0p69_l10_s4_d1` | VSUB | 2 | 13.07 x 22.04 | 288.1 | 123.3 |
+| `guard_sub_w0p5_mos_nfet_01v8_w2_l0p5_f8_d2_r2` | VSUB | 0.5 | 15.90 x 16.15 | 256.8 | 180.8 |
 
 ### Rings check
 
@@ -371,16 +411,31 @@ For each band the merged layer is cut to the band, the outer box less the inner 
 
 - a band is not one closed loop, on tap, li or met1 of any ring or on the n-well band of a deep n-well cell
 - a band that the list names is empty in the GDS
-- the tap band holds no licon, or the met1 band no mcon, inside one of its four sides (a cut in a corner counts for neither side)
+- along one of the four sides of the tap band, counted from both ends of the side and without the corners, a stretch longer than two contact pitches holds no licon centre (0.68 um), or along a side of the met1 band no mcon centre (0.72 um), or the side holds no cut at all
 - the met1 band holds no met1 label (68/5) of the ring's net
-- the deep n-well is not one box equal to the listed one, or one of its edges is not inside the merged n-well of the n-well band, or the list gives a deep n-well that is not drawn, or none while one is drawn
+- the deep n-well is not one box equal to the listed one, or one of its edges is not inside the merged n-well of the listed n-well band, or that band overlaps an edge by less than 1.03 um inside it (nwell.6) or 0.4 um outside it (nwell.5a), or an outer corner by less than 0.4 um, or the list gives a deep n-well that is not drawn, or none while one is drawn
 - the GDS or the list is missing or can't be read, the list lacks a key, a box is not four integers, the inner box is not inside the outer one, a layer is not tap, li, met1 or nwell, a tap ring lacks one of its three layers, or a deep n-well has no n-well band
 
 It prints a line for every band and the deep n-well, and on success a last line such as `rings: 6 cells, 42 bands closed`. A failure reads like `FAIL guard_sub_w0p5_mos_nfet_01v8_w2_l0p5_f8_d2_r2 VSUB tap: not one closed loop: 1 polygon with 0 holes in the band`, and the exit status is 1.
 
+Beyond closure, the check holds the contacts and the deep n-well to what DRC does not ask for, or sees only in part. In the table, each case was drawn into a copy of a swept cell's GDS and given to both checks (sign-off's DRC through a scratch configuration, `--only drc`). The unit tests hold each case, with its limit and 5 nm past it, against our check.
+
+| Case | Rings check | Sign-off's DRC |
+|---|---|---|
+| the VSUB ring's 28.98 um left side of `guard_dnw_w0p41_pair_nfet_01v8_w4_l1_f8_d1_r2` cut down to one licon and one mcon (LVS passes it too) | fails, 14.66 um without licon and 14.67 um without mcon | passes |
+| deep n-well edge moved 5 nm inwards, so the band overlaps it by 1.025 um inside | fails | KLayout nwell.6, Magic nwell.5a,7 |
+| n-well band's inner edge trimmed by 5 nm, overlap 1.025 um inside | fails | KLayout nwell.6, Magic nwell.5a,7 |
+| deep n-well edge moved 5 nm outwards, overlap 0.395 um outside | fails | Magic nwell.5a,7 only |
+| n-well band's outer edge trimmed by 5 nm, overlap 0.395 um outside | fails | Magic nwell.5a,7 only |
+| band's outer corner notched by 5 nm | fails | Magic nwell.5a,7 |
+| the mirror cell's deep n-well shrunk so that its right edge lies under the pfet mirror's own n-well, with full overlaps there | fails | Magic dnwell.5, nwell.7, nwell.5a,7 |
+| deep n-well edge 5 nm outside the band, under an extra n-well that joins the band | fails | passes |
+
+The last case does no harm on silicon, because the extra n-well joins the band, but the check asks for the listed band itself. Note that an outside overlap 5 nm short is seen by Magic's rules alone, not by the KLayout deck.
+
 ### Ring fault
 
-The `ring_segment` fault leaves out the bottom side of every VSUB ring (its tap, li, met1, implant and contacts) while the ring lists still name the whole band. Its `[[fault]]` entry in the primitives configuration rebuilds the views in signoff's copy with `python -m odegen.build build` and expects the rings check to print "VSUB tap: not one closed loop". The rings check fails on the tap, li and met1 of all six VSUB rings and on their missing bottom contacts (30 problems), and signoff counts the fault as caught.
+The `ring_segment` fault leaves out the bottom side of every VSUB ring (its tap, li, met1 and contacts, while the implant is drawn for the whole ring) while the ring lists still name the whole band. Its `[[fault]]` entry in the primitives configuration rebuilds the views in signoff's copy with `python -m odegen.build build` and expects the rings check to print "VSUB tap: not one closed loop". The rings check fails on the tap, li and met1 of all six VSUB rings and on their missing bottom contacts (30 problems), and signoff counts the fault as caught.
 
 We also ran DRC and LVS on the broken rings, with `signoff run signoff/primitives.toml --only drc,lvs` on a scratch copy of the tree with the patch applied (2026-12-22, signoff 1.6c). LVS matched all 50 cells, because the three remaining sides still join the ring's pin. DRC passed every cell whose body is tied to VPW or VNW or which has no body, so the C-shaped VSUB rings of `guard_dnw_w0p41_pair_nfet_01v8_w4_l1_f8_d1_r2`, `guard_dnw_w0p5_mim_w8_l8_r4_c4_cpx8_cnx8_d1`, `guard_dnw_w0p5_mirror_pfet_01v8_w2_l1_lc0p5_f8_x2_d2` and `guard_sub_w0p5_pair_pfet_01v8_w2_l0p15_f16_d2_r2` were clean. It failed only the two cells tied to VSUB, `guard_sub_w0p5_mos_nfet_01v8_w2_l0p5_f8_d2_r2` and `guard_sub_w2_res_xhigh_po_w0p69_l10_s4_d1`, because the vias of the bottom met2 strap now land where the met1 side is missing (via.4a_a in KLayout, and met1.2, met1.6 and via.5a in Magic, all at those vias). DRC saw the stranded vias, not the open ring.
 
@@ -532,8 +587,20 @@ The LEF closes the whole corridor to routing on the route's layer, including the
 | shields | any part of a listed shield box of either side of a segment, or of a bend's outer or inner corner box, is not drawn |
 | planes | any part of a segment's corridor is not covered by a listed plane |
 | cuts | a stretch of shield, with its corner boxes, has more than `via_pitch` without a cut to one of the planes |
+| nets | any metal or cut joins the signal to a shield or a plane, any cut touches the signal, or a shape lies on a layer that the nets are not traced over |
+| labels | an end label names another net than the signal and the shield, sits on no metal or on another wire than its own, lies away from its end, or an end lacks its SIG or SHIELD label |
 
-It also fails on a missing or unreadable GDS or route list, a GDS without a cell of the route's name, a list with a missing or malformed key, and a sweep with no route. The check asks for coverage, so a notch of one grid step in a shield's edge fails as well as a cut across it. A passing run ends with `shields: 4 routes, 10 segments shielded`. The unit tests draw a two-bend route from a route list and a drawing written in tests/cases, and take it apart one grid step at a time (a gap in each side of each segment, a plane edge, the signal, each corner of both bends), move cuts to exactly the pitch and one step past it, and damage each input.
+It also fails on a missing or unreadable GDS or route list, a GDS without a cell of the route's name, a list with a missing or malformed key, and a sweep with no route. The check asks for coverage, so a notch of one grid step in a shield's edge fails as well as a cut across it. A passing run ends with `shields: 5 routes, 12 segments shielded`. The unit tests draw a two-bend route from a route list and a drawing written in tests/cases, and take it apart one grid step at a time (a gap in each side of each segment, a plane edge, the signal, each corner of both bends), move cuts to exactly the pitch and one step past it, and damage each input.
+
+Because sign-off's LVS can't judge a route, the nets and labels parts stand in for it. They trace the cell's nets over li to met5 and the cuts between them, the way extraction would, counting a touch at a single point as a join, since a route must never owe its isolation to a gap of zero width. Three broken routes had passed the check before these parts existed, and only sign-off's extraction had caught the short ("the ports SIG and SHIELD are shorted"). Each is now a unit test on `route_met3_w0p3_s0p3_sh0p4_v2_e30_n20_e30`, and each fails:
+
+| Case | Line of the check |
+|---|---|
+| a via2 under the met3 signal | `signal: via2 at [...] touches it, joining it to the met2 plane below` |
+| the SHIELD label at the start changed to SIG | `labels: SIG label at (...) on met3 sits on the shield, not on the signal`, and no SHIELD label at the start |
+| a met3 jumper just before the route's start from the signal to a shield | `signal: met3 at [...] joins it to the segment 0 right shield` |
+
+Close cases are tested too: a cut touching the signal at one corner point, a jumper from the signal to a plane, a label one grid step off its wire, a label on its wire at the other end, a cut from each plane to the signal of every swept route, and an extra cut from a plane to a shield, which is legal and passes. The check does not itself hold that the shields and the planes form one net; the gap, plane and cut-pitch parts hold that.
 
 ### What signoff sees of a route
 
@@ -556,7 +623,7 @@ The hand figures are 16% and 17% above Magic's. The plate and the shield plates 
 
 ## Sweep and sign-off
 
-`odegen/sweep.py` lists the 58 cells that `make` builds, and `signoff/primitives.toml` lists the same cells (a unit test holds the two lists equal). They hold twelve transistor rows (one of them the mirror bench's bias), ten pairs, seven mirrors, seven resistor strings, nine MIM arrays (one of them the sampler's Cs and Ce), six cells in guard rings, both pnp arrays and five shielded routes, each primitive with its smallest and largest accepted sizes among them. The one exception is the mirrors' cascode length, which may go to 10 um while the longest swept cascode is 4 um. The routes cover the four routing layers, the least widths and spacing (met1) and the greatest (2 um, met2), one and two bends, a U-turn, and routes with and without the plane above. `signoff run signoff/primitives.toml` of 2026-12-22, with all seven primitives in the sweep, passed drc, pex and lef on every cell and lvs on every cell but the five routes, held the committed LEFs to the rebuilt ones, met every specification row (the three stretch rows included) and caught all four faults. It ended SIGNOFF OPEN on the routes' LVS row alone, a tool finding (see Shielded route). doc/sweep_table.md lists every cell's area and wiring capacitance from that run. The tenth pair, `pair_pfet_01v8_w8p645_l14p475_f24_d1_r2`, joined the sweep after that run. A run of 2026-12-23 limited to drc, lvs, lef and the LEF comparison passed it on all four, and the table does not list it yet.
+`odegen/sweep.py` lists the 92 cells that `make` builds, and `signoff/primitives.toml` lists the same cells (a unit test holds the two lists equal). They hold twelve transistor rows (one of them the mirror bench's bias), ten pairs, seven mirrors, seven resistor strings, nine MIM arrays (one of them the sampler's Cs and Ce), six cells in guard rings, both pnp arrays, five shielded routes and 34 abutment cells, each primitive with its smallest and largest accepted sizes among them. The one exception is the mirrors' cascode length, which may go to 10 um while the longest swept cascode is 4 um. The routes cover the four routing layers, the least widths and spacing (met1) and the greatest (2 um, met2), one and two bends, a U-turn, and routes with and without the plane above. The tenth pair, `pair_pfet_01v8_w8p645_l14p475_f24_d1_r2`, came from a random draw of 100 cells, where it was the one cell to fail DRC (see Transistor row). `signoff run signoff/primitives.toml` of 2026-12-23, run for the layout repairs, passed drc, pex and lef on every cell and lvs on every cell but the five routes and the four pairs of routes, held the committed LEFs to the rebuilt ones, met every specification row (the three stretch rows included) and caught all four faults in 97 s on 8 cores. It ended SIGNOFF OPEN on the routes' LVS rows alone, tool findings (see Shielded route). doc/sweep_table.md lists every cell's area and wiring capacitance from that run.
 
 
 ## Pair offset
