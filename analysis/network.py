@@ -70,6 +70,9 @@ def main(argv):
     except (StudyError, stress.StressError, clocks.ClockError) as error:
         print(f"network: {error}", file=sys.stderr)
         return 1
+    except UnicodeDecodeError as error:
+        print(f"network: a file in {folder} is not text: {error}", file=sys.stderr)
+        return 1
     finally:
         # the raw files are large and read once
         for run in RUNS:

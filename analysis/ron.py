@@ -74,7 +74,8 @@ def main(argv):
         log = folder / "run.log"
         if not log.is_file():
             raise RonError(f"no log {log}")
-        print("\n".join(report(read(log.read_text()))))
+        # a byte that is not text reads as U+FFFD, which fails only on a ron line
+        print("\n".join(report(read(log.read_text(errors="replace")))))
     except RonError as error:
         print(f"ron: {error}", file=sys.stderr)
         return 1

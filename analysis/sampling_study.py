@@ -101,7 +101,8 @@ def held_samples(path):
     if not path.is_file():
         raise StudyError(f"no waveform file {path}")
     times, values = [], []
-    for number, line in enumerate(path.read_text().splitlines(), 1):
+    # a byte that is not text reads as U+FFFD, so its line fails as unreadable
+    for number, line in enumerate(path.read_text(errors="replace").splitlines(), 1):
         fields = line.split()
         if len(fields) != 2:
             raise StudyError(f"{path}:{number}: expected time and value, got {line!r}")
@@ -232,7 +233,7 @@ def read_table(path):
         raise StudyError(f"no study table {path}")
     names = ("sfdr_db", "hd3_db", "error_rms_mv", "gain_error_pct", "phase_error_deg")
     results, header = [], False
-    for number, line in enumerate(path.read_text().splitlines(), 1):
+    for number, line in enumerate(path.read_text(errors="replace").splitlines(), 1):
         if not line.strip().startswith("|"):
             continue
         fields = [field.strip() for field in line.strip().strip("|").split("|")]

@@ -44,6 +44,22 @@ def test_worst_spur_is_picked_in_either_order():
     assert study.spectrum(tone([(13, -65), (2, -70)]))["sfdr_db"] == pytest.approx(65, abs=0.01)
 
 
+@pytest.mark.parametrize("levels,worst,sfdr", [((-65, -70), 1, 65.0), ((-70, -65), 13, 65.0)],
+                         ids=["bin1_larger", "bin13_larger"])
+def test_a_spur_in_bin_1_counts_against_the_sfdr(levels, worst, sfdr):
+    # spurs at bins 1 and 13, the larger 65 dB under the 0.6 V tone
+    figures = study.spectrum(tone([(1, levels[0]), (13, levels[1])]))
+    assert figures["spur_bin"] == worst
+    assert figures["sfdr_db"] == pytest.approx(sfdr, abs=1e-6)
+
+
+def test_an_offset_is_no_spur():
+    # 6 mV of offset is 40 dB under the tone, the spur in bin 13 is 70 dB under it
+    figures = study.spectrum(tone([(13, -70)]) + 0.006)
+    assert figures["spur_bin"] == 13
+    assert figures["sfdr_db"] == pytest.approx(70.0, abs=1e-6)
+
+
 def test_harmonics_fold_into_the_first_nyquist_zone():
     assert [study.harmonic_bin(order) for order in (2, 3, 4, 5)] == [2, 13, 4, 11]
 
@@ -82,6 +98,14 @@ def test_empty_waveform_fails(tmp_path):
 def test_garbled_waveform_fails(tmp_path):
     write_wave(tmp_path / "held.txt", tone(), garble=5)
     with pytest.raises(study.StudyError):
+        study.held_samples(tmp_path / "held.txt")
+
+
+def test_a_waveform_that_is_not_text_fails(tmp_path):
+    write_wave(tmp_path / "held.txt", tone())
+    text = (tmp_path / "held.txt").read_bytes()
+    (tmp_path / "held.txt").write_bytes(text[:100] + b"\xff" + text[101:])
+    with pytest.raises(study.StudyError, match="held.txt:"):
         study.held_samples(tmp_path / "held.txt")
 
 
@@ -182,6 +206,13 @@ def test_a_damaged_row_fails(tmp_path, row):
     path = tmp_path / "table.md"
     path.write_text(TABLE_HEAD + GOOD_ROW + row + GOOD_ROW)
     with pytest.raises(study.StudyError):
+        study.read_table(path)
+
+
+def test_a_table_row_that_is_not_text_fails(tmp_path):
+    path = tmp_path / "table.md"
+    path.write_bytes((TABLE_HEAD + GOOD_ROW).encode() + GOOD_ROW.replace("cec", "c\xffc").encode("latin-1"))
+    with pytest.raises(study.StudyError, match="table.md:4"):
         study.read_table(path)
 
 
