@@ -134,6 +134,8 @@ def breakdown(values):
     for group, source, rms in generators(values, "onoise_total"):
         groups.setdefault(group, [0.0, 0.0])[source == FLICKER] += rms ** 2
     total = values["onoise_total"] ** 2
+    if total == 0:
+        raise NoiseError("onoise_total is zero")
     found = sum(sum(power) for power in groups.values())
     if not math.isclose(found, total, rel_tol=1e-3):
         raise NoiseError(f"the generators add up to {found:.4g} V^2, onoise_total to {total:.4g} V^2")
@@ -183,11 +185,17 @@ def circuit(run_deck_path):
         if dropping:
             continue
         if words and words[0].lower() == ".include":
-            target = Path(words[1].strip("\"'"))
+            target = Path(include_target(words))
             if not target.is_absolute():
                 line = f".include {run_deck_path.parent / target}"
         out.append(line)
     return "\n".join(out) + "\n"
+
+
+def include_target(words):
+    if len(words) < 2:
+        raise NoiseError("the bench's deck has an .include line without a file")
+    return words[1].strip("\"'")
 
 
 def local_includes(run_deck_path):
@@ -198,8 +206,8 @@ def local_includes(run_deck_path):
     texts = [run_deck_path.read_text()]
     for line in texts[0].splitlines():
         words = line.split()
-        if words and words[0].lower() == ".include" and not Path(words[1].strip("\"'")).is_absolute():
-            path = run_deck_path.parent / words[1].strip("\"'")
+        if words and words[0].lower() == ".include" and not Path(include_target(words)).is_absolute():
+            path = run_deck_path.parent / include_target(words)
             if not path.is_file():
                 raise NoiseError(f"{path} is missing")
             texts.append(path.read_text())
@@ -215,6 +223,8 @@ def subcircuits(texts):
             if not words:
                 continue
             if words[0].lower() == ".subckt":
+                if len(words) < 2:
+                    raise NoiseError("a .subckt line without a name")
                 current = words[1].lower()
                 cells[current] = ([w.upper() for w in words[2:] if "=" not in w], [])
             elif words[0].lower() == ".ends":
@@ -289,12 +299,20 @@ def operating_point(path, devices):
 
 
 def bench_figure(folder):
-    """hold_noise_uv from the bench's own log in folder, or None without one."""
+    """hold_noise_uv from the bench's own log in folder, or None without a log."""
     log = Path(folder) / "run.log"
     if not log.is_file():
         return None
     match = re.search(r"^hold_noise_uv\s*=\s*(\S+)", log.read_text(), re.M)
-    return float(match[1]) if match else None
+    if not match:
+        raise NoiseError(f"{log} has no hold_noise_uv")
+    try:
+        value = float(match[1])
+    except ValueError:
+        raise NoiseError(f"{log}: hold_noise_uv {match[1]!r} is no number") from None
+    if not math.isfinite(value) or value <= 0:
+        raise NoiseError(f"{log}: hold_noise_uv is {value}")
+    return value
 
 
 def run(folder, out, ngspice="ngspice"):

@@ -19,6 +19,8 @@ from pathlib import Path
 # ends of the two full-scale holds in the deck, where the output swing is largest
 HOLD_ENDS = (99.4e-9, 139.4e-9)
 
+DEVICE_KEYS = {"name", "path", "saturated", "d", "g", "s", "b"}
+
 
 class PostError(Exception):
     """An input that can't be read, or a figure that can't be decided."""
@@ -37,6 +39,8 @@ def read_raw(path):
         values_at = lines.index("Values:") + 1
     except (StopIteration, ValueError, IndexError) as error:
         raise PostError(f"{path}: not an ASCII raw file ({error})") from None
+    if count < 1 or points < 1:
+        raise PostError(f"{path}: {count} vectors of {points} points")
     if any(line.startswith("Flags:") and "complex" in line for line in lines):
         raise PostError(f"{path}: complex data, not an operating point or transient")
 
@@ -68,7 +72,7 @@ def read_raw(path):
         if not math.isfinite(value):
             raise PostError(f"{path}: a value is not finite")
         numbers.append(value)
-    if len(numbers) != count * points or points < 1:
+    if len(numbers) != count * points:
         raise PostError(f"{path}: {len(numbers)} values for {count} vectors of {points} points")
     return {name: numbers[k::count] for k, name in enumerate(names)}
 
@@ -149,13 +153,26 @@ def bench_ports(deck, cell):
     raise PostError(f"{deck} has no xdut line")
 
 
+def read_listing(path):
+    """(cell, ports, devices) of the build's device listing."""
+    listing = json.loads(Path(path).read_text())
+    if not isinstance(listing, dict) or not {"cell", "ports", "devices"} <= listing.keys():
+        raise PostError(f"{path}: no object of cell, ports and devices")
+    cell, ports, devices = listing["cell"], listing["ports"], listing["devices"]
+    if not isinstance(cell, str) or not isinstance(ports, list) or not isinstance(devices, list):
+        raise PostError(f"{path}: cell, ports or devices of the wrong kind")
+    for device in devices:
+        if not isinstance(device, dict) or not DEVICE_KEYS <= device.keys():
+            raise PostError(f"{path}: a device without {', '.join(sorted(DEVICE_KEYS))}: {device!r}")
+    return cell, ports, devices
+
+
 def main(folder, listing):
-    listing = json.loads(Path(listing).read_text())
-    devices = listing["devices"]
-    nets = bench_ports(Path(folder) / "run.sp", listing["cell"])
-    if len(nets) != len(listing["ports"]):
-        raise PostError(f"xdut has {len(nets)} nets for {len(listing['ports'])} ports")
-    ports = dict(zip(listing["ports"], nets))
+    cell, port_names, devices = read_listing(listing)
+    nets = bench_ports(Path(folder) / "run.sp", cell)
+    if len(nets) != len(port_names):
+        raise PostError(f"xdut has {len(nets)} nets for {len(port_names)} ports")
+    ports = dict(zip(port_names, nets))
 
     op = read_raw(Path(folder) / "op.raw")
     tran = read_raw(Path(folder) / "tran.raw")

@@ -1,4 +1,5 @@
 import json
+import subprocess
 import sys
 from pathlib import Path
 
@@ -144,3 +145,144 @@ def test_main_prints_both_figures(tmp_path, capsys):
     out = capsys.readouterr().out
     assert "headroom_mv = 900.000" in out
     assert "stress_v = 1.0000" in out
+
+
+# main on the committed bench case
+
+CASES = Path(__file__).resolve().parent / "cases"
+SCRIPT = Path(__file__).resolve().parents[1] / "benches" / "ota_post.py"
+
+
+def bench_case(tmp_path):
+    folder = tmp_path / "run"
+    folder.mkdir(parents=True)
+    (folder / "run.sp").write_text((CASES / "ota_post_run.sp").read_text())
+    (folder / "op.raw").write_text((CASES / "ota_post_op.raw").read_text())
+    (folder / "tran.raw").write_text((CASES / "ota_post_tran.raw").read_text())
+    listing = tmp_path / "devices.json"
+    listing.write_text((CASES / "ota_post_devices.json").read_text())
+    return folder, listing
+
+
+def test_main_reads_headroom_at_the_nearest_point_to_each_hold_end_and_stress_over_the_whole_transient(
+        tmp_path, capsys):
+    # Headroom, |vds| - |vdsat| in mV, pair (vdsat 0.20 V) and load (|vdsat| 0.25 V):
+    #   op                       pair 100  load 150
+    #   99.38 ns  before 99.4    pair  30  load  40
+    #   99.41 ns  nearest 99.4   pair  80  load  70
+    #   139.39 ns nearest 139.4  pair  90  load  60   <- least at a hold end
+    #   139.43 ns after 139.4    pair  40  load  50
+    #   150 ns    after the holds pair   5  load  10
+    # so 60 mV at the load. Stress: sw has its gate on ctl and its body on ground, and
+    # ctl overshoots to 1.95 V at 120 ns only (1.80 V at the operating point), while
+    # its vgs and vgd stay at 1.95 - 0.9 = 1.05 V; every other pair is 0.9 V or less.
+    folder, listing = bench_case(tmp_path)
+    ota_post.main(folder, listing)
+    out = capsys.readouterr().out.splitlines()
+    assert out == ["headroom_mv = 60.000", "headroom_device: load (hold end)",
+                   "stress_v = 1.9500", "stress_device: sw (vgb)"]
+
+
+@pytest.mark.parametrize("extra", ["port", "net"])
+def test_a_port_list_and_xdut_nets_of_unequal_length_fail_instead_of_pairing_the_first_ones(tmp_path, extra):
+    # The case has four ports and four nets. A fifth that no device uses would be cut
+    # off by zip without a trace, and the figures would be printed as if all were well.
+    folder, listing = bench_case(tmp_path)
+    if extra == "port":
+        data = json.loads(listing.read_text())
+        data["ports"].append("IBIAS")
+        listing.write_text(json.dumps(data))
+        message = "4 nets for 5 ports"
+    else:
+        deck = folder / "run.sp"
+        deck.write_text(deck.read_text().replace("Xdut inp outp vdd 0 ota", "Xdut inp outp vdd 0 ibias ota"))
+        message = "5 nets for 4 ports"
+    with pytest.raises(PostError, match=message):
+        ota_post.main(folder, listing)
+
+
+def test_the_script_reports_unequal_ports_and_nets_in_its_own_words_without_third_party_packages(tmp_path):
+    # -S leaves site-packages out, as the system python3 that runs it in signoff has no numpy
+    folder, listing = bench_case(tmp_path)
+    deck = folder / "run.sp"
+    deck.write_text(deck.read_text().replace("Xdut inp outp vdd 0 ota", "Xdut inp outp vdd 0 ibias ota"))
+    result = subprocess.run([sys.executable, "-S", str(SCRIPT), str(listing)], capture_output=True, text=True,
+                            env={"SIGNOFF_DIR": str(folder), "PATH": "/usr/bin:/bin"}, timeout=60)
+    assert result.returncode == 1
+    assert result.stderr == "ota_post: xdut has 5 nets for 4 ports\n"
+    folder, listing = bench_case(tmp_path / "good")
+    result = subprocess.run([sys.executable, "-S", str(SCRIPT), str(listing)], capture_output=True, text=True,
+                            env={"SIGNOFF_DIR": str(folder), "PATH": "/usr/bin:/bin"}, timeout=60)
+    assert (result.returncode, result.stderr) == (0, "")
+    assert "stress_v = 1.9500" in result.stdout
+
+
+# stress pairs
+
+@pytest.mark.parametrize("pair, voltages", [
+    ("vgs", {"g": 1.9, "s": 0.0, "d": 1.0, "b": 1.0}),
+    ("vgd", {"g": 1.9, "d": 0.0, "s": 1.0, "b": 1.0}),
+    ("vds", {"d": 1.9, "s": 0.0, "g": 1.0, "b": 1.0}),
+    ("vgb", {"g": 1.9, "b": 0.0, "d": 1.0, "s": 1.0}),
+    ("vgb", {"g": 0.0, "b": 1.8, "d": 1.0, "s": 1.0}),
+], ids=["gs", "gd", "ds", "gb_nfet", "gb_pfet"])
+def test_stress_names_each_terminal_pair_when_it_alone_is_the_largest(pair, voltages):
+    # one pair at 1.9 V (1.8 V for the pfet's gate under its body), every other at 1.0 V or less
+    run = {f"xdut.{key}": [value] for key, value in voltages.items()}
+    value, _, found = stress([device("a", d="d", g="g", s="s", b="b")], {}, [run])
+    assert (found, round(value, 6)) == (pair, 1.8 if voltages["b"] == 1.8 else 1.9)
+
+
+def test_stress_reads_gate_to_body_against_a_body_on_ground():
+    # body on the bench's ground (no vector), gate at 1.85 V against source and drain at 1.0 V
+    run = {"xdut.g": [1.85], "xdut.d": [1.0], "xdut.s": [1.0]}
+    value, _, pair = stress([device("a", d="d", g="g", s="s", b="VSS")], {"VSS": "0"}, [run])
+    assert (round(value, 6), pair) == (1.85, "vgb")
+
+
+def test_stress_takes_a_peak_in_the_middle_of_the_transient_and_in_a_later_run():
+    # 1.7 V at the operating point; the transient peaks at 1.95 V on its second of three points
+    op = {"xdut.g": [1.7], "xdut.d": [0.0]}
+    tran = {"time": [0.0, 1e-9, 2e-9], "xdut.g": [1.7, 1.95, 1.7], "xdut.d": [0.0, 0.0, 0.0]}
+    assert round(stress([device("a", d="d", g="g", s="d", b="d")], {}, [op, tran])[0], 6) == 1.95
+
+
+# raw files
+
+@pytest.mark.parametrize("header, good", [(2, False), (3, True), (4, False)])
+def test_a_raw_file_with_more_or_fewer_points_than_its_header_says_fails(tmp_path, header, good):
+    # the case holds three whole points of two vectors and says two in its header
+    path = tmp_path / "a.raw"
+    path.write_text((CASES / "ota_post_extra_point.raw").read_text().replace("No. Points: 2", f"No. Points: {header}"))
+    if good:
+        assert read_raw(path)["outp"] == [0.9, 1.0, 1.1]
+    else:
+        with pytest.raises(PostError, match="6 values for 2 vectors"):
+            read_raw(path)
+
+
+def test_a_raw_file_of_no_vectors_fails_in_its_own_words(tmp_path):
+    path = tmp_path / "a.raw"
+    text = (CASES / "ota_post_extra_point.raw").read_text()
+    path.write_text(text.replace("No. Variables: 2", "No. Variables: 0"))
+    with pytest.raises(PostError):
+        read_raw(path)
+
+
+@pytest.mark.parametrize("damage", ["list", "no_devices", "ports_text", "device_text", "device_keys"])
+def test_a_garbled_device_listing_fails_in_its_own_words(tmp_path, damage):
+    folder, path = bench_case(tmp_path)
+    listing = json.loads(path.read_text())
+    if damage == "list":
+        listing = [listing]
+    elif damage == "no_devices":
+        del listing["devices"]
+    elif damage == "ports_text":
+        listing["ports"] = "INP OUTP VDD VSS"
+    elif damage == "device_text":
+        listing["devices"][1] = "load"
+    else:
+        del listing["devices"][1]["saturated"]
+    path.write_text(json.dumps(listing))
+    with pytest.raises(PostError):
+        ota_post.main(folder, path)
