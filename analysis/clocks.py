@@ -1,7 +1,7 @@
 """Non-overlap of the clock phases and the delay of p1d, measured at the switches themselves.
 
-A switch conducts while its gate is more than its threshold beyond both
-channel ends (stress.overdrive), with the model's threshold at each instant,
+A switch conducts while its gate is more than its threshold beyond either
+channel end (stress.overdrive), with the model's threshold at each instant,
 so a boosted gate is judged against its own source level. A phase is on
 while any of its switches conducts. Over a window that starts inside p1 and
 spans whole periods, every phase must turn on and off exactly once a
@@ -114,6 +114,10 @@ def group_edges(name, devices, rows, time, periods, starts_on, any_on=True, sour
     for label, found in (("turns on", rises), ("turns off", falls)):
         if len(found) != periods:
             raise ClockError(f"{source}: {name} {label} {len(found)} times in {periods} periods")
+        per_period = np.bincount(((found - time[0]) // PERIOD).astype(int), minlength=periods)
+        if np.any(per_period != 1):
+            k = int(np.argmax(per_period != 1))
+            raise ClockError(f"{source}: {name} {label} {per_period[k]} times in period {k + 1} of {periods}")
     first, second = (falls, rises) if starts_on else (rises, falls)
     if np.any(second <= first):
         raise ClockError(f"{source}: {name} does not turn on and off once in every period")

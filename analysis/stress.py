@@ -196,7 +196,11 @@ def node(waves, name, source=""):
 
 
 def overdrive(device, d, g, s, vth):
-    """How far the gate is beyond both source and drain, less the threshold: the device has a channel where it is positive."""
+    """How far the gate is past its threshold from the lower channel end of an nfet (the higher of a pfet).
+
+    It is positive where the device has a channel, which is as soon as the gate is past its threshold from
+    either end: the channel then conducts from that end, pinched off or not at the other.
+    """
     if device.kind == "n":
         return g - np.minimum(s, d) - np.abs(vth)
     return np.maximum(s, d) - g - np.abs(vth)

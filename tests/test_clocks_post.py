@@ -1,21 +1,23 @@
 import json
+import re
 
 import numpy as np
 import pytest
 
 from analysis import clocks, stress
 
-DECK = """* four switches of a test network
+DECK = """* five switches of a test network
 .subckt row D G S B
 X1 D G S B sky130_fd_pr__nfet_01v8 w=1 l=0.15
 .ends row
-.subckt net A B GSS GSE GSI GSF VSS
+.subckt net A B GSS GSE GSI GSJ GSF VSS
 Xss A GSS B VSS row
 Xse A GSE B VSS row
 Xsi A GSI VSS VSS row
+Xsj A GSJ VSS VSS row
 Xsf B GSF VSS VSS row
 .ends net
-Xnet a b gss gse gsi gsf 0 net
+Xnet a b gss gse gsi gsj gsf 0 net
 .end
 """
 GROUPS = {"top_plate": ["xnet.xss"], "p1": ["xnet.xss", "xnet.xse"], "p1d": ["xnet.xsi"], "p2": ["xnet.xsf"]}
@@ -23,17 +25,18 @@ STEP = 10e-12
 END = 130e-9
 EDGE = 0.1e-9
 # gate, high at the start, mid-edge times of each period in ns (off, then on)
-TIMES = {"gss": (19.6, 40.1), "gse": (19.65, 40.1), "gsi": (19.9, 40.15), "gsf": (20.4, 39.6)}
+TIMES = {"gss": (19.6, 40.1), "gse": (19.65, 40.1), "gsi": (19.9, 40.15), "gsj": (19.9, 40.15),
+         "gsf": (20.4, 39.6)}
 
 
-def gate(starts_high, times):
-    """Edges of 0.1 ns between 0 V and 1.8 V, crossing 0.9 V at each of the times (s)."""
+def gate(starts_high, times, edge=EDGE):
+    """Edges of 0.1 ns (or edge) between 0 V and 1.8 V, crossing 0.9 V at each of the times (s)."""
     t = np.arange(0, END + STEP / 2, STEP)
     level = np.full_like(t, 1.8 if starts_high else 0.0)
     for mid in sorted(times):
-        rising = level[np.searchsorted(t, mid - EDGE)] < 0.9
-        ramp = np.clip((t - (mid - EDGE / 2)) / EDGE, 0, 1)
-        level = np.where(t >= mid - EDGE / 2, 1.8 * ramp if rising else 1.8 * (1 - ramp), level)
+        rising = level[np.searchsorted(t, mid - edge)] < 0.9
+        ramp = np.clip((t - (mid - edge / 2)) / edge, 0, 1)
+        level = np.where(t >= mid - edge / 2, 1.8 * ramp if rising else 1.8 * (1 - ramp), level)
     return level
 
 
@@ -48,13 +51,13 @@ def periods(off, on, shifts=None):
 
 
 def waves(**changes):
-    """Gates of the four switches; a change is (off, on, {period: shift}) in ns."""
+    """Gates of the five switches; a change is (off, on, {period: shift}) in ns."""
     t = np.arange(0, END + STEP / 2, STEP)
     found = {"time": t, "a": np.zeros_like(t), "b": np.zeros_like(t)}
     for name, (off, on) in TIMES.items():
         off, on, shifts = changes.get(name, (off, on, None))
         found[name] = gate(name != "gsf", periods(off, on, shifts))
-    for device in ("xss", "xse", "xsi", "xsf"):
+    for device in ("xss", "xse", "xsi", "xsj", "xsf"):
         found[f"@m.xnet.{device}.x1.msky130_fd_pr__nfet_01v8[vth]"] = np.full_like(t, 0.9)
     return found
 
@@ -71,10 +74,10 @@ def write_raw(path, found, cut=0):
     path.write_bytes(("\n".join(lines) + "\nBinary:\n").encode() + body[:len(body) - cut])
 
 
-def measure(tmp_path, found):
+def measure(tmp_path, found, groups=GROUPS, source="test"):
     (tmp_path / "run.sp").write_text(DECK)
     devices = stress.devices(stress.read_netlist(tmp_path / "run.sp"))
-    return clocks.measure(GROUPS, devices, found, "test")
+    return clocks.measure(groups, devices, found, source)
 
 
 def test_known_edges_give_their_gaps(tmp_path):
@@ -187,12 +190,15 @@ def test_a_garbled_switch_list_fails(tmp_path, text):
         clocks.read_groups(tmp_path / "switches.json")
 
 
-def run_main(tmp_path, monkeypatch, found, cut=0):
+def run_main(tmp_path, monkeypatch, found, cut=0, runs=None):
+    """Main on one raw file of found, or on one raw file of each of runs {name: waves}, in their order."""
+    runs = runs or {"a.raw": found}
     (tmp_path / "run.sp").write_text(DECK)
     (tmp_path / "switches.json").write_text(json.dumps(GROUPS))
-    write_raw(tmp_path / "a.raw", found, cut)
+    for name, waves_of_run in runs.items():
+        write_raw(tmp_path / name, waves_of_run, cut)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    return clocks.main(["clocks", str(tmp_path / "switches.json"), "a.raw"])
+    return clocks.main(["clocks", str(tmp_path / "switches.json"), *runs])
 
 
 def test_main_prints_the_figures_and_removes_the_raw_file(tmp_path, monkeypatch, capsys):
@@ -219,3 +225,110 @@ def test_main_without_a_raw_file_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert clocks.main(["clocks", str(tmp_path / "switches.json"), "a.raw"]) == 1
     assert clocks.main(["clocks"]) == 2
+
+
+@pytest.mark.parametrize("si,sj", [(19.9, 19.75), (19.75, 19.9)])
+def test_the_first_of_several_p1d_switches_to_open_sets_the_p1d_delay(tmp_path, si, sj):
+    # Ss opens at 19.6 ns, and the first of Si and Sj 0.15 ns later, at 19.75 ns. The phase p1d
+    # stays on until the last of them opens at 19.9 ns, so p1d to p2 is 20.4 - 19.9 = 0.5 ns.
+    groups = {**GROUPS, "p1d": ["xnet.xsi", "xnet.xsj"]}
+    least = measure(tmp_path, waves(gsi=(si, 40.15, None), gsj=(sj, 40.15, None)), groups)
+    assert least["p1d_delay"].value == pytest.approx(0.15, abs=1e-6)
+    assert least["p1d_delay"].on == ("xnet.xsi.x1" if si < sj else "xnet.xsj.x1")
+    assert least["p1d_delay"].off == "xnet.xss.x1"
+    assert least["p1d_p2"].value == pytest.approx(0.5, abs=1e-6)
+    assert least["p1d_p2"].off == ("xnet.xsi.x1" if si > sj else "xnet.xsj.x1")
+
+
+@pytest.mark.parametrize("early", [1, 2])
+def test_the_earliest_top_plate_opening_is_kept_in_either_order(tmp_path, early):
+    # Ss opens 19.6 ns into each period but 0.1 ns earlier in one of the two periods of the window
+    # (period 1 runs from 40 ns, period 2 from 80 ns), so the earliest opening is 19.5 ns.
+    least = measure(tmp_path, waves(gss=(19.6, 40.1, {early: -0.1})))
+    assert least["ss_open"].value == pytest.approx(19.5, abs=1e-6)
+    assert least["ss_open"].time == pytest.approx((40 * early + 19.5) * 1e-9, abs=1e-15)
+    assert least["ss_open"].off == "xnet.xss.x1"
+
+
+# p2's fall (ns into the period) and rise in three runs: p1d to p2 is rise - 19.9, p2 to p1 is 40.1 - fall
+RUNS = {"a": (20.45, 39.7), "b": (20.35, 39.6), "c": (20.4, 39.55)}
+
+
+@pytest.mark.parametrize("order", ["abc", "acb", "bac", "bca", "cab", "cba"])
+def test_combine_keeps_the_least_of_each_figure_over_three_runs_in_any_order(tmp_path, order):
+    # p1d to p2: 0.55, 0.45, 0.5 ns, least in b; p2 to p1: 0.4, 0.5, 0.55 ns, least in a
+    results = [measure(tmp_path, waves(gsf=(RUNS[run][0], RUNS[run][1], None)), source=run) for run in order]
+    merged = clocks.combine(results)
+    assert (merged["p1d_p2"].value, merged["p1d_p2"].source) == (pytest.approx(0.45, abs=1e-6), "b")
+    assert (merged["p2_p1"].value, merged["p2_p1"].source) == (pytest.approx(0.4, abs=1e-6), "a")
+
+
+@pytest.mark.parametrize("order", ["abc", "cba"])
+def test_main_reports_the_least_over_three_raw_files(tmp_path, monkeypatch, capsys, order):
+    runs = {f"{run}.raw": waves(gsf=(RUNS[run][0], RUNS[run][1], None)) for run in order}
+    assert run_main(tmp_path, monkeypatch, None, runs=runs) == 0
+    out = capsys.readouterr().out
+    assert "nonoverlap_ns = 0.4000" in out
+    assert "nonoverlap_p1d_p2_ns = 0.4500" in out
+    # Both periods of run a give 0.4 ns and Ss and Se close together, so either instant and either switch may be named.
+    assert re.search(r"^\* least p2 to p1: 0\.4000 ns, xnet\.xsf\.x1 off, then xnet\.xs[se]\.x1 at (80|120)\.100 ns "
+                     r"\(a\.raw\)$", out, re.MULTILINE)
+
+
+@pytest.mark.parametrize("ss,se", [(19.7, 19.65), (19.6, 19.65)])
+def test_the_last_p1_switch_to_open_is_named_for_p1_to_p2(tmp_path, ss, se):
+    # p2 turns on at 20.4 ns, 0.7 or 0.75 ns after the later of Ss and Se opens
+    least = measure(tmp_path, waves(gss=(ss, 40.1, None), gse=(se, 40.1, None)))
+    assert least["p1_p2"].value == pytest.approx(20.4 - max(ss, se), abs=1e-6)
+    assert least["p1_p2"].off == ("xnet.xss.x1" if ss > se else "xnet.xse.x1")
+    assert least["p1_p2"].on == "xnet.xsf.x1"
+
+
+@pytest.mark.parametrize("ss,se", [(40.05, 40.1), (40.1, 40.05)])
+def test_the_first_p1_switch_to_close_is_named_for_p2_to_p1(tmp_path, ss, se):
+    # p2 turns off at 39.6 ns and the first of Ss and Se closes at 40.05 ns: 0.45 ns, the least pair
+    least = measure(tmp_path, waves(gss=(19.6, ss, None), gse=(19.65, se, None)))
+    first = "xnet.xss.x1" if ss < se else "xnet.xse.x1"
+    assert least["p2_p1"].value == pytest.approx(0.45, abs=1e-6)
+    assert (least["p2_p1"].off, least["p2_p1"].on) == ("xnet.xsf.x1", first)
+    lines = clocks.report(least)
+    assert lines[0] == "nonoverlap_ns = 0.4500"
+    assert any(re.fullmatch(rf"\* least p2 to p1: 0\.4500 ns, xnet\.xsf\.x1 off, then {first} at (80|120)\.050 ns "
+                            r"\(test\)", line) for line in lines)
+
+
+def test_the_switch_that_crosses_first_is_named_not_the_one_nearest_its_threshold(tmp_path):
+    # Ss has 1 ns edges crossing 0.9 V at 19.6 and 40.1 ns, Se 0.1 ns edges at 19.65 and 40.05 ns.
+    # At 40.04 ns Ss is 1.8 x 0.44 = 0.792 V, 0.108 V short of its threshold, and Se 1.8 x 0.4 = 0.72 V,
+    # 0.18 V short, yet Se turns on first. At 19.66 ns, after p1 turns off, Ss is again 0.108 V and
+    # Se 0.18 V below it, yet Se turned off last.
+    found = waves(gse=(19.65, 40.05, None))
+    found["gss"] = gate(True, periods(19.6, 40.1), edge=1e-9)
+    least = measure(tmp_path, found)
+    assert least["p1_p2"].value == pytest.approx(20.4 - 19.65, abs=1e-6)
+    assert least["p1_p2"].off == "xnet.xse.x1"
+    assert least["p2_p1"].value == pytest.approx(40.05 - 39.6, abs=1e-6)
+    assert least["p2_p1"].on == "xnet.xse.x1"
+
+
+def test_a_phase_that_switches_twice_in_one_period_and_not_in_the_next_fails(tmp_path):
+    # p2 turns on at 60.4 and 70 ns and off at 65 and 79.6 ns, all in the first period of the window
+    # (50 to 90 ns), and never in the second. Two rises and two falls in two periods, each fall after
+    # its rise: read pairwise, p1d to p2 would be 70 - 99.9 = -29.9 ns.
+    found = waves()
+    found["gsf"] = gate(False, [t * 1e-9 for t in (20.4, 39.6, 60.4, 65.0, 70.0, 79.6)])
+    with pytest.raises(clocks.ClockError, match="p2 turns on 2 times in period 1 of 2"):
+        measure(tmp_path, found)
+
+
+@pytest.mark.parametrize("net", ["a", "b"])
+def test_a_switch_conducts_while_its_gate_is_past_its_threshold_from_either_channel_end(tmp_path, net):
+    # One net at 1.2 V puts one end of Ss and Se (and of Si or Sf) there while the other end stays at 0 V.
+    # A gate at 1.8 V is then 0.9 V past the 0.9 V threshold from the 0 V end only, so every switch turns
+    # on and off where its gate crosses 0.9 V, as with both ends at 0 V, and the gaps stay as they were.
+    found = waves()
+    found[net] = np.full_like(found["time"], 1.2)
+    least = measure(tmp_path, found)
+    assert least["p1_p2"].value == pytest.approx(0.75, abs=1e-6)
+    assert least["p2_p1"].value == pytest.approx(0.5, abs=1e-6)
+    assert least["p1d_delay"].value == pytest.approx(0.3, abs=1e-6)

@@ -374,6 +374,31 @@ def test_gds_of_another_cell_fails(tmp_path, capsys):
     assert f"has no cell {NAME}" in out
 
 
+@pytest.mark.parametrize("dbu", [0.0005, 0.002])
+def test_gds_in_another_database_unit_fails(tmp_path, capsys, dbu):
+    # The same integer coordinates at 0.5 nm a unit draw every ring at half its size, and at 2 nm
+    # at twice its size, while the list is in nm: the check must refuse the file, not measure it.
+    folder = write_case(tmp_path)
+    path = folder / "gds" / f"{NAME}.gds"
+    layout = db.Layout()
+    layout.read(str(path))
+    layout.dbu = dbu
+    layout.write(str(path))
+    status, out = run(folder, capsys)
+    assert status == 1
+    assert f"FAIL {NAME}: GDS {path} has a database unit of {dbu} um, not 1 nm" in out
+
+
+def test_list_that_is_a_json_string_fails(tmp_path, capsys):
+    # the list's object written as one JSON string, as a second json.dumps leaves it
+    folder = write_case(tmp_path)
+    path = folder / "rings" / f"{NAME}.json"
+    shutil.copy(CASES / "rings_string.json", path)
+    status, out = run(folder, capsys)
+    assert status == 1
+    assert f"FAIL {NAME}: ring list {path} is no object" in out
+
+
 def _drop(key):
     return lambda data: data.pop(key)
 
@@ -381,6 +406,12 @@ def _drop(key):
 def _set(index, key, value):
     def edit(data):
         data["rings"][index][key] = value
+    return edit
+
+
+def _entry(index, value):
+    def edit(data):
+        data["rings"][index] = value
     return edit
 
 
@@ -411,6 +442,8 @@ GARBLED = [
     (lambda data: data.update(dnwell=[600, 600, 5800]), "is not four integers"),
     (lambda data: data["rings"].pop(6), "the deep n-well needs exactly one n-well ring"),
     (lambda data: data.update(rings="VNW"), "lists no rings"),
+    (_entry(0, "net layer outer inner"), "entry 0 is no object"),
+    (lambda data: data.update(dnwell="600 600 5800 4800"), "is not four integers"),
 ]
 
 
@@ -711,6 +744,26 @@ def test_dnwell_edge_under_the_inner_cells_nwell_fails(built, tmp_path, capsys):
     assert status == 1
     # the part of the edge in the band's hole
     hole = ring_of(MIRROR_CELL, "VNW", "nwell")["inner"]
+    edge = db.Box(dnwell[2], hole[1], dnwell[2], hole[3])
+    assert f"FAIL {MIRROR_CELL.name} dnwell: dnwell edge {edge} is not under the VNW n-well ring" in out
+    assert len(failures(out)) == 1
+
+
+def test_dnwell_edge_under_an_inner_nwell_that_reaches_the_band_fails(built, tmp_path, capsys):
+    # As above, with the mirror's n-well drawn out to the band across the whole hole, so that every
+    # point of the moved edge lies under n-well, with the kit's overlaps on both sides of it, and only
+    # the band decides: the part of the edge in the hole is under the mirror's n-well, not the ring.
+    folder = copy_of(built, tmp_path)
+    well = inner_nwell(folder, MIRROR_CELL)
+    hole = ring_of(MIRROR_CELL, "VNW", "nwell")["inner"]
+    dnwell = list(MIRROR_CELL.ring_list()["dnwell"])
+    dnwell[2] = well.right - OUTSIDE
+    set_dnwell(folder, MIRROR_CELL, tuple(dnwell))
+    path, layout, top = open_gds(folder, MIRROR_CELL)
+    top.shapes(layout.layer(*tech.LAYERS["nwell"])).insert(db.Box(dnwell[2] - INSIDE, hole[1], well.right, hole[3]))
+    layout.write(str(path))
+    status, out = run(folder, capsys, names=(MIRROR_CELL.name,))
+    assert status == 1
     edge = db.Box(dnwell[2], hole[1], dnwell[2], hole[3])
     assert f"FAIL {MIRROR_CELL.name} dnwell: dnwell edge {edge} is not under the VNW n-well ring" in out
     assert len(failures(out)) == 1

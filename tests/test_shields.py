@@ -240,6 +240,31 @@ def test_a_missing_or_garbled_input_fails(tmp_path, capsys, damage):
     assert out.splitlines()[-1] == "shields: FAIL, 1 problem in 1 route"
 
 
+@pytest.mark.parametrize("dbu", [0.0005, 0.002])
+def test_a_gds_in_another_database_unit_fails(tmp_path, capsys, dbu):
+    # The same integer coordinates at 0.5 nm a unit draw the route at half its size, and at 2 nm
+    # at twice its size, while the list is in nm: the check must refuse the file, not measure it.
+    folder = write_case(tmp_path)
+    path = folder / "gds" / f"{NAME}.gds"
+    layout = db.Layout()
+    layout.read(str(path))
+    layout.dbu = dbu
+    layout.write(str(path))
+    status, out = run(folder, capsys)
+    assert status == 1
+    assert failures(out) == [f"FAIL {NAME}: GDS {path} has a database unit of {dbu} um, not 1 nm"]
+
+
+def test_a_list_that_is_a_json_string_fails(tmp_path, capsys):
+    # the list's object written as one JSON string, as a second json.dumps leaves it
+    folder = write_case(tmp_path)
+    path = folder / "routes" / f"{NAME}.json"
+    shutil.copy(CASES / "shields_string.json", path)
+    status, out = run(folder, capsys)
+    assert status == 1
+    assert failures(out) == [f"FAIL {NAME}: route list {path} is no object"]
+
+
 def _set(route, path, value):
     target = route
     for key in path[:-1]:
@@ -270,6 +295,11 @@ def _set(route, path, value):
     (("planes", 0, "place"), "beside", "is not below or above"),
     (("planes", 0, "cut"), "via9", "unknown layer"),
     (("corners", 0, "bend"), 3, "is not 1 to 2"),
+    (("signal",), "net width CLK", "signal is no object"),
+    (("shield",), "net width spacing VSS", "shield is no object"),
+    (("shields", 0), "segment side box", "shield 0 is no object"),
+    (("corners", 0), "bend side box", "corner 0 is no object"),
+    (("planes", 0), "layer place cut boxes", "plane 0 is no object"),
 ], ids=lambda value: None if not isinstance(value, tuple) else "_".join(str(k) for k in value))
 def test_a_list_that_does_not_hold_together_fails(tmp_path, capsys, path, value, expected):
     status, out = run(write_case(tmp_path, edit=lambda route: _set(route, path, value)), capsys)

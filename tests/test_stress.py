@@ -22,7 +22,7 @@ tran 1n 10n
 """
 
 
-def write_raw(path, waves, points=None, cut=0):
+def write_raw(path, waves, points=None, cut=0, extra=b""):
     names = list(waves)
     columns = np.column_stack([waves[name] for name in names]).astype("<f8")
     points = len(columns) if points is None else points
@@ -32,7 +32,7 @@ def write_raw(path, waves, points=None, cut=0):
         label = name if name == "time" else f"v({name})"
         lines.append(f"\t{index}\t{label}\t{'time' if name == 'time' else 'voltage'}")
     body = columns.tobytes()
-    path.write_bytes(("\n".join(lines) + "\nBinary:\n").encode() + body[:len(body) - cut])
+    path.write_bytes(("\n".join(lines) + "\nBinary:\n").encode() + body[:len(body) - cut] + extra)
 
 
 def waves(**overrides):
@@ -248,3 +248,106 @@ def test_the_thresholds_that_the_network_saves_are_the_ones_read(tmp_path):
     read = {stress.threshold_name(d) for d in stress.devices(stress.read_netlist(tmp_path / "deck.sp"))}
     saved = {line.split()[1] for line in probes(network) if line.endswith("[vth]")}
     assert saved and saved <= read
+
+
+# one device on its own nets, each net held at one level over 1 ns steps
+STEPS = np.arange(11) * 1e-9
+
+
+def held(**levels):
+    return {"time": STEPS, **{net: np.full(11, float(level)) for net, level in levels.items()}}
+
+
+NFET = stress.Device("xm", "n", "d", "g", "s", "b", "sky130_fd_pr__nfet_01v8")
+PFET = stress.Device("xm", "p", "d", "g", "s", "b", "sky130_fd_pr__pfet_01v8")
+
+
+@pytest.mark.parametrize("d,g,s,vgd", [
+    (0.3, 2.3, 0.0, 2.0),      # gate over both ends: Vgs 2.3, Vgd 2.3 - 0.3
+    (2.0, 0.0, 0.1, 2.0),      # drain over the gate: Vgd is 2.0 in size, Vgs only 0.1
+])
+def test_vgd_is_read_against_the_drain_not_the_source(d, g, s, vgd):
+    worst = stress.stress([NFET], held(d=d, g=g, s=s, b=0))
+    assert worst["vgd"].value == pytest.approx(vgd)
+    assert worst["vgs"].value == pytest.approx(abs(g - s))
+
+
+@pytest.mark.parametrize("device,g,b,vth", [(NFET, 1.8, 0.0, 0.5), (PFET, 0.0, 1.8, -0.5)])
+@pytest.mark.parametrize("low,high", [(0.0, 1.8), (1.8, 0.0)])
+def test_a_channel_forms_from_either_channel_end(device, g, b, vth, low, high):
+    # The nfet's gate is 1.8 V above its low end and the pfet's 1.8 V below its high end, so the
+    # overdrive is 1.8 - 0.5 = 1.3 V from that end in both orders of source and drain, while the
+    # other end is level with the gate. The channel hides the gate-to-body voltage.
+    w = held(d=low, g=g, s=high, b=b)
+    w[stress.threshold_name(device)] = np.full(11, vth)
+    assert stress.overdrive(device, w["d"], w["g"], w["s"], w[stress.threshold_name(device)]) == pytest.approx(
+        np.full(11, 1.3))
+    assert stress.stress([device], w)["vgb_off"].value == -np.inf
+
+
+@pytest.mark.parametrize("device,g,vth", [(NFET, 0.49, 0.5), (PFET, 1.31, -0.5)])
+def test_a_gate_just_short_of_its_threshold_from_both_ends_has_no_channel(device, g, vth):
+    # ends at 0 and 1.8 V: the nfet's gate 0.01 V short of 0 + 0.5, the pfet's 0.01 V short of 1.8 - 0.5;
+    # the body sits at the source, 0 V for the nfet and 1.8 V for the pfet
+    body = 0.0 if device.kind == "n" else 1.8
+    w = held(d=1.8 - body, g=g, s=body, b=body)
+    w[stress.threshold_name(device)] = np.full(11, vth)
+    assert stress.overdrive(device, w["d"], w["g"], w["s"], w[stress.threshold_name(device)]) == pytest.approx(
+        np.full(11, -0.01))
+    assert stress.stress([device], w)["vgb_off"].value == pytest.approx(abs(g - body))
+
+
+def test_the_nwell_to_substrate_junction_counts_for_a_pfet():
+    # n-well at 3.0 V with source and drain 0.1 V under it: the well to the substrate (0 V) is reversed by 3.0 V
+    worst = stress.stress([PFET], held(d=2.9, g=2.9, s=2.9, b=3.0))
+    assert worst["junction"].value == pytest.approx(3.0)
+
+
+def test_an_nwell_just_past_the_junction_limit_is_counted():
+    # 5.5001 V of n-well over the substrate, its own source and drain at the well
+    level = stress.JUNCTION_LIMIT + 1e-4
+    ranked = stress.ranking([PFET], held(d=level, g=level, s=level, b=level))
+    assert ranked["junction"][0].value == pytest.approx(5.5001)
+    assert "* junction: 1 of 1 devices over 5.5 V" in stress.listing(ranked, 1)
+
+
+@pytest.mark.parametrize("device,body,forward", [(NFET, 0.0, -0.3), (PFET, 1.8, 0.25)])
+@pytest.mark.parametrize("terminal", ["s", "d"])
+def test_a_forward_biased_source_or_drain_junction_is_found(device, body, forward, terminal):
+    # the nfet's terminal 0.3 V under its p-well, the pfet's 0.25 V over its n-well, the other end at the body
+    levels = {"d": body, "g": body, "s": body, "b": body}
+    levels[terminal] = body + forward
+    worst = stress.stress([device], held(**levels))
+    assert worst["forward"].value == pytest.approx(abs(forward))
+
+
+def test_an_nwell_pulled_below_the_substrate_is_forward_bias():
+    # the n-well and every terminal at -0.2 V: the substrate (0 V) is 0.2 V over the n-well
+    worst = stress.stress([PFET], held(d=-0.2, g=-0.2, s=-0.2, b=-0.2))
+    assert worst["forward"].value == pytest.approx(0.2)
+
+
+def test_a_raw_file_with_a_repeated_time_point_fails(tmp_path):
+    w = waves()
+    w["time"] = STEPS.copy()
+    w["time"][5] = w["time"][4]
+    write_raw(tmp_path / "r.raw", w)
+    with pytest.raises(stress.StressError, match="time does not rise"):
+        stress.read_raw(tmp_path / "r.raw")
+
+
+@pytest.mark.parametrize("extra", [bytes(8), bytes(3)])
+def test_a_raw_file_with_trailing_bytes_fails(tmp_path, extra):
+    write_raw(tmp_path / "r.raw", waves(), extra=extra)
+    with pytest.raises(stress.StressError, match="bytes of data"):
+        stress.read_raw(tmp_path / "r.raw")
+
+
+def test_the_sample_at_the_window_start_counts(tmp_path):
+    # Vgs of x2 is 2.1 V at 2 ns only, and the pfet's 1.8 V holds throughout
+    w = waves(**{"in": [2.5, 2.5, 2.1, 0, 0, 0, 0, 0, 0, 0, 0]})
+    w["time"] = STEPS
+    assert w["time"][2] == 2e-9
+    worst = stress.stress(found(tmp_path), w, "a", start=2e-9)
+    assert worst["vgs"].value == pytest.approx(2.1)
+    assert worst["vgs"].time == 2e-9
