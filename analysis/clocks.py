@@ -51,7 +51,7 @@ def read_groups(path):
         raise ClockError(f"no switch list {path}")
     try:
         groups = json.loads(path.read_text())
-    except json.JSONDecodeError as error:
+    except (json.JSONDecodeError, UnicodeDecodeError) as error:
         raise ClockError(f"{path}: {error}") from None
     if not isinstance(groups, dict) or set(groups) != set(GROUPS):
         raise ClockError(f"{path}: expected the groups {', '.join(GROUPS)}")

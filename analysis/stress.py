@@ -69,8 +69,12 @@ def read_netlist(path, seen=None):
     if path.resolve() in seen:
         raise StressError(f"{path} includes itself")
     seen.add(path.resolve())
+    try:
+        text = path.read_text()
+    except UnicodeDecodeError as error:
+        raise StressError(f"netlist {path} is not text: {error}") from None
     lines, control = [], False
-    for line in _logical_lines(path.read_text()):
+    for line in _logical_lines(text):
         word = line.split()[0]
         if word == ".control":
             control = True
@@ -79,7 +83,10 @@ def read_netlist(path, seen=None):
         elif control:
             continue
         elif word == ".include":
-            name = line.split(None, 1)[1].strip().strip("'\"")
+            parts = line.split(None, 1)
+            if len(parts) < 2:
+                raise StressError(f"{path}: an .include line without a file: {line!r}")
+            name = parts[1].strip().strip("'\"")
             included = Path(name) if Path(name).is_absolute() else path.parent / name
             if included.name.startswith(("parameters_", "models_", "specialized_")) or "libs.tech" in name:
                 continue

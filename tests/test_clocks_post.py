@@ -190,6 +190,12 @@ def test_a_garbled_switch_list_fails(tmp_path, text):
         clocks.read_groups(tmp_path / "switches.json")
 
 
+def test_a_switch_list_that_is_not_text_fails_in_its_own_words(tmp_path):
+    (tmp_path / "switches.json").write_bytes(b'{"p1": ["\xff"]}')
+    with pytest.raises(clocks.ClockError):
+        clocks.read_groups(tmp_path / "switches.json")
+
+
 def run_main(tmp_path, monkeypatch, found, cut=0, runs=None):
     """Main on one raw file of found, or on one raw file of each of runs {name: waves}, in their order."""
     runs = runs or {"a.raw": found}

@@ -163,6 +163,14 @@ def test_a_netlist_without_transistors_fails(tmp_path):
         stress.stress(stress.devices(stress.read_netlist(tmp_path / "deck.sp")), waves(), "a")
 
 
+@pytest.mark.parametrize("data, says", [(b".include\n.end\n", "without a file"),
+                                         (b"* deck\nR1 a 0 1k \xff\n.end\n", "not text")])
+def test_a_netlist_with_an_empty_include_or_a_byte_that_is_not_text_fails_in_its_own_words(tmp_path, data, says):
+    (tmp_path / "deck.sp").write_bytes(data)
+    with pytest.raises(stress.StressError, match=says):
+        stress.read_netlist(tmp_path / "deck.sp")
+
+
 def test_report_prints_every_kind_and_refuses_a_missing_one(tmp_path):
     worst = stress.stress(found(tmp_path), waves(), "a")
     lines = stress.report(worst)
