@@ -6,15 +6,22 @@ PYTHON := $(VENV)/bin/python
 
 all: build
 
+# the pinned packages
 $(VENV)/ready: requirements.txt
 	rm -rf $(VENV)
 	$(PYTHON_BASE) -m venv $(VENV)
 	$(VENV)/bin/pip install --quiet --no-cache-dir -r requirements.txt
 	touch $@
 
+# then the library itself, editable, so that $(PYTHON) imports odegen from any folder.
+# Without build isolation pip builds it with the pinned setuptools and fetches nothing.
+$(VENV)/installed: $(VENV)/ready pyproject.toml
+	$(VENV)/bin/pip install --quiet --no-cache-dir --no-deps --no-build-isolation -e .
+	touch $@
+
 # spice, gds and lef of every swept cell, the ring lists of the wrapped ones,
 # the route lists of the shielded routes, and the blocks' spice
-build: $(VENV)/ready
+build: $(VENV)/installed
 	rm -rf build/spice build/gds build/lef build/rings build/routes build/benches
 	$(PYTHON) -m odegen.build build
 
@@ -32,20 +39,24 @@ PICTURE := guard_dnw_w0p5_mirror_pfet_01v8_w2_l1_lc0p5_f8_x2_d2
 picture: build
 	$(PYTHON) -m odegen.picture build/gds/$(PICTURE).gds doc/guard_ring.png
 
+# one labelled picture of a small swept cell of each primitive kind, for the primitives document
+pictures: build
+	$(PYTHON) -m odegen.picture --kinds build doc/pictures
+
 # every shielded route whole, with its shields and planes where its route list puts them
 shields: build
 	$(PYTHON) -m odegen.shields
 
-test: $(VENV)/ready
+test: $(VENV)/installed
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests
 
 # CEC transfer against ngspice AC on ideal elements (seconds)
-cec-check: $(VENV)/ready
+cec-check: $(VENV)/installed
 	$(PYTHON) -m analysis.cec_transfer check
 
 # sampling-network study with the kit's switches (minutes), and the CEC plots
 JOBS ?= $(shell nproc)
-study: $(VENV)/ready
+study: $(VENV)/installed
 	$(PYTHON) -m analysis.sampling_study --jobs $(JOBS)
 	$(PYTHON) -m analysis.cec_transfer report
 
@@ -75,4 +86,4 @@ check: build rings shields test cec-check
 clean:
 	rm -rf build
 
-.PHONY: all build lef rings shields picture test cec-check study crossing-switches crossing-clocks ota-noise check clean
+.PHONY: all build lef rings shields picture pictures test cec-check study crossing-switches crossing-clocks ota-noise check clean

@@ -15,7 +15,7 @@ Every block is drawn from our own primitives in `odegen`. A primitive is a froze
 | `GuardRing` | any of the cells above in closed tap rings, in deep n-well (VPW, VNW and VSUB rings) or not (VSUB, and VNW around an n-well cell), the cell's body tied to the ring that holds it | the cell's own pins, and each ring on met1 |
 | `ShieldedRoute` | a signal wire along a Manhattan path on met1 to met4 between two shield wires, over a plane (and optionally under one), stitched by cuts | the signal's two ends on its layer, the shield net |
 
-Any value that the kit or the library does not allow raises `DesignError` before anything is drawn. Every cell's outline (the prBoundary of its GDS and the size of its LEF) keeps each layer half its spacing inside, and a deep n-well 4.5 um, so any two cells placed outline to outline are clean. `Abutment` places cells that way, and the sweep holds two cells of every kind side by side and stacked for sign-off's DRC. doc/primitives.md describes the layouts and their measured figures.
+Any value that the kit or the library does not allow raises `DesignError` before anything is drawn. Every cell's outline (the prBoundary of its GDS and the size of its LEF) keeps each layer half its spacing inside, and a deep n-well 4.5 um, so any two cells placed outline to outline are clean. `Abutment` places cells that way, and the sweep holds two cells of every kind side by side and stacked for sign-off's DRC. The Primitives document describes the layouts and their measured figures, with a labelled picture of one cell of each kind.
 
 The sampler's blocks are built from the primitives through a small block base that checks each netlist. Three exist so far, at schematic level only: the two-stage OTA `odegen.blocks.ota.Ota` (doc/ota.md), the switches of the sampling network in `odegen.blocks.switches` (doc/switches.md), and the non-overlapping clock generator `odegen.blocks.clocks.ClockGenerator` with its logic gates (doc/clocks.md).
 
@@ -28,7 +28,51 @@ On a fresh machine with the kit under `PDK_ROOT` and the EDA tools on `PATH`:
     make          # builds the SPICE, GDS and LEF of every cell in the sweep (build/)
     make check    # unit tests, then sign-off of the primitive sweep and of the sampler
 
-`make` creates a Python environment in `.venv` from the pinned `requirements.txt` (klayout for geometry, lcapy, numpy and matplotlib for the analysis, pytest). Before the sign-off, `make check` runs our own layout checks, `make rings` (every guard ring one closed loop with contacts all along each side, round a deep n-well it overlaps by the kit's rules) and `make shields` (every shielded route whole over its plane, its signal joined to no shield or plane, and each end label on its own wire), and the CEC transfer check against ngspice (`make cec-check`, seconds). `make picture` redraws the guard-ring picture of the primitives document. `make crossing-switches` and `make crossing-clocks` run the switches and the clock generator at the crossing corners, outside CI. `make study` runs the sampling-network study (about 6 minutes on 5 cores) and redraws its plots. `make lef` copies freshly built LEFs over the committed ones in `lef/` after a layout change. `.ci/run` installs what is missing and calls `make check`.
+`make` creates a Python environment in `.venv` from the pinned `requirements.txt` (klayout for geometry, lcapy, numpy and matplotlib for the analysis, pytest), and then installs the library into it in editable mode (`pip install -e .`, from `pyproject.toml`). So `.venv/bin/python` imports `odegen` from any folder without `PYTHONPATH`, and a change to the sources takes effect at once. The analysis scripts in `analysis/` and the benches' scripts in `benches/` are not installed, and are run with `-m` from the project's root. `.ci/run` installs what is missing and calls `make check`.
+
+### A first cell
+
+This example draws the reference pair in deep n-well rings, writes its views into `out/` under the current folder, and draws its picture with the net name at every pin and a legend of the layers. Run it with `.venv/bin/python` from any folder (a unit test runs exactly this code in an empty folder).
+
+```python
+from odegen import DiffPair, GuardRing
+from odegen.picture import draw
+
+# two nfets of eight 4 um by 1 um fingers in common centroid, in deep n-well rings
+pair = DiffPair("nfet_01v8", 4.0, 1.0, 8, rows=2)
+cell = GuardRing(pair)
+spice, gds, lef, rings = cell.emit("out")
+draw(gds, f"out/{cell.name}.png", 1200, labels=True, legend=True)
+print(cell.name, *cell.ports)
+```
+
+It prints the cell's name and its pins:
+
+```text
+guard_dnw_w0p5_pair_nfet_01v8_w4_l1_f8_d1_r2 DA GA S GB DB VNW VPW VSUB
+```
+
+`out/` then holds the cell's SPICE, GDS and LEF in `spice/`, `gds/` and `lef/`, its ring list for the rings check in `rings/`, and the picture. A value that the kit or the library does not allow raises `DesignError` when the object is made, before anything is drawn. For example `DiffPair("nfet_01v8", 4.0, 1.0, 6)` is refused, because one row of a pair holds its fingers in groups of four.
+
+### Make targets
+
+Every target first makes what it needs, so `make rings` builds the views before it checks them. `make check` runs the build, `make rings`, `make shields`, `make test` and `make cec-check`, then signs off both configurations (see Sign-off) and prints the open items. The times below are the wall times of `time make TARGET` on this machine (8 cores) on 2026-12-23, with `.venv` and `build/` in place.
+
+| Target | What it does | Run time |
+|---|---|---|
+| `make`, `make build` | creates `.venv` if it is missing or older than `requirements.txt`, then writes the views of every swept cell, the ring and route lists and the blocks' SPICE into `build/` | BUILD_TIME (FRESH_TIME in a fresh clone, with the packages from PyPI) |
+| `make lef` | builds, then copies the built LEFs over the committed ones in `lef/`, after a layout change | LEF_TIME |
+| `make rings` | our rings check: every guard ring one closed loop with contacts all along each side, round a deep n-well it overlaps by the kit's rules | RINGS_TIME |
+| `make shields` | our shields check: every shielded route whole over its plane, its signal joined to no shield or plane, and each end label on its own wire | SHIELDS_TIME |
+| `make test` | the unit tests | TEST_TIME |
+| `make cec-check` | the CEC transfer against ngspice AC on ideal elements | CEC_TIME |
+| `make picture` | redraws the guard-ring picture of the Primitives document | PICTURE_TIME |
+| `make pictures` | draws one labelled picture of a small swept cell of each primitive kind into `doc/pictures/` | PICTURES_TIME |
+| `make study` | runs the sampling-network study with the kit's switches and redraws its plots and the CEC plots | about 6 min on 5 cores (CEC sampling network, section Sampling-network study), not measured here |
+| `make crossing-switches` | on-resistance of the switches at the slow and cold crossing (ss, -40 C, 1.62 V), outside CI | XSW_TIME |
+| `make crossing-clocks` | the clock generator at the slow and cold crossing and at fast and hot with low supply (ff, 125 C, 1.62 V), outside CI | XCLK_TIME |
+| `make ota-noise` | hold-phase noise of the OTA by device group, from the ota bench's own decks at tt and ss_hot | NOISE_TIME |
+| `make clean` | removes `build/` | CLEAN_TIME |
 
 ## Sign-off
 

@@ -1,6 +1,6 @@
 # Primitives
 
-Every primitive is a frozen dataclass in `odegen`. It checks its parameters when it is made and raises `DesignError` for any value that the kit or the library does not allow, so no geometry exists for a bad object. `emit(out)` then writes `out/spice/NAME.spice`, `out/gds/NAME.gds` and `out/lef/NAME.lef` from the same object. The cell name carries every parameter, for example `pair_nfet_01v8_w4_l1_f8_d1_r2` is a pair of nfet_01v8 devices with 4 um by 1 um fingers, 8 fingers per device, one dummy at each row end and two rows.
+Every primitive is a frozen dataclass in `odegen`. It checks its parameters when it is made and raises `DesignError` for any value that the kit or the library does not allow, so no geometry exists for a bad object. `emit(out)` then writes `out/spice/NAME.spice`, `out/gds/NAME.gds` and `out/lef/NAME.lef` from the same object. The cell name carries every parameter, for example `pair_nfet_01v8_w4_l1_f8_d1_r2` is a pair of nfet_01v8 devices with 4 um by 1 um fingers, 8 fingers per device, one dummy at each row end and two rows. Each primitive's section shows one small cell of the sweep, drawn by `make pictures` with the net name at every pin and a legend of the layers shown.
 
 ## Outlines and abutment
 
@@ -54,6 +54,10 @@ With the outline margins the same cell, and every other cell of the sweep, passe
 | `rows` | 1 to 4 |
 | `kit` | sky130A |
 
+![A transistor row with its pin names](pictures/Mosfet.png)
+
+The picture shows `mos_nfet_01v8_w2_l0p5_f8_d2_r2`, two rows of four fingers with two dummies at each end and a tap strip between the rows.
+
 A row is one diffusion strip with vertical poly fingers. Source and drain strips alternate from a source at the left end. With an even count of fingers in a row the row also ends on a source. With an odd count it ends on a drain, and the dummies at that end share the drain strip (`mos_nfet_01v8_lvt_w1_l0p15_f3_d1_r1` in the sweep is such a row), so D then carries their gate overlap and junction. An even count is the better choice where D is a sensitive node. Each strip has a column of contacts up to a met1 strap. Drain straps run up to a met2 bus above the diffusion and source straps down to a bus below it, each through two vias stacked in the 0.6 um bus. The gates meet a poly bar above the drain bus, contacted to met1 along its length. The dummy strips carry the edge strip's net, so each dummy has its drain and source on one net, and the dummy gates join a short poly bar that is wired in li to the body ring. A tap ring with li and met1 surrounds the cell, and a pfet cell sits in an n-well that encloses the ring.
 
 Rows are stacked with a contacted tap strip between every two of them, joined to the ring at both ends. The ring alone left the middle of a tall cell too far from a tap. `Mosfet("nfet_01v8_lvt", 17.73, 13.72, 22, dummies=3, rows=2)` failed Magic's LU.2 (32 markers, n-diffusion more than 15 um from a p-tap) and `Mosfet("pfet_01v8_lvt", 19.53, 2.76, 21, dummies=4, rows=3)` failed LU.3 (18 markers). With the strips, no diffusion point is more than about 13 um from a tap contact at any accepted size, because a single row is at most 20 um wide. Each row has its own implant and, for the lvt devices, its own lvtn, so that the strips between rows keep the tap implant. Both cells, `mos_nfet_01v8_w20_l2_f64_d1_r4` (the widest finger in the most rows, 37 um long) and two 2-row pairs of 13 um and 20 um fingers are in the sweep.
@@ -67,6 +71,10 @@ The LEF closes li1 to met5 over the device area (diffusion, gates and dummy bars
 ## Common-centroid pair (`DiffPair`)
 
 `DiffPair` takes the same parameters, with `fingers` counted for each device. A unit is two fingers of one device around its drain (S g D g S), and neighbouring units share their sources. One row reads ABBA, repeated as often as the fingers require, and a second row reads BAAB, so `fingers` must be a multiple of 4 x `rows` and `rows` is 1 or 2.
+
+![The reference pair with its pin names](pictures/DiffPair.png)
+
+The picture shows the reference pair `pair_nfet_01v8_w4_l1_f8_d1_r2`, ABBA over BAAB, with DA, GA and S on the left and S, GB and DB on the right.
 
 The wiring is mirror-symmetric between A and B. A's drain bus and gate bar lie above the diffusion and B's lie below, and the source has a bus on each side between the drain bus and the gate bar, so it also screens each drain bus from its gate bar. The pins stand in mirrored columns, DA, GA and S on the left (from the outside in) and S, GB and DB on the right, with B on the met1 ring.
 
@@ -94,6 +102,10 @@ Drain to drain is 0.886 fF. The drain-to-body figures differ by 5 %, because the
 | `fingers` | fingers of the reference mirror device, a multiple of 4 |
 | `ratio` | output over reference, 1 to 4, with at most 32 units in all |
 | `dummies` | 1 to 4 at each row end |
+
+![The smallest mirror with its pin names](pictures/CascodeMirror.png)
+
+The picture shows `mirror_nfet_01v8_w0p42_l0p15_lc0p15_f4_x1_d1`, the smallest mirror of the sweep, with the IN bar above the row and the VB bar below it.
 
 The 10 um limit on both lengths is the library's own. The kit's model bins go on to 20 um, but the reference mirror below is the longest we need, because it must hold its mismatch under 1% at 3 sigma (see Mismatch below).
 
@@ -194,6 +206,10 @@ which gives 14 units of 8 um by 8 um for each Cs (1.86 pF) and 10 for each Ce (1
 | `groups` | 1 to 4 pairs of (name, units), P groups first and their N partners in reverse order |
 | `dummies` | width of the dummy ring in units, 0 or 1 (default 1), and 1 for more than one group |
 | `kit` | sky130A |
+
+![A MIM array of four groups with its pin names](pictures/MimArray.png)
+
+The picture shows `mim_w4p38_l2_r4_c4_cspx4_cepx4_cenx4_csnx4_d1`, four groups of four units in the dummy ring, with the buses in the order that the Layout section gives.
 
 The order of `groups` sets the partners. Group i of n is the partner of group n-1-i, so in (CSP, CEP, CEN, CSN) CSP pairs with CSN and CEP with CEN, and the middle group of an odd count has no partner. The layout is drawn so that a half turn about the array centre takes every group's wiring onto its partner's. In the sampler the top plates are the OTA's summing nodes, and this keeps the parasitics of the P side equal to those of the N side.
 
@@ -298,6 +314,10 @@ The simulation agrees with the sum to 0.01 fF and with the area and perimeter fi
 | `dummies` | 1 or 2 dummy segments at each end of the row |
 | `kit` | sky130A |
 
+![A resistor string with its pin names](pictures/XhighPoString.png)
+
+The picture shows `res_xhigh_po_w1p41_l5_s3_d2`, three 1.41 um by 5 um segments in series from P to N with two dummies at each end.
+
 The kit has a subcircuit for each fixed width (sky130_fd_pr__res_xhigh_po_0p35 and so on), and each takes `l` alone, so `width` picks the subcircuit and is not free. `length` is the length of the resistor marker (poly_res, 66/13), which is the `l` that Magic extracts. Magic's resistor body stops 0.08 um short of the marker at each end and must itself be 0.35 um long (P+ poly.1a), which sets the least length at 0.51 um. The greatest length of 50 um and the 32 segments are the library's own limits. Longer strings are better made of two cells.
 
 ### Layout
@@ -354,6 +374,10 @@ Note that the body's temperature coefficient (tc1 = -2.47e-3 per K in the model)
 | `width` | width of every tap ring, 0.41 um (one contact row with 0.12 um of tap on each side, licon.7) to 2 um, on the 5 nm grid |
 | `kit` | sky130A |
 
+![The reference pair in deep n-well with its pin names](pictures/GuardRing.png)
+
+The picture shows `guard_dnw_w0p41_pair_nfet_01v8_w4_l1_f8_d1_r2`, the reference pair in its VPW, VNW and VSUB rings, with the pair's own ring on VPW.
+
 With deep n-well the inner cell stands in an isolated p-well. From the inside out there are a p+ ring in that p-well (VPW), an n-well ring with its n+ tap (VNW) over the edge of the deep n-well, and a p+ ring in the substrate (VSUB). The n-well ring overlaps the deep n-well's edge by at least 1.03 um inside and 0.4 um outside (nwell.6 and nwell.5a), and its n+ tap sits in the middle of the n-well band. Without deep n-well there is a p+ ring in the substrate (VSUB), and where the inner cell has an n-well of its own (a pfet cell), an n+ ring (VNW) comes first in an n-well that merges with the cell's. Every ring stands 0.65 um from the cell and from the next ring (`tech.guard_gap`), which holds psdm.1 between two p+ rings' implants, difftap.3, diff/tap.11 and nwell.2a.
 
 Each ring is one closed loop of tap, li and met1, drawn as four overlapping sides, with contacts (licon and mcon) along all four sides in as many rows as its width holds. The met1 loop is the ring's pin. The inner cell's body is tied to the ring that holds it by four met2 straps, one across each side, with two vias at each end. An nfet cell or a resistor string in deep n-well joins VPW, without it VSUB, and a pfet cell joins VNW in either case, because an n-well inside the deep n-well is the deep n-well's own net. A MIM array has no body and is tied to nothing.
@@ -376,7 +400,7 @@ The picture shows `guard_dnw_w0p5_mirror_pfet_01v8_w2_l1_lc0p5_f8_x2_d2`, the pf
 
 ![The pfet mirror in deep n-well with its three rings](guard_ring.png)
 
-The picture is made by `make picture`, which runs `python -m odegen.picture build/gds/guard_dnw_w0p5_mirror_pfet_01v8_w2_l1_lc0p5_f8_x2_d2.gds doc/guard_ring.png` on the GDS of `make build`. The script draws any GDS with KLayout, 1600 pixels wide unless a third argument gives another width. Contacts, implants, markers and labels are left out. A ring's tap, li and met1 lie on top of each other, so a ring shows as one dark green band.
+The picture is made by `make picture`, which runs `python -m odegen.picture build/gds/guard_dnw_w0p5_mirror_pfet_01v8_w2_l1_lc0p5_f8_x2_d2.gds doc/guard_ring.png` on the GDS of `make build`. The script draws any GDS with KLayout, framed on the drawn layers and 1600 pixels wide unless a third argument gives another width. Contacts, implants, markers and labels are left out. A ring's tap, li and met1 lie on top of each other, so a ring shows as one dark green band. `make pictures` draws the picture at the head of each primitive's section in the same colours, 1200 pixels wide, and adds the net name at every pin and a legend of the layers shown. It runs `python -m odegen.picture --kinds build doc/pictures`, which also writes the list of the pictured cells in doc/pictures/README.md.
 
 | Layer | GDS | Colour | Pattern |
 |---|---|---|---|
@@ -447,6 +471,10 @@ We also ran DRC and LVS on the broken rings, with `signoff run signoff/primitive
 |---|---|
 | `w` | emitter side, 0.68 um or 3.40 um (the kit's W0p68L0p68 and W3p40L3p40) |
 | `kit` | sky130A |
+
+![The small pnp array with its pin names](pictures/PnpArray.png)
+
+The picture shows `pnp_05v5_w0p68_l0p68_3x3`, the nine emitters in the base grid B and the collector ring C, with the E1 bars above and below and the E2 bars beside it.
 
 The kit has one subcircuit for each emitter size and neither takes a parameter, so `w` picks the model and is not free. Any other value is refused (0.685 um, 1 um, a string, NaN and so on).
 
@@ -546,6 +574,10 @@ is `route_met3_w0p3_s0p3_sh0p4_v2_e30_n20_e30`, an 80 um met3 line with two bend
 | `plane_above` | False (default) or True |
 | `signal`, `shield` | net names, 1 to 8 capitals and digits starting with a capital, SIG and SHIELD by default, and not the same |
 | `kit` | sky130A |
+
+![A shielded route with its pin names](pictures/ShieldedRoute.png)
+
+The picture shows `route_met2_w2_s2_sh2_v5_e20_n20`, a 2 um met2 signal with one bend between 2 um shields over its met1 plane, with SIG and SHIELD at both ends.
 
 A shield must be wide enough for its cuts. Each metal encloses a cut on all four sides by the larger of its all-sides and one-direction rules (for example 0.085 um of met1 round a via, via.4a and via.5a), which sets the least shield width. The least pitch is twice a cut's size and spacing, so that every stretch between two fixed cuts can be divided evenly (see Layout) without two cuts coming closer than the spacing rule.
 
