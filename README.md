@@ -56,23 +56,23 @@ guard_dnw_w0p5_pair_nfet_01v8_w4_l1_f8_d1_r2 DA GA S GB DB VNW VPW VSUB
 
 ### Make targets
 
-Every target first makes what it needs, so `make rings` builds the views before it checks them. `make check` runs the build, `make rings`, `make shields`, `make test` and `make cec-check`, then signs off both configurations (see Sign-off) and prints the open items. The times below are the wall times of `time make TARGET` on this machine (8 cores) on 2026-12-23, with `.venv` and `build/` in place.
+Every target first makes what it needs, so `make rings` builds the views before it checks them. `make check` runs the build, `make rings`, `make shields`, `make test` and `make cec-check`, then signs off both configurations (see Sign-off) and prints the open items. The times below are the wall times of `make TARGET` on this machine (8 cores, the run held to two of them with `taskset -c 0,1`) on 2026-12-23, with `.venv` in place. The targets that need the build rebuild every cell first, which is about 4 s of their time.
 
 | Target | What it does | Run time |
 |---|---|---|
-| `make`, `make build` | creates `.venv` if it is missing or older than `requirements.txt`, then writes the views of every swept cell, the ring and route lists and the blocks' SPICE into `build/` | BUILD_TIME (FRESH_TIME in a fresh clone, with the packages from PyPI) |
-| `make lef` | builds, then copies the built LEFs over the committed ones in `lef/`, after a layout change | LEF_TIME |
-| `make rings` | our rings check: every guard ring one closed loop with contacts all along each side, round a deep n-well it overlaps by the kit's rules | RINGS_TIME |
-| `make shields` | our shields check: every shielded route whole over its plane, its signal joined to no shield or plane, and each end label on its own wire | SHIELDS_TIME |
-| `make test` | the unit tests | TEST_TIME |
-| `make cec-check` | the CEC transfer against ngspice AC on ideal elements | CEC_TIME |
-| `make picture` | redraws the guard-ring picture of the Primitives document | PICTURE_TIME |
-| `make pictures` | draws one labelled picture of a small swept cell of each primitive kind into `doc/pictures/` | PICTURES_TIME |
+| `make`, `make build` | creates `.venv` if it is missing or older than `requirements.txt` and installs the library into it, then writes the views of every swept cell, the ring and route lists and the blocks' SPICE into `build/` | 4 s, and 39 s in a fresh clone with an empty HOME, which fetches the packages from PyPI |
+| `make lef` | builds, then copies the built LEFs over the committed ones in `lef/`, after a layout change | 4 s |
+| `make rings` | checks that every guard ring is one closed loop with contacts all along each side, round a deep n-well it overlaps by the kit's rules | 4 s |
+| `make shields` | checks that every shielded route is whole over its plane, its signal joined to no shield or plane, and each end label on its own wire | 4 s |
+| `make test` | the unit tests | 36 s |
+| `make cec-check` | the CEC transfer against ngspice AC on ideal elements | 2 s |
+| `make picture` | redraws the guard-ring picture of the Primitives document | 4 s |
+| `make pictures` | draws one labelled picture of a small swept cell of each primitive kind into `doc/pictures/` | 5 s |
 | `make study` | runs the sampling-network study with the kit's switches and redraws its plots and the CEC plots | about 6 min on 5 cores (CEC sampling network, section Sampling-network study), not measured here |
-| `make crossing-switches` | on-resistance of the switches at the slow and cold crossing (ss, -40 C, 1.62 V), outside CI | XSW_TIME |
-| `make crossing-clocks` | the clock generator at the slow and cold crossing and at fast and hot with low supply (ff, 125 C, 1.62 V), outside CI | XCLK_TIME |
-| `make ota-noise` | hold-phase noise of the OTA by device group, from the ota bench's own decks at tt and ss_hot | NOISE_TIME |
-| `make clean` | removes `build/` | CLEAN_TIME |
+| `make crossing-switches` | on-resistance of the switches at the slow and cold crossing (ss, -40 C, 1.62 V), outside CI | 14 s |
+| `make crossing-clocks` | the clock generator at the slow and cold crossing and at fast and hot with low supply (ff, 125 C, 1.62 V), outside CI | 60 s |
+| `make ota-noise` | hold-phase noise of the OTA by device group, from the ota bench's own decks at tt and ss_hot | 49 s |
+| `make clean` | removes `build/` | under 0.1 s |
 
 ## Sign-off
 
