@@ -2,7 +2,7 @@
 * CLK is an ideal 25 MHz pulse, high while sampling. The inputs, the outputs and the channels of the OTA's
 * switches sit at one level in each run (0.9 V, 0.6 V, 1.2 V); analysis.clocks reads the phases at the switches.
 .include $ROOT/build/benches/clocks_saves.sp
-.param vcmi=1.2 vcm1=1.2 level=0.9 cpa=0.15p vpw={vcmi / 4}
+.param vcmi=1.25 vcm1=1.2 level=0.9 cpa=0.15p vpw={vcmi / 4}
 
 Vdd vdd 0 {vdd}
 Vddc vddc 0 {vdd}

@@ -1,8 +1,8 @@
 * network: both sides of the sampling network with the real switches and clocks, and an ideal bench amplifier for the hold
 * Tone at bin 15 of 32 (25 MS/s), 0.3 V peak on each side; runs with CEC_EN high, CEC_EN low, and a toggle
-* from low to high. VCMI is the OTA's input common mode (1.2 V for its telescopic input stage).
+* from low to high. VCMI is the OTA's input common mode (1.25 V, where its tail keeps its headroom).
 .include $ROOT/build/benches/network_saves.sp
-.param vcmi=1.2 vcmo=0.9 vcm1=1.2 amp=0.3 fin=11.71875e6 a0=1e4 gm=1m cpa=0.15p vpw={vcmi / 4}
+.param vcmi=1.25 vcmo=0.9 vcm1=1.2 amp=0.3 fin=11.71875e6 a0=1e4 gm=1m cpa=0.15p vpw={vcmi / 4}
 .option reltol=1e-4
 
 Vdd vdd 0 {vdd}

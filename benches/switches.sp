@@ -2,7 +2,7 @@
 * Each switch carries 1 mV (2 mV for Se2 and Se3) near the end of its phase in the second period, at five levels
 * across its signal range: Si and Sf 0.6 V to 1.2 V, Ss, the CM switches and Se1 to Se4 at VCMI less 0.1 V to
 * VCMI plus 0.1 V, the output short 0.6 V to 1.2 V, and the first-stage short VCM1 less 0.3 V to VCM1 plus 0.3 V.
-.param vcmi=1.2 vpw={vcmi / 4} vcm1=1.2 level=0.9 near={vcmi + (level - 0.9) / 3} first={vcm1 + level - 0.9}
+.param vcmi=1.25 vpw={vcmi / 4} vcm1=1.2 level=0.9 near={vcmi + (level - 0.9) / 3} first={vcm1 + level - 0.9}
 
 * Gear integration: the trapezoidal rule leaves the current through each source ringing by a few uA
 * long after the clock edges, which is more than the 1 mV reading carries.
