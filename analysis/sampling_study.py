@@ -11,7 +11,8 @@ import argparse
 import itertools
 import math
 import sys
-from concurrent.futures import ThreadPoolExecutor
+import time
+from concurrent.futures import ThreadPoolExecutor, as_completed
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -206,9 +207,18 @@ def chosen_points():
 
 
 def run_all(points, root, jobs):
+    """Every point's figures, in the order of points, with a line printed as each point finishes."""
+    results = [None] * len(points)
+    started = time.monotonic()
     with ThreadPoolExecutor(max_workers=jobs) as pool:
-        held = list(pool.map(lambda point: run(point, root), points))
-    return [(point, measure(samples)) for point, samples in zip(points, held)]
+        futures = {pool.submit(run, point, root): index for index, point in enumerate(points)}
+        for count, future in enumerate(as_completed(futures), 1):
+            point = points[futures[future]]
+            figures = measure(future.result())
+            results[futures[future]] = (point, figures)
+            print(f"{count} of {len(points)}: {point.name}, SFDR {figures['sfdr_db']:.1f} dB, "
+                  f"error {figures['error_rms_mv']:.2f} mV rms, {time.monotonic() - started:.0f} s", flush=True)
+    return results
 
 
 def table(results):
