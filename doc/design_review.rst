@@ -35,7 +35,7 @@ Findings
      - medium
      - Vgs, Vgd and Vds are limited to 1.98 V at all times. Vgb is limited only while the device has no channel, and junctions are held to the PDK's ratings.
      - The test of the stress printout on the bootstrapped input switch and the boosted sampling switch.
-     - Built. The ``network`` bench prints the largest Vgs, Vgd, Vds and off-state Vgb with the devices that see them, and the rows ``stress_vgs``, ``stress_vgd``, ``stress_vds`` and ``stress_vgb_off`` hold them at 1.98 V. With the bootstrapped input switch and the boosted sampling switch all four are met at tt and ss_hot. At ff_cold the sampling network's own devices reach 1.994 V on bench clocks, and on the generator's clocks the overshoot of the generator's stages puts the largest of each kind at 2.061 V. These are listed misses in the pending list (the switches document, section on stress, and the clock generator document, section on stress on real clocks).
+     - Built. The ``network`` bench prints the largest Vgs, Vgd, Vds and off-state Vgb with the devices that see them, and the rows ``stress_vgs``, ``stress_vgd``, ``stress_vds`` and ``stress_vgb_off`` hold them at 1.98 V. With the bootstrapped input switch and the boosted sampling switch all four are met at tt and ss_hot (runs ``g125_CORNER``). At ff_cold the sampling network's own devices reached 1.994 V on bench clocks (runs ``a4_CORNER``). On the generator's clocks the overshoot of the generator's stages puts the largest of each kind at 2.061 V, and through the phase nets it puts up to 2.051 V on the network's own devices (runs ``g125_CORNER``). These are listed misses in the pending list (the switches document, section on stress, and the clock generator document, section on stress on real clocks).
    * - 4
      - The trnoise cross-check allowed 30 % in rms on 200 samples. Leaving out the kT/C term moves the total by only 7 % to 19 %, and a factor of 2 in power moves it by 29 %. Both errors pass that window.
      - high
@@ -53,7 +53,7 @@ Findings
      - high
      - The phase margin must be at least 70 degrees at ss_hot on the real load. Settling gets 14 ns plus 1 ns of margin, and A times beta must be at least 1000 because the static error now counts.
      - The loop-gain printout of the ``ota`` bench at every corner, and the settling row.
-     - Partly built. The ``ota`` bench prints the loop gain and the phase margin on the real load at every corner: A beta 77.0, 71.9 and 78.1 dB and 82.2, 82.3 and 80.3 degrees at tt, ss_hot and ff_cold (rows ``ota_loop_gain`` and ``ota_phase_margin``). The settling row waits for the settling bench of the whole sampler.
+     - Partly built. The ``ota`` bench prints the loop gain and the phase margin on the real load at every corner: A beta 77.0, 71.9 and 78.1 dB and 82.2, 82.3 and 80.3 degrees at tt, ss_hot and ff_cold (rows ``ota_loop_gain`` and ``ota_phase_margin``). The OTA keeps the Miller compensation with a nulling resistor, with which the plan's proxy met its phase margin. The settling row waits for the settling bench of the whole sampler.
    * - 7
      - The PDK's current-density limits are given for a junction at 90 C, while the specification's range goes to 125 C. A met1 strap 1.1 um wide passes at 3.0 mA but is about three times over at 125 C by Black's equation.
      - medium
@@ -65,13 +65,13 @@ Findings
      - high
      - VCMI is set by the OTA design (about 0.95 V for an nfet_01v8 pair). The OTA bench prints a headroom table with the Vds of the tail at every corner.
      - The OTA headroom table at the three corners.
-     - Built. VCMI is 1.25 V for the OTA's nfet_01v8 pair, and the ``ota`` bench prints the least Vds - Vdsat with its device at every corner: 86.1, 63.9 and 68.9 mV at tt, ss_hot and ff_cold (row ``ota_headroom``, at least 50 mV).
+     - Built. VCMI is 1.25 V for the OTA's nfet_01v8 pair, and the ``ota`` bench prints the least Vds - Vdsat with its device at every corner: 86.1, 63.9 and 68.9 mV at tt, ss_hot and ff_cold (row ``ota_headroom``, at least 50 mV). The ``network``, ``switches`` and ``clocks`` benches run at the same 1.25 V.
    * - 9
      - Shorting only the outputs leaves the first stage open-loop with its inputs shorted. A few millivolts of offset integrate onto Cc (about 0.2 V for 5 mV), and the stage enters every hold phase saturated. Corner runs without mismatch never show this.
      - medium
      - The first-stage outputs are shorted in p1 as well.
      - The SFDR and settling runs over 30 mismatch samples, printing the first-stage output at the hold edge.
-     - Not built yet. The SFDR and settling benches come with the whole sampler at schematic level.
+     - Not built yet. The SFDR and settling benches come with the whole sampler at schematic level. The OTA shorts its first-stage outputs in p1 with a transmission gate of four times the least width, because the least width left 35 mV between them at the end of p1 (the OTA document, section on the common-mode loops and the level shifter).
    * - 10
      - The error charge is nearly linear in the input, so keeping its polarity mostly doubles a linear gain and phase error. The ``cec_polarity`` fault may then leave the SFDR above the specification's limit.
      - open
@@ -131,19 +131,19 @@ After the sampling-network study and the first primitives, the changed plan went
      - high
      - Sf is bootstrapped and held under 150 ohm at every corner and at the slow and cold crossing. The switches near mid-supply are checked at the same crossing.
      - The ``ota`` bench, whose hold load has Sf as a 150 ohm bench resistor and the exchange switch as 200 ohm in series with Ce, and its rows ``ota_phase_margin`` and ``ota_loop_gain``. The own row ``switch_sf_ohm`` of the ``switches`` bench at tt, ss_hot and ff_cold in CI, and ``make crossing-switches`` outside CI.
-     - Covered for the OTA. With Sf's 150 ohm in the loop the phase margin is at least 80.3 degrees and the loop gain at least 71.9 dB at every corner (``signoff run signoff/sampler.toml``, schematic). Met on the schematic: 48.1, 78.4 and 29.6 ohm, and 52.4 ohm at the crossing (the bench integrates with Gear, runs ``r5_CORNER`` and ``crossing``). The output and first-stage shorts read about 100 kOhm near 0.9 V at the crossing, and the OTA's CMFB switches are not in this branch.
+     - Covered for the OTA. With Sf's 150 ohm in the loop the phase margin is at least 80.3 degrees and the loop gain at least 71.9 dB at every corner (``signoff run signoff/sampler.toml``, schematic). Met on the schematic: 48.1, 78.3 and 29.6 ohm, and 52.3 ohm at the crossing (the bench integrates with Gear, runs ``r6_CORNER`` and ``crossing_r6``). The output and first-stage shorts read about 100 kOhm near 0.9 V at the crossing, and the OTA's CMFB switches are not in this branch.
    * - 14
      - Near Nyquist the bottom plates step by up to 0.6 V at the start of p1 and kick A and B apart, which put 2.1 V to 2.3 V on Ss, the CM switches and Se3 at ff_cold.
      - medium
      - The boost level is set for the kick, and the stress bench drives the alternating near-Nyquist input at ff_cold.
      - The stress rows of the ``network`` bench at tt, ss_hot and ff_cold, with the full-scale bin-15 tone.
-     - The boost of Ss sits at 0.70 to 0.73 VDD with Ss widened to 3 um, and Vgs, Vgd and Vds of Ss, the CM switches and Se3 stay under 1.98 V at every corner. With the switches near VCMI, Si and Sf in a p-well on VPW, Vgb without a channel is met at every corner (1.80, 1.77 and 1.98 V, runs ``a4_CORNER``). Vgs, Vgd and Vds still miss at ff_cold (1.994, 1.994 and 1.991 V), where VDD equals the limit, and are listed with their figures.
+     - The boost of Ss sits at 0.70 to 0.73 VDD with Ss widened to 3 um, and Vgs, Vgd and Vds of Ss, the CM switches and Se3 stay at or under 1.73 V at every corner. In the ``network`` bench A and B range from 0.86 V to 1.65 V at ss_hot and from 0.95 V to 1.57 V at ff_cold, where the review's deck had 1.30 V and 0.61 V at ff_cold. The switches near VCMI, Si and Sf sit in a p-well on VPW, and their gate-to-body voltage without a channel stays at or under 1.84 V at every corner (runs ``g125_CORNER``). On bench clocks at VCMI = 1.2 V the whole network met the Vgb row (1.80, 1.77 and 1.98 V, runs ``a4_CORNER``), and Vgs, Vgd and Vds missed at ff_cold (1.994, 1.994 and 1.991 V), where VDD equals the limit. On the generator's clocks all four rows miss at ff_cold (2.061 V), and they are listed with their figures.
    * - 15
      - With CEC_EN low the Ce plates floated, and enabling CEC again left the OTA input common mode 63 mV to 124 mV low at the first sampling instant.
      - medium
      - CEC_EN low ties the switched plates to VCMI, and the ``network`` bench toggles CEC_EN.
      - The toggle run of the ``network`` bench (``cm_after_mv``).
-     - Fixed on the schematic: +0.20 mV (tt), +0.86 mV (ss_hot) and +0.02 mV (ff_cold) at the first sampling instant after the change (runs ``a4_CORNER``).
+     - Fixed on the schematic: +0.22 mV (tt), +0.91 mV (ss_hot) and +0.37 mV (ff_cold) at the first sampling instant after the change (runs ``g125_CORNER``).
 
 Review of the primitives
 ------------------------

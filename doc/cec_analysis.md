@@ -201,7 +201,7 @@ We choose Cs = 2 pF, k = 1 (Ce = 2 pF) and Ss = 2 um by 0.15 um, with exchange s
 
 - Noise. The sampled noise is 2 kT (Cs + Ce + Cp)/Cs^2. At 125 C with Cp = 0.3 pF it is 109 uVrms for these sizes, 127 uVrms for Cs = 1.5 pF and 159 uVrms for Cs = 1 pF. The specification's 250 uVrms must also hold the OTA's hold-phase noise, which the noise gain 1/beta of about 2.2 multiplies, so we keep the larger Cs.
 - Settling. The feedback factor is Cs/(Cs + Ce + Cp) = 0.465, which matches the beta of 0.48 that the OTA's gain and phase-margin budgets assume. A smaller k raises beta (0.61 at k = 0.5) but leaves 8 mV of sampled error at k = 0.5 instead of 1.9 mV. k = 0.75 stays open as a fallback if the OTA's budgets need it. It gives beta 0.526 and 96.7 dB of SFDR at tt in the study, and takes Ce down to 1.5 pF, 1 pF less MIM in all. Its array is 7 x 8 units of 7.75 um (16, 12, 12 and 16 units), 9,237 um2 by `MimArray`'s drawing, 867 um2 less than the 8 x 8 array.
-- Area. Both sides hold 2 (Cs + Ce) = 8 pF. The sampler takes them as one `MimArray` of 8 x 8 units of 7.75 um, 16 units (2.00 pF) for each of CSP, CEP, CEN and CSN, with the dummy ring, the shields and the buses (`mim_w7p75_l7p75_r8_c8_cspx16_cepx16_cenx16_csnx16_d1`, in the primitive sweep). It measures 91.1 um by 110.9 um, 10,104 um2 (`signoff run signoff/primitives.toml`, the cell's area figure). The same capacitance as 4 x 4 units of 15.75 um takes 12,346 um2, because the ring of dummies is then a larger share. The 8 x 8 array leaves about 4,900 um2 of the plan's capacitor budget of about 15,000 um2 for the OTA's Miller capacitors (about 2 pF on each side, some 3,000 um2 with their own dummies), the two SC-CMFB loops and the level shifter. That is tight but enough for first sizes, and the OTA design will give the real figures.
+- Area. Both sides hold 2 (Cs + Ce) = 8 pF. The sampler takes them as one `MimArray` of 8 x 8 units of 7.75 um, 16 units (2.00 pF) for each of CSP, CEP, CEN and CSN, with the dummy ring, the shields and the buses (`mim_w7p75_l7p75_r8_c8_cspx16_cepx16_cenx16_csnx16_d1`, in the primitive sweep). It measures 91.1 um by 110.9 um, 10,104 um2 (`signoff run signoff/primitives.toml`, the cell's area figure). The same capacitance as 4 x 4 units of 15.75 um takes 12,346 um2, because the ring of dummies is then a larger share. The 8 x 8 array leaves about 4,900 um2 of the capacitor budget of about 15,000 um2 for the OTA's Miller capacitors (about 2 pF on each side, some 3,000 um2 with their own dummies), the two SC-CMFB loops and the level shifter. That is tight but enough for first sizes, and the OTA design will give the real figures.
 - Ss. At 2 um the switch is small enough for low feedthrough, which grows with the square of its parasitic capacitance (section 3, equation (4)), and CEC takes its error from 14.5 mV down to 1.9 mV. A 1 um switch leans on CEC harder (26 mV without it, and its SFDR drops to 72.5 dB with a kept polarity), and a 5 um switch gains little with CEC on.
 
 ### Kept polarity

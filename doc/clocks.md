@@ -38,18 +38,18 @@ Each phase comes from a two-input NAND, an inverter after it, a split inverter a
 
 ### Drivers
 
-The drivers are sized for the gate loads that the sampling network and the OTA put on each phase, counted from the blocks' netlists. The table gives the gate width on each net. The bootstrap of each boosted or bootstrapped switch takes its clock on `lift`, `zon` and `zoff`, and its complement on `reset` and `off`. The shorts and the OTA's transmission gates take both polarities directly.
+The drivers are sized for the gate loads that the sampling network and the OTA put on each phase, counted from the blocks' netlists, with the generator's own feedback chains on P1DB and P2B. The table gives the gate width on each net. The bootstrap of each boosted or bootstrapped switch takes its clock on `lift` and `zon`, and its complement on `reset`, `off` and `zup`. The shorts and the OTA's transmission gates take both polarities directly.
 
 | Net | nfet gate (um) | pfet gate (um) | Driver (nfet / pfet, um) | Load per driver width |
 |---|---|---|---|---|
-| P1 | 46 | 4 | 4 / 8 | 4.2 |
-| P1B | 8 | 72.8 | 6 / 12 | 4.5 |
-| P1D | 10 | 4 | 1.5 / 3 | 3.1 |
-| P1DB | 8.4 | 0.8 | 2 / 4 | 1.5 |
-| P2 | 27 | 6 | 3 / 6 | 3.7 |
-| P2B | 12.4 | 24.8 | 3 / 6 | 4.1 |
+| P1 | 46 | 0 | 4 / 8 | 3.8 |
+| P1B | 10 | 72.8 | 6 / 12 | 4.6 |
+| P1D | 10 | 0 | 1.5 / 3 | 2.2 |
+| P1DB | 10.4 | 0.8 | 2 / 4 | 1.9 |
+| P2 | 27 | 0 | 3 / 6 | 3.0 |
+| P2B | 15.4 | 24.8 | 3 / 6 | 4.5 |
 
-A fan-out near 4 gives edges of 40 ps to 105 ps (10 % to 90 %) over the corners, near the 0.1 ns edges of the bench clocks. P1DB has a small load, and its driver is the larger for it, because Si's bootstrap starts to discharge Si's gate on the rising edge of P1DB, and a slow edge there would eat into the non-overlap of p1d and p2. The stages before the drivers taper by 2 to 4 from the NAND. Each complement comes one stage earlier than its phase (P1B is driven from `a1`, P1 from `b1`), so it leads its phase by 51 ps to 57 ps at tt and about 40 ps at ff_cold, on both edges.
+A fan-out of 4.6 or less gives edges of 34 ps to 106 ps (10 % to 90 %) over the corners, near the 0.1 ns edges of the bench clocks. P1DB has a small load, and its driver is the larger for it, because Si's bootstrap starts to discharge Si's gate on the rising edge of P1DB, and a slow edge there would eat into the non-overlap of p1d and p2. The stages before the drivers taper by 2 to 4 from the NAND. Each complement comes one stage earlier than its phase (P1B is driven from `a1`, P1 from `b1`), so it leads its phase by 44 ps to 53 ps at tt and 31 ps to 40 ps at ff_cold, on both edges (runs `clocks125_tt` and `clocks125_ff_cold`, at half supply).
 
 ### Delays
 
@@ -74,7 +74,7 @@ The bench runs three transients of 130 ns with the inputs, the outputs and the O
 | `idd_clocks_ma` | generator supply current averaged over the second period |
 | `idd_boosts_ma`, `idd_clocks_total_ma`, `ivcmi_ma` | supply current of the network's boosts and bootstraps, the sum, and the current from VCMI |
 
-`analysis/clocks.py` reads the phases at the switches themselves. A switch conducts while its gate is more than its threshold beyond both channel ends, with the model's threshold at that instant, which is the same test that the stress script uses for a channel. For a boosted or bootstrapped switch this is the level where it really turns off (for Ss about 1.2 V plus a threshold raised by the body effect), and a switch at a low signal level turns on early and off late, which half supply at the logic nets would not show. A phase is on while any of its switches conducts:
+`analysis/clocks.py` reads the phases at the switches themselves. A switch conducts while its gate overdrives either channel end, that is, while it is more than its threshold beyond the lower of source and drain for an nfet (the higher for a pfet), with the model's threshold at that instant, which is the same test that the stress script uses for a channel. For a boosted or bootstrapped switch this is the level where it really turns off (for Ss about 1.2 V plus a threshold raised by the body effect), and a switch at a low signal level turns on early and off late, which half supply at the logic nets would not show. A phase is on while any of its switches conducts:
 
 | Group | Switches |
 |---|---|
@@ -87,60 +87,60 @@ The non-overlap of a pair is the time from the last switch of one phase turning 
 
 ## Timing
 
-From `signoff sim signoff/sampler.toml clocks --corner CORNER --schematic` (runs `clocks_tt`, `clocks_ss_hot` and `clocks_ff_cold`, with `--out build/signoff/clocks_CORNER`), and at the two crossings from `make crossing-clocks` outside CI (runs `crossing_clocks_ss` and `crossing_clocks_ff`, the ss process with ss_hot's resistor and capacitor settings and the ff process with ff_cold's). Delays are in ns.
+From `signoff sim signoff/sampler.toml clocks --corner CORNER --schematic --out build/signoff/clocks125_CORNER` (runs `clocks125_tt`, `clocks125_ss_hot` and `clocks125_ff_cold`), and at the two crossings from the commands of `make crossing-clocks`, which CI does not run, with `--out build/signoff/crossing_clocks125_ss` and `crossing_clocks125_ff` (the ss process with ss_hot's resistor and capacitor settings and the ff process with ff_cold's). Delays are in ns.
 
 | Figure | tt | ss_hot | ff_cold | ss, -40 C, 1.62 V | ff, 125 C, 1.62 V |
 |---|---|---|---|---|---|
-| non-overlap at the switches, least | 0.446 | 0.677 | 0.312 | 0.694 | 0.417 |
-| p1 to p2 | 0.763 | 1.169 | 0.533 | 1.171 | 0.701 |
-| p1d to p2 | 0.446 | 0.677 | 0.312 | 0.694 | 0.417 |
-| p2 to p1 | 0.452 | 0.679 | 0.323 | 0.713 | 0.420 |
-| p2 to p1d | 0.666 | 0.992 | 0.477 | 1.069 | 0.651 |
-| p1d delay at the switches | 0.329 | 0.508 | 0.231 | 0.491 | 0.297 |
-| p1d delay at half supply | 0.308 | 0.488 | 0.209 | 0.475 | 0.282 |
-| p1d to p2 at half supply | 0.495 | 0.754 | 0.350 | 0.748 | 0.477 |
-| p2 to p1 at half supply | 0.533 | 0.801 | 0.378 | 0.797 | 0.519 |
-| CLK falling to P1 falling | 0.258 | 0.344 | 0.205 | 0.364 | 0.271 |
-| CLK falling to P2 rising | 1.062 | 1.586 | 0.763 | 1.587 | 1.030 |
-| CLK rising to P2 falling | 0.268 | 0.362 | 0.210 | 0.381 | 0.281 |
+| non-overlap at the switches, least | 0.446 | 0.669 | 0.312 | 0.698 | 0.415 |
+| p1 to p2 | 0.767 | 1.176 | 0.537 | 1.179 | 0.707 |
+| p1d to p2 | 0.446 | 0.677 | 0.312 | 0.698 | 0.418 |
+| p2 to p1 | 0.451 | 0.669 | 0.320 | 0.708 | 0.415 |
+| p2 to p1d | 0.675 | 1.019 | 0.476 | 1.080 | 0.654 |
+| p1d delay at the switches | 0.333 | 0.516 | 0.235 | 0.495 | 0.303 |
+| p1d delay at half supply | 0.304 | 0.484 | 0.206 | 0.472 | 0.277 |
+| p1d to p2 at half supply | 0.498 | 0.755 | 0.351 | 0.752 | 0.482 |
+| p2 to p1 at half supply | 0.537 | 0.807 | 0.381 | 0.802 | 0.525 |
+| CLK falling to P1 falling | 0.257 | 0.341 | 0.203 | 0.362 | 0.268 |
+| CLK falling to P2 rising | 1.059 | 1.579 | 0.760 | 1.586 | 1.027 |
+| CLK rising to P2 falling | 0.264 | 0.357 | 0.207 | 0.377 | 0.276 |
 
-Both rows are met at every corner and at both crossings, with the least non-overlap 0.312 ns and the least p1d delay 0.231 ns, both at ff_cold. The generator's delays are all gate delays, so they scale together: ss_hot and the slow and cold crossing are about 1.55 times tt, and ff_cold 0.7 times. The crossings land near ss_hot and tt. At ss, -40 C the lower mobility at 125 C is gone but the threshold is higher, and at ff, 125 C the fast process is slowed by the heat and the low supply. The least non-overlap is always p1d to p2, where Si is the last to open (its gate falls from VIN + 1.6 V) and a pfet of the OTA's p2 rows at 1.2 V is the first to close (it conducts once P2B is a threshold below 1.2 V, early in its fall). The non-overlap at the switches is 0.04 ns to 0.12 ns under the one at half supply for the same reasons.
+Both rows are met at every corner and at both crossings, with the least non-overlap 0.312 ns and the least p1d delay 0.235 ns, both at ff_cold. The generator's delays are all gate delays, so they scale together. ss_hot and the slow and cold crossing are about 1.5 times tt, and ff_cold 0.7 times. The crossings land near ss_hot and tt. At ss, -40 C the lower mobility at 125 C is gone but the threshold is higher, and at ff, 125 C the fast process is slowed by the heat and the low supply. The least non-overlap is p1d to p2 at tt, ff_cold and the slow crossing, where Si is the last to open (its gate falls from VIN + 1.6 V) and a pfet of the OTA's p2 rows at 1.2 V is the first to close (it conducts once P2B is a threshold below 1.2 V, early in its fall). At ss_hot and the fast crossing p2 to p1 is 8 ps and 3 ps shorter. There Sf at 0.6 V is the last to open, and Ss's pMOS, which conducts once P1B is a threshold below VCMI, the first to close. The non-overlap at the switches is 0.04 ns to 0.14 ns under the one at half supply for the same reasons.
 
-CLK to P2 rising is 1.06 ns at tt and 1.59 ns at ss_hot, against the 1 ns that the settling budget gives the clock path and the non-overlap together. It holds the p1d delay and the non-overlap that the architecture asks for (about 0.3 ns and 0.5 ns), and only the 0.26 ns from CLK to P1 is left to shorten. The excess, 0.06 ns at tt and 0.59 ns at ss_hot, comes out of the budget's 1 ns margin, which the settling bench of the whole sampler will show.
+CLK to P2 rising is 1.06 ns at tt and 1.58 ns at ss_hot, against the 1 ns that the settling budget gives the clock path and the non-overlap together. Most of it is the p1d delay and the non-overlap (about 0.3 ns and 0.5 ns by design), and only the 0.26 ns from CLK to P1 is left to shorten. The excess, 0.06 ns at tt and 0.58 ns at ss_hot, comes out of the budget's 1 ns margin, which the settling bench of the whole sampler will show.
 
 Edges of the phase nets (10 % to 90 %, rise / fall in ps, at 0.9 V):
 
 | Net | tt | ss_hot | ff_cold | ss, -40 C, 1.62 V | ff, 125 C, 1.62 V |
 |---|---|---|---|---|---|
-| P1 | 74 / 52 | 95 / 75 | 62 / 40 | 100 / 62 | 81 / 61 |
-| P1B | 72 / 55 | 96 / 85 | 58 / 42 | 95 / 61 | 85 / 74 |
-| P1D | 76 / 54 | 101 / 82 | 62 / 41 | 105 / 62 | 85 / 64 |
-| P1DB | 66 / 57 | 94 / 80 | 52 / 48 | 83 / 68 | 77 / 64 |
-| P2 | 73 / 55 | 98 / 77 | 60 / 42 | 98 / 64 | 82 / 63 |
-| P2B | 77 / 56 | 99 / 84 | 65 / 43 | 104 / 66 | 90 / 72 |
+| P1 | 69 / 49 | 89 / 70 | 58 / 38 | 94 / 58 | 76 / 58 |
+| P1B | 73 / 56 | 96 / 86 | 59 / 43 | 99 / 64 | 86 / 75 |
+| P1D | 61 / 44 | 85 / 66 | 50 / 34 | 84 / 52 | 69 / 52 |
+| P1DB | 70 / 61 | 100 / 85 | 55 / 50 | 91 / 73 | 83 / 68 |
+| P2 | 61 / 47 | 83 / 65 | 51 / 37 | 85 / 57 | 72 / 52 |
+| P2B | 82 / 58 | 106 / 90 | 70 / 44 | 112 / 68 | 93 / 74 |
 
 Supply current, averaged over one period, in uA:
 
 | Current | tt | ss_hot | ff_cold | ss, -40 C, 1.62 V | ff, 125 C, 1.62 V |
 |---|---|---|---|---|---|
-| clock generator | 23.5 | 21.4 | 26.3 | 19.6 | 25.9 |
-| boosts and bootstraps | 22.0 | 20.0 | 24.3 | 18.5 | 21.8 |
-| both | 45.5 | 41.5 | 50.6 | 38.2 | 47.7 |
-| from VCMI, into the boosts' bottom plates | 6.4 | 6.3 | 6.8 | 16.3 | 5.7 |
+| clock generator | 23.0 | 21.0 | 25.7 | 19.3 | 25.4 |
+| boosts and bootstraps | 25.0 | 24.1 | 27.0 | 20.3 | 25.2 |
+| both | 48.0 | 45.1 | 52.7 | 39.6 | 50.7 |
+| from VCMI, into the boosts' bottom plates | 11.0 | 6.2 | 7.6 | 16.7 | 5.6 |
 
-The clocks, boost and bootstrap share of the supply budget is 0.6 mA, and they take at most 51 uA of it. The schematic has no junction or wiring capacitance, and the layout will add some of both.
+The clocks, boost and bootstrap share of the supply budget is 0.6 mA, and they take at most 53 uA of it. The schematic has no junction or wiring capacitance, and the layout will add some of both.
 
 ### Hand checks
 
-The loaded stage of the p1d chain, as an RC with a step input, has R = 0.75 VDD / Idsat and C the load averaged over half the swing. The kit's model gives Idsat = 476 uA/um for the nfet and 183 uA/um for the pfet at tt, and the 3 um by 1 um gates carry 22.5 fF (nfet) and about 7.5 fF (pfet) while the output falls from VDD to half supply, about 13 fF and 19 fF while it rises from VSS. With the next stage's 2.4 fF, the output falls in 0.69 x 6.75 kOhm x 32.4 fF = 151 ps and rises in 0.69 x 8.78 kOhm x 34.4 fF = 208 ps. The same stage in the tt run of the clocks bench (`clocks_tt`, from node `n1` to node `w_1` at half supply) takes 231 ps and 284 ps. The step input is the fastest case, and the real input (node `n1`) takes 125 ps to rise from 10 % to 90 %, so the stage starts late by a good part of that. The 3.6 um stage falls in 179 ps by hand against 245 ps and 252 ps in the two feedback chains.
+The loaded stage of the p1d chain, as an RC with a step input, has R = 0.75 VDD / Idsat and C the load averaged over half the swing. The kit's model gives Idsat = 476 uA/um for the nfet and 183 uA/um for the pfet at tt, and the 3 um by 1 um gates carry 22.5 fF (nfet) and about 7.5 fF (pfet) while the output falls from VDD to half supply, about 13 fF and 19 fF while it rises from VSS. With the next stage's 2.4 fF, the output falls in 0.69 x 6.75 kOhm x 32.4 fF = 151 ps and rises in 0.69 x 8.78 kOhm x 34.4 fF = 208 ps. The same stage in the tt run of the clocks bench (`clocks125_tt`, from node `n1` to node `w_1` at half supply) takes 231 ps and 283 ps. The step input is the fastest case, and the real input (node `n1`) takes 125 ps to rise from 10 % to 90 %, so the stage starts late by a good part of that. The 3.6 um stage falls in 179 ps by hand against 246 ps and 253 ps in the two feedback chains.
 
-The generator's supply current is the charge of every net it switches, once up and once down in each period, so I = f VDD C. The nets carry 147 um of nfet gate and 177 um of pfet gate at L = 0.15 um, about 0.75 fF/um and 0.95 fF/um averaged over the swing (the model's gate capacitance off, saturated and in the linear region), which gives 278 fF. The loaded stages add 10.2 um2 of each kind at about 5.9 fF/um2 and 4.6 fF/um2, 107 fF. The schematic's drains have no junction area. So C is 385 fF and I = 25 MHz x 1.8 V x 385 fF = 17.3 uA, against 23.5 uA simulated at tt. The rest is the current that flows through both devices of a gate while its input crosses the middle, which the slow edges of the loaded stages make larger than usual.
+The generator's supply current is the charge of every net it switches, once up and once down in each period, so I = f VDD C. The nets carry 154 um of nfet gate and 163 um of pfet gate at L = 0.15 um, about 0.75 fF/um and 0.95 fF/um averaged over the swing (the model's gate capacitance off, saturated and in the linear region), which gives 271 fF. The loaded stages add 10.2 um2 of each kind at about 5.9 fF/um2 and 4.6 fF/um2, 107 fF. The schematic's drains have no junction area. So C is 378 fF and I = 25 MHz x 1.8 V x 378 fF = 17.0 uA, against 23.0 uA simulated at tt. The rest is the current that flows through both devices of a gate while its input crosses the middle, which the slow edges of the loaded stages make larger than usual.
 
 ## The network on real clocks
 
 The `network` bench (the switches document, section on benches) now drives CLK into the clock generator, with `ota_clock_load` on the phases beside the network, in place of the six pulse sources. Its deck, post script and rows are otherwise unchanged. CLK falls at 19.3 ns of each period, so that Ss opens at tt within a few picoseconds of where it opened on the bench clocks. The held output is still read at 39.4 ns, before P2 falls at any corner, and the ideal sample is still the input at 19.5 ns.
 
-Figures from `signoff sim signoff/sampler.toml network --corner CORNER --schematic`. The bench clocks are runs `benchclk_CORNER` of the deck before this change (the same figures as runs `final_CORNER` of the switches document), and the generator's are runs `realclk_CORNER`.
+The comparison below was made on the design before the p-well and at VCMI = 1.2 V, with `signoff sim signoff/sampler.toml network --corner CORNER --schematic`. The bench clocks are runs `benchclk_CORNER` of the deck before this change (the same figures as runs `base_CORNER` of the switches document, section on the stress attempts), and the generator's are runs `realclk_CORNER`. The switches document gives the present design's figures on the generator's clocks.
 
 | Corner | Clocks | Error, CEC (mV rms) | Gain error (%) | Phase error (deg) | SFDR, CEC (dB) | Error, Ce = 0 (mV rms) | Phase, Ce = 0 (deg) | SFDR, Ce = 0 (dB) | CEC gain (dB) |
 |---|---|---|---|---|---|---|---|---|---|
@@ -165,11 +165,11 @@ At ss_hot the generator's path from CLK to P1 is slower than at tt while the ben
 
 The SFDR with CEC moved by -4.3 dB, -3.5 dB and +8.7 dB, and the CEC gain with it. These spurs are 2.5 uV to 11 uV on the held output, where the switches document puts the accuracy of this bench at `reltol=1e-4` (single held values moved by up to 10 uV at 1e-5). The CEC_EN high and low runs at tt with `reltol=1e-5` give 100.8 dB on the bench clocks and 100.6 dB on the generator (scratch copies of the decks of runs `benchclk_tt` and `realclk_tt`, not kept), so the 4.3 dB at tt is the tolerance and not the clocks. Every SFDR with CEC is more than 30 dB above the 60 dB limit.
 
-The non-overlap that the network bench prints from its CEC_EN high run (near-Nyquist tone, the same script) agrees with the clocks bench within 6 ps: 0.450 ns at tt, 0.671 ns at ss_hot and 0.318 ns at ff_cold, and p1d delays of 0.336 ns, 0.520 ns and 0.236 ns. At ss_hot the tone finds 5 ps less than the three fixed levels of the clocks bench. With the bench clocks, the clocks bench reads 0.151 ns, 0.128 ns and 0.158 ns of non-overlap from p1d to p2, because the bench put P2's rising edge only 0.2 ns after P1D's falling edge at half supply, and would miss the 0.2 ns row.
+The non-overlap that the network bench prints from its CEC_EN high run (near-Nyquist tone, the same script) agrees with the clocks bench within 11 ps. It reads 0.447 ns at tt, 0.667 ns at ss_hot and 0.318 ns at ff_cold, and p1d delays of 0.341 ns, 0.527 ns and 0.240 ns (runs `g125_CORNER` of the present design, against runs `clocks125_CORNER`). With the bench clocks, the clocks bench reads 0.151 ns, 0.128 ns and 0.158 ns of non-overlap from p1d to p2, because the bench put P2's rising edge only 0.2 ns after P1D's falling edge at half supply, and would miss the 0.2 ns row.
 
 ### Stress on real clocks
 
-Largest values over the three transients (V):
+Largest values over the three transients on the design before the p-well, at VCMI = 1.2 V (V):
 
 | Corner | Clocks | Vgs | Vgd | Vds | Vgb without channel | Junction |
 |---|---|---|---|---|---|---|
@@ -180,21 +180,23 @@ Largest values over the three transients (V):
 | ff_cold | bench | 2.038 | 2.038 | 2.043 | 2.119 | 2.95 |
 | ff_cold | generator | 2.194 | 2.194 | 2.093 | 2.114 | 2.96 |
 
-At tt and ss_hot the figures move by less than 30 mV, and Vgs, Vgd and Vds stay under 1.98 V. At ff_cold the largest Vgs and Vgd are on the dummy of `ztrack` in the boost of Se1 and Se3, whose node z reaches 2.194 V in the toggle run at 199.97 ns. The generator's P1 rises through half supply at 199.94 ns at ff_cold, inside the CEC_EN step from 199.9 ns to 200.0 ns, so the edges of CK and EN couple into z through `zoff` and `zhold` at the same moment, before `zon` and `zen` conduct. The bench clocks put P1's edge just after the step. In the two runs without the toggle, ff_cold reads 2.072 V, 2.077 V and 2.084 V (a scratch copy of the deck of run `realclk_ff_cold` without the toggle run, not kept), on the same z overshoot of the bootstraps as with the bench clocks, because the generator's edges at ff_cold are faster (40 ps to 65 ps against 80 ps). Vgb without a channel is the CM switch's, as before. The misses are listed in the pending list with these figures. In the clocks bench the generator's own devices reach at most 1.875 V at tt and 2.061 V at ff_cold, on node `f2`, the delayed input of the p1 NAND, which the NAND's output edge lifts 80 mV over VDD through the gates on it. At ff_cold, where VDD is 1.98 V, any such overshoot is a miss.
+At tt and ss_hot the figures move by less than 30 mV, and Vgs, Vgd and Vds stay under 1.98 V. At ff_cold the largest Vgs and Vgd are on the dummy of `ztrack` in the boost of Se1 and Se3, whose node z reaches 2.194 V in the toggle run at 199.97 ns. The generator's P1 rises through half supply at 199.94 ns at ff_cold, inside the CEC_EN step from 199.9 ns to 200.0 ns, so the edges of CK and EN couple into z through `zoff` and `zhold` at the same moment, before `zon` and `zen` conduct. The bench clocks put P1's edge just after the step. In the two runs without the toggle, ff_cold reads 2.072 V, 2.077 V and 2.084 V (a scratch copy of the deck of run `realclk_ff_cold` without the toggle run, not kept), on the same z overshoot of the bootstraps as with the bench clocks, because the generator's edges at ff_cold are faster (40 ps to 65 ps against 80 ps). Vgb without a channel is the CM switch's, as before. In the clocks bench the generator's own devices reach at most 1.875 V at tt and 2.061 V at ff_cold (runs `clocks125_tt` and `clocks125_ff_cold`), on `xh1_n`, which drives node `f2`, the delayed input of the p1 NAND, which the NAND's output edge lifts 80 mV over VDD through the gates on it. At ff_cold, where VDD is 1.98 V, any such overshoot is a miss.
 
-With the switches on VPW and the reworked bootstraps of the switches document's stress section, the same bench on the generator's clocks reads the figures below (run `signoff run signoff/sampler.toml`, schematic, after both changes). The bootstraps no longer lead. Every largest value at ff_cold now lies in the clock generator itself, on `xh1_n` (the inverter after the p1 NAND) and on a NAND nfet, whose nodes rise about 80 mV over VDD at the CLK edges.
+With the switches on VPW, the reworked bootstraps of the switches document and VCMI = 1.25 V, the same bench on the generator's clocks reads the figures below (runs `g125_CORNER`). The bootstraps no longer lead. Every largest value at ff_cold now lies in the clock generator itself, on `xh1_n` (the output inverter of the p1 feedback chain) and on the nfet of the p1 NAND that its output `f2` drives, whose nodes rise about 80 mV over VDD at the CLK edges.
 
 | Corner | Vgs | Vgd | Vds | Vgb without channel | Junction | Forward |
 |---|---|---|---|---|---|---|
-| tt | 1.875 | 1.875 | 1.876 | 1.875 | 2.81 | 0.50 |
-| ss_hot | 1.701 | 1.701 | 1.867 | 1.766 | 2.66 | 0.44 |
+| tt | 1.875 | 1.875 | 1.880 | 1.875 | 2.81 | 0.50 |
+| ss_hot | 1.701 | 1.701 | 1.866 | 1.807 | 2.66 | 0.44 |
 | ff_cold | 2.061 | 2.061 | 2.061 | 2.061 | 2.95 | 0.58 |
+
+The phase nets carry the same overshoot to the switches. At ff_cold P1 reaches 2.051 V as it starts to fall and P2B 2.033 V, so the network's own devices whose gates are on them read 2.033 V in Vgs and Vgd (`reset` and `off` of Sf's bootstraps and of the Se2 boost) and 2.051 V in Vgb without a channel (`lift` and `zon` of the boosts, the nfet of the first-stage short).
 
 A plain chain of minimum inverters shows that this is not special to our generator. `ngspice -b analysis/inverter_overshoot.sp` drives four inverters (1 um nfet, 2 um pfet, 0.15 um) with a 0.1 ns edge at ff, -40 C and 1.98 V, and their outputs rise 182 mV over VDD without drain junctions and 154 mV with them (ad, as, pd and ps of a drawn strip), so the missing junctions of the schematic account for little of it. Wherever VDD equals the limit, a CMOS stage with fast edges puts more than 1.98 V across its devices for tens of picoseconds. Slower edges inside the generator would shrink the overshoot but widen the spread of its delays, and a logic supply a little below VDD for the generator is the next attempt. Both are left open, and the four stress rows stand on the pending list with these figures.
 
 ## Run time
 
-Wall time of each transient of the `network` bench on the generator (`tran_on_s`, `tran_off_s` and `tran_toggle_s`), with the three corners running side by side on one core each:
+Wall time of each transient of the `network` bench on the generator (`tran_on_s`, `tran_off_s` and `tran_toggle_s`, runs `realclk_CORNER` and `benchclk_CORNER` of the design before the p-well), with the three corners running side by side on one core each:
 
 | Corner | CEC_EN high, 33 periods (s) | CEC_EN low, 33 periods (s) | Toggle, 7 periods (s) | Bench clocks, the same three (s) |
 |---|---|---|---|---|

@@ -54,7 +54,7 @@ Each refresh capacitor lies across its sense or shift capacitor in p1 and is cha
 
 The first stage's output common mode is held at `o1ref`, where the pMOS output devices carry 20 times their replica's current. The second stage's loop sets every nMOS gate at DC through the level shifter, and acts through the hold as well through `ncm`, whose gates the sense capacitors move with the output common mode. An earlier version without `ncm` left the second stage without any common-mode feedback during the hold, and the output common mode moved by 59 mV at tt over one full-scale hold. Refreshing the shift from `bn2` alone instead of `cmfb2` left a static common-mode error of 90 mV, because only `ncm` could then correct it.
 
-The first-stage outputs are shorted in p1 (finding 9 of the plan's design review). With the minimum gate the short left 35 mV between `o1p` and `o1n` at the end of p1, and the class-AB stage moved the output common mode by 50 mV, so the short is four times wider.
+The first-stage outputs are shorted in p1 beside the outputs. Otherwise the first stage runs open-loop with its inputs shorted, a few millivolts of offset integrate onto Cc, and the stage enters every hold saturated. With the minimum gate the short left 35 mV between `o1p` and `o1n` at the end of p1, and the class-AB stage moved the output common mode by 50 mV, so the short is four times wider.
 
 ### VCMI
 
@@ -62,7 +62,7 @@ VCMI is 1.25 V. At ss_hot the input pair's gate-source voltage leaves the tail n
 
 ### Compensation
 
-Miller compensation with a nulling resistor was chosen over cascode compensation because the loop then has a simple, hand-analysable pole and zero, the proxy in the plan met its phase margin with it, and the noise share, not speed, sizes Cc. A res_xhigh_po of 299 ohm, above 1/gm2 (166 ohm at tt), puts the zero in the left half plane, where it adds phase near crossover.
+Miller compensation with a nulling resistor was chosen over cascode compensation because the loop then has a simple, hand-analysable pole and zero, and the noise share, not speed, sizes Cc. A res_xhigh_po of 299 ohm, above 1/gm2 (166 ohm at tt), puts the zero in the left half plane, where it adds phase near crossover.
 
 ## Hand analysis
 
@@ -195,7 +195,7 @@ The kit's res_xhigh_po model draws the body of the resistor as a resistor whose 
 
 ## Closing the loops at DC
 
-A DC operating point can't find the charge on the SC nodes or on A and B, and holding any of them at a fixed value opens a loop at DC (finding 12 of the plan's design review). The bench closes every loop with bench elements. A and B take their DC only through 1 TOhm from a source at VCMI + (OUTP - OUTN)/2. Each CMFB net and level-shifter gate is driven through 1 TOhm by a source that computes the value of the table above from the nets its SC network senses. Each of these resistors has 1e12 H across it. Without the inductors, the picoampere leakage of the off switches dropped volts across 1 TOhm, and the operating point came out with the first stage's outputs at a rail. The inductor and the node's capacitance resonate below 1 Hz, and the gain and loop gain are read at 10 Hz. For the transient the inductors drop to 1 kH, which changes their currents by femtoamperes over the 240 ns and leaves the SC nodes to their switches.
+A DC operating point can't find the charge on the SC nodes or on A and B, and holding any of them at a fixed value opens a loop at DC. The bench closes every loop with bench elements. A and B take their DC only through 1 TOhm from a source at VCMI + (OUTP - OUTN)/2. Each CMFB net and level-shifter gate is driven through 1 TOhm by a source that computes the value of the table above from the nets its SC network senses. Each of these resistors has 1e12 H across it. Without the inductors, the picoampere leakage of the off switches dropped volts across 1 TOhm, and the operating point came out with the first stage's outputs at a rail. The inductor and the node's capacitance resonate below 1 Hz, and the gain and loop gain are read at 10 Hz. For the transient the inductors drop to 1 kH, which changes their currents by femtoamperes over the 240 ns and leaves the SC nodes to their switches.
 
 The transient starts from the operating point and runs six clock periods. The CMFB nets and the level-shifter gates at the end of its last sampling phase agree with the operating point within 3.44 mV at every corner (ss_hot), and they move by at most 1.08 mV over its last period.
 

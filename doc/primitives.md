@@ -40,7 +40,7 @@ The case that showed the problem is `abut_x_guard_dnw_w0p41_pair_nfet_01v8_w4_l1
 | Magic | diff/tap.3 | 175 |
 | Magic | diff/tap.10 (n-well overlap of n-tap) | 210 |
 
-With the outline margins the same cell, and every other cell of the sweep, passes DRC (`signoff run signoff/primitives.toml`, 92 cells, run for the layout repairs of 2026-12-23). A first version of the margins, with half the narrow-metal spacing for met1 and met2, failed the route pairs on m1.3ab and Magic's met1.3a and met1.3b, because a route's met1 plane is wider than 3 um. The margins now use the wide-metal spacing.
+With the outline margins the same cell, and every other cell of the sweep, passes DRC (`signoff run signoff/primitives.toml` of 2026-12-23, 92 cells). A first version of the margins, with half the narrow-metal spacing for met1 and met2, failed the route pairs on m1.3ab and Magic's met1.3a and met1.3b, because a route's met1 plane is wider than 3 um. The margins now use the wide-metal spacing.
 
 ## Transistor row (`Mosfet`)
 
@@ -392,7 +392,7 @@ The picture is made by `make picture`, which runs `python -m odegen.picture buil
 | capm | 89/44 | pink | sparse dots |
 | met4 | 71/20 | olive | light left hatch |
 
-The sweep holds six wrapped cells, three in deep n-well and three without. The outline keeps 4.5 um around a deep n-well (see Outlines and abutment), and the areas are the `CELL.area_um2` figures of `signoff run signoff/primitives.toml` of 2026-12-23, run for the layout repairs (SIGNOFF OPEN on the routes' LVS rows only). A ring set in deep n-well about triples a small cell's area, because the n-well band alone is 1.43 um wide, every ring keeps 0.65 um to the next, and the halo adds 2.9 um on each side.
+The sweep holds six wrapped cells, three in deep n-well and three without. The outline keeps 4.5 um around a deep n-well (see Outlines and abutment), and the areas are the `CELL.area_um2` figures of `signoff run signoff/primitives.toml` of 2026-12-23 (SIGNOFF OPEN on the routes' LVS rows only). A ring set in deep n-well about triples a small cell's area, because the n-well band alone is 1.43 um wide, every ring keeps 0.65 um to the next, and the halo adds 2.9 um on each side.
 
 | Cell | Rings, inside out | Ring width (um) | Outline (um) | Area (um2) | Inner cell's area (um2) |
 |---|---|---|---|---|---|
@@ -623,7 +623,7 @@ The hand figures are 16% and 17% above Magic's. The plate and the shield plates 
 
 ## Sweep and sign-off
 
-`odegen/sweep.py` lists the 92 cells that `make` builds, and `signoff/primitives.toml` lists the same cells (a unit test holds the two lists equal). They hold twelve transistor rows (one of them the mirror bench's bias), ten pairs, seven mirrors, seven resistor strings, nine MIM arrays (one of them the sampler's Cs and Ce), six cells in guard rings, both pnp arrays, five shielded routes and 34 abutment cells, each primitive with its smallest and largest accepted sizes among them. The one exception is the mirrors' cascode length, which may go to 10 um while the longest swept cascode is 4 um. The routes cover the four routing layers, the least widths and spacing (met1) and the greatest (2 um, met2), one and two bends, a U-turn, and routes with and without the plane above. The tenth pair, `pair_pfet_01v8_w8p645_l14p475_f24_d1_r2`, came from a random draw of 100 cells, where it was the one cell to fail DRC (see Transistor row). `signoff run signoff/primitives.toml` of 2026-12-23, run for the layout repairs, passed drc, pex and lef on every cell and lvs on every cell but the five routes and the four pairs of routes, held the committed LEFs to the rebuilt ones, met every specification row (the three stretch rows included) and caught all four faults in 97 s on 8 cores. It ended SIGNOFF OPEN on the routes' LVS rows alone, tool findings (see Shielded route). doc/sweep_table.md lists every cell's area and wiring capacitance from that run.
+`odegen/sweep.py` lists the 92 cells that `make` builds, and `signoff/primitives.toml` lists the same cells (a unit test holds the two lists equal). They hold twelve transistor rows (one of them the mirror bench's bias), ten pairs, seven mirrors, seven resistor strings, nine MIM arrays (one of them the sampler's Cs and Ce), six cells in guard rings, both pnp arrays, five shielded routes and 34 abutment cells, each primitive with its smallest and largest accepted sizes among them. The one exception is the mirrors' cascode length, which may go to 10 um while the longest swept cascode is 4 um. The routes cover the four routing layers, the least widths and spacing (met1) and the greatest (2 um, met2), one and two bends, a U-turn, and routes with and without the plane above. The tenth pair, `pair_pfet_01v8_w8p645_l14p475_f24_d1_r2`, came from a random draw of 100 cells, where it was the one cell to fail DRC (see Transistor row). `signoff run signoff/primitives.toml` of 2026-12-23 passed drc, pex and lef on every cell and lvs on every cell but the five routes and the four pairs of routes, held the committed LEFs to the rebuilt ones, met every specification row (the three stretch rows included) and caught all four faults in 97 s on 8 cores. It ended SIGNOFF OPEN on the routes' LVS rows alone, tool findings (see Shielded route). doc/sweep_table.md lists every cell's area and wiring capacitance from that run.
 
 
 ## Pair offset
