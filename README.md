@@ -72,6 +72,7 @@ Every target first makes what it needs, so `make rings` builds the views before 
 | `make crossing-switches` | on-resistance of the switches at the slow and cold crossing (ss, -40 C, 1.62 V), outside CI | 14 s |
 | `make crossing-clocks` | the clock generator at the slow and cold crossing and at fast and hot with low supply (ff, 125 C, 1.62 V), outside CI | 60 s |
 | `make ota-noise` | hold-phase noise of the OTA by device group, from the ota bench's own decks at tt and ss_hot | 49 s |
+| `make check` | the build, both layout checks, the unit tests and the CEC check, then `signoff run` on both configurations, and the open items | 7 min 55 s on all 8 cores, from a clean clone with an empty HOME (`.ci/run`, 2026-12-23, before the measurement tests of the same day) |
 | `make clean` | removes `build/` | under 0.1 s |
 
 ## Sign-off
