@@ -107,10 +107,14 @@ All figures are from one run of `signoff run signoff/sampler.toml` (the `ota` be
 | least vds - vdsat (mV) | | 86.1 | 63.9 | 68.9 | `ota_headroom`, at least 50 |
 | largest terminal voltage (V) | | 1.80 | 1.62 | 1.98 | `ota_stress`, at most 1.98 |
 | operating point against transient (mV) | | 3.09 | 3.44 | 3.21 | `ota_op_agreement`, at most 10 |
-| settling to 1.2 mV from the Ss edge (ns) | | 7.69 | 10.71 | 5.56 | |
+| settling to 1.2 mV from the Ss edge, 200 ohm exchange switch (ns) | | 7.69 | 10.71 | 5.56 | |
 | output common mode - VCMO at the hold's end (mV) | | 5.3 | 13.4 | 0.5 | |
 
-Every own row is met on the schematic at every corner. The rows still fail in `signoff run`, because a row holds the extracted netlist and the OTA has no layout yet, so each stands on the pending list with its schematic figure.
+Every own row is met on the schematic at tt, ss_hot and ff_cold. The rows still fail in `signoff run`, because a row holds the extracted netlist and the OTA has no layout yet, so each stands on the pending list with its schematic figure.
+
+The table's settling figures hold for the bench's 200 ohm exchange switch and its 0.4 ns from p1 falling to p2 rising. The real Se2 and Se4 read 510 and 509 ohm at ss_hot (the switches document, section on on-resistance), so these figures are not the sampler's settling. Joined to the real switches and the clock generator at schematic level, the OTA misses the 15 ns settling row at ss_hot.
+
+At ff, 125 C (1.62 V or 1.98 V) the pMOS cascodes `pcasn` and `pcasp` leave saturation, because the first stage's output common mode follows `o1ref`, which rises toward VDD when the pMOS is fast and hot. There the OTA misses the 70 dB gain row and its own 60 dB loop-gain row.
 
 The gain by hand lies 2.5 dB above the simulation at tt, within the accuracy of ro from single-finger figures. The crossover by hand is 13% high at tt, because the Miller capacitor also loads the first stage's output through Rz. The noise by hand lies 5.5% under the simulation at tt, and the section Hold-phase noise breaks both down by device group. At ss_hot the simulated noise is 208.4 uVrms, under the 220 uVrms share, but the kit's model leaves out most of the nulling resistors' noise, which would take it to 219.9 uVrms (same section).
 

@@ -33,7 +33,7 @@ Three parts of the core keep the gate oxide of its own devices near VDD at ff_co
 | `SamplingSwitch` | Ss nfet 3 um between A and B; pfet 0.84 um across it; CM nfets 1 um from A and from B to VCMI; the nfets in the p-well on VPW | Ss and CM on the boosted p1 level, the pfet on p1 complement, so its edge is opposite to that of Ss |
 | `ExchangeSwitches` | Se1 (A to CEP), Se3 (B to CEN), Se2 (B to CEP), Se4 (A to CEN), nfets of 5 um in the p-well on VPW; pfet ties of 0.42 um from CEP and CEN to VCMI | Se1 and Se3 on the boosted p1 level, Se2 and Se4 on the boosted p2 level, ties on CEC_EN |
 | `Shorts` | transmission gates (nfet 2 x 5 um, pfet 2 x 10 um) across OUTP and OUTN and across the first-stage outputs | p1 and its complement |
-| `Network` | all of the above for both sides, the 8 x 8 `MimArray` of Cs and Ce (2.0 pF each), and the CEC_EN inverter (nfet 1 um, pfet 0.84 um from VCMI) | ports VINP, VINN, AP, AN, OUTP, OUTN, O1P, O1N, VCMI, VPW, the six clocks, CEC_EN, VDD, VSS |
+| `Network` | all of the above for both sides, the 8 x 8 `MimArray` of Cs and Ce (2.0 pF each), and the CEC_EN inverter (nfet 1 um, pfet 0.84 um from VCMI) | ports VINP, VINN, AP, AN, OUTP, OUTN, O1P, O1N, VCMI, VPW, the six clocks, CEC_EN, VDD, VSS. The OTA's subcircuit has no port for its first-stage outputs and shorts them in p1 with its own gate, so a top level built from these views leaves O1P and O1N open, and the network's first-stage short then joins nothing. |
 
 The boost of Ss is set near 0.7 VDD rather than VDD, and Ss is 3 um wide to keep its resistance. Near Nyquist the bottom plates step by up to 0.6 V at the start of every p1 and kick A and B apart before Ss pulls them back, and a boost near VDD would then put more than 1.98 V on Ss, the CM switches and Se3.
 
