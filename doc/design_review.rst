@@ -53,7 +53,7 @@ Findings
      - high
      - The phase margin must be at least 70 degrees at ss_hot on the real load. Settling gets 14 ns plus 1 ns of margin, and A times beta must be at least 1000 because the static error now counts.
      - The loop-gain printout of the ``ota`` bench at every corner, and the settling row.
-     - Partly built. The ``ota`` bench prints the loop gain and the phase margin on the real load at every corner: A beta 77.0, 71.9 and 78.1 dB and 82.2, 82.3 and 80.3 degrees at tt, ss_hot and ff_cold (rows ``ota_loop_gain`` and ``ota_phase_margin``). The OTA keeps the Miller compensation with a nulling resistor, with which the plan's proxy met its phase margin. The OTA joined to the real switches and the clock generator misses the 15 ns settling row at ss_hot, with Se2 and Se4 at about 510 ohm and p1 to p2 at 1.18 ns (the pending list).
+     - Partly built. The ``ota`` bench prints the loop gain and the phase margin on the real load at every corner: A beta 77.0, 71.9 and 78.1 dB and 82.2, 82.3 and 80.3 degrees at tt, ss_hot and ff_cold (rows ``ota_loop_gain`` and ``ota_phase_margin``). The OTA keeps the Miller compensation with a nulling resistor, with which the plan's proxy met its phase margin. The OTA joined to the real switches and the clock generator misses the 15 ns settling row at ss_hot (the pending list, and the OTA document, section on simulated figures).
    * - 7
      - The PDK's current-density limits are given for a junction at 90 C, while the specification's range goes to 125 C. A met1 strap 1.1 um wide passes at 3.0 mA but is about three times over at 125 C by Black's equation.
      - medium

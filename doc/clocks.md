@@ -106,7 +106,7 @@ From `signoff sim signoff/sampler.toml clocks --corner CORNER --schematic --out 
 
 Both rows are met at every corner and at both crossings, with the least non-overlap 0.312 ns and the least p1d delay 0.235 ns, both at ff_cold. The generator's delays are all gate delays, so they scale together. ss_hot and the slow and cold crossing are about 1.5 times tt, and ff_cold 0.7 times. The crossings land near ss_hot and tt. At ss, -40 C the lower mobility at 125 C is gone but the threshold is higher, and at ff, 125 C the fast process is slowed by the heat and the low supply. The least non-overlap is p1d to p2 at tt, ff_cold and the slow crossing, where Si is the last to open (its gate falls from VIN + 1.6 V) and a pfet of the OTA's p2 rows at 1.2 V is the first to close (it conducts once P2B is a threshold below 1.2 V, early in its fall). At ss_hot and the fast crossing p2 to p1 is 8 ps and 3 ps shorter. There Sf at 0.6 V is the last to open, and Ss's pMOS, which conducts once P1B is a threshold below VCMI, the first to close. The non-overlap at the switches is 0.04 ns to 0.14 ns under the one at half supply for the same reasons.
 
-CLK to P2 rising is 1.06 ns at tt and 1.58 ns at ss_hot, against the 1 ns that the settling budget gives the clock path and the non-overlap together. Most of it is the p1d delay and the non-overlap (about 0.3 ns and 0.5 ns by design), and only the 0.26 ns from CLK to P1 is left to shorten. The excess is 0.06 ns at tt, well inside the budget's 1 ns margin. At ss_hot it is 0.58 ns, and there the budget does not close. With this gap and the exchange switches at about 510 ohm (the switches document, section on on-resistance), the OTA, the switches and this generator joined at schematic level miss the 15 ns settling row at ss_hot, and the pending list holds the row as failing.
+CLK to P2 rising is 1.06 ns at tt and 1.58 ns at ss_hot, against the 1 ns that the settling budget gives the clock path and the non-overlap together. Most of it is the p1d delay and the non-overlap (about 0.3 ns and 0.5 ns by design), and only the 0.26 ns from CLK to P1 is left to shorten. The excess is 0.06 ns at tt, well inside the budget's 1 ns margin. At ss_hot it is 0.58 ns, and there the budget does not close. With this gap and the exchange switches' resistance at ss_hot (the switches document, section on on-resistance), the OTA, the switches and this generator joined at schematic level miss the 15 ns settling row at ss_hot, and the pending list holds the row as failing.
 
 Edges of the phase nets (10 % to 90 %, rise / fall in ps, at 0.9 V):
 

@@ -112,7 +112,7 @@ All figures are from one run of `signoff run signoff/sampler.toml` (the `ota` be
 
 Every own row is met on the schematic at tt, ss_hot and ff_cold. The rows still fail in `signoff run`, because a row holds the extracted netlist and the OTA has no layout yet, so each stands on the pending list with its schematic figure.
 
-The table's settling figures hold for the bench's 200 ohm exchange switch and its 0.4 ns from p1 falling to p2 rising. The real Se2 and Se4 read 510 and 509 ohm at ss_hot (the switches document, section on on-resistance), so these figures are not the sampler's settling. Joined to the real switches and the clock generator at schematic level, the OTA misses the 15 ns settling row at ss_hot.
+The table's settling figures hold for the bench's 200 ohm exchange switch and its 0.4 ns from p1 falling to p2 rising. The real Se2 and Se4 have more than twice that resistance at ss_hot (the switches document, section on on-resistance), and the clock generator leaves a longer gap (its document, section on timing), so these figures are not the sampler's settling. Joined to the real switches and the clock generator at schematic level, the OTA misses the 15 ns settling row at ss_hot.
 
 At ff, 125 C (1.62 V or 1.98 V) the pMOS cascodes `pcasn` and `pcasp` leave saturation, because the first stage's output common mode follows `o1ref`, which rises toward VDD when the pMOS is fast and hot. There the OTA misses the 70 dB gain row and its own 60 dB loop-gain row.
 
